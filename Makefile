@@ -1,0 +1,39 @@
+# nosto-clock build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists rtl test trim branches clean
+
+all: netlists rtl logic-spice
+
+# Netlist each xschem leaf
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+
+clean:
+	rm -rf $(BUILD)
+
+# Run the project's own tests
+test: netlists
+	tclsh tests/all.tcl
+-include rtl/rules.mk
+
+# Production trim, from the open-loop lock point on transistors
+trim: all
+	signoff sim signoff/nosto.toml trim --corner tt_1v80_27 --out $(BUILD)/trim
+	@mkdir -p trim
+	cp $$(find $(BUILD)/trim -name production.txt) trim/production.txt
+	@cat trim/production.txt
+
+# Open-loop lock of each resistor branch at -40, 27 and 85 C
+branches: all
+	signoff sim signoff/nosto.toml branches --corner tt_1v80_27 --out $(BUILD)/branches
