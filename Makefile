@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test trim branches clean
+.PHONY: all netlists rtl test trim branches selections clean
 
 all: netlists rtl logic-spice
 
@@ -37,3 +37,7 @@ trim: all
 # Open-loop lock of each resistor branch at -40, 27 and 85 C
 branches: all
 	signoff sim signoff/nosto.toml branches --corner tt_1v80_27 --out $(BUILD)/branches
+
+# Open-loop lock at two more pulse-width pairs and fully on, at both supply ends
+selections: all
+	signoff sim signoff/nosto.toml selections --corner tt_1v80_27 --out $(BUILD)/selections

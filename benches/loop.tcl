@@ -24,9 +24,17 @@ set settings [dict create root $root dir $dir vdd $vdd \
     logic [spice::logic_model $dir $root] code_hp $code_hp code_gp $code_gp bank [dict get $trim bank]]
 puts "codes $code_hp and $code_gp, bank [dict get $trim bank]"
 
-# Estimate the lock from the codes and the nominal divider
-set guess [expr {16 * (($code_hp / 65536.0) / 225e3 - ($code_gp / 65536.0) / 245e3) / 0.5e-12}]
-if {$corner eq "tt_1v80_27"} { set guess 32e6 }
+# Estimate the lock open loop
+# Four short runs with a bench clock place the lock well enough to preset the closed loop near it.
+source [file join $root scripts openloop.tcl]
+set nominal [expr {16 * (($code_hp / 65536.0) / 225e3 - ($code_gp / 65536.0) / 245e3) / 0.5e-12}]
+puts "open-loop estimate"
+set guess [openloop::lock [dict merge $settings [dict create label open]] $nominal 0.01]
+if {abs($guess / $nominal - 1) > 0.01} {
+    set guess [openloop::lock [dict merge $settings [dict create label open_fine]] $guess 0.004]
+}
+set vf_points $openloop::points
+puts [format "open_loop_mhz = %.6f" [expr {$guess / 1e6}]]
 
 # Preset vctl 0.5% either side of the estimate
 puts "ring curve"
@@ -36,18 +44,29 @@ for {set k 0} {$k <= 6} {incr k} { lappend points [format %.4f [expr {0.2 + $spa
 set curve [closedloop::ring_curve $settings $points]
 puts "  $curve"
 
-set windows 180
-set settle 40e-6
-set results {}
+set windows 100
+set settle 20e-6
+set decks {}
 foreach side {low high} factor {0.995 1.005} {
-    set vctl [closedloop::vctl_for $curve [expr {$guess * $factor}]]
-    set times [closedloop::run $settings loop_$side $vctl $windows]
-    lassign [closedloop::drift $times $settle $code_hp $code_gp] frequency slope middle
-    puts [format "  %s: %.6f MHz at %.1f us, drifting %.4f MHz/ms" $side [expr {$frequency / 1e6}] [expr {$middle * 1e6}] [expr {$slope / 1e9}]]
-    lappend results $frequency $slope
+    set preset [expr {$guess * $factor}]
+    set vctl [closedloop::vctl_for $curve $preset]
+    set vf [measure::at {*}$vf_points $preset]
+    puts [format "  %s: preset %.4f MHz, vctl %.4f V, vf %.5f V" $side [expr {$preset / 1e6}] $vctl $vf]
+    lappend decks [closedloop::deck $settings loop_$side $vctl $vf $preset $windows]
+}
+puts "closed-loop runs"
+set runs {}
+foreach side {low high} text [spice::run_all $decks] {
+    lassign [closedloop::boundaries $text loop_$side $windows] times levels
+    set run [closedloop::drift $times $levels $settle $code_hp $code_gp]
+    lassign $run frequency level slope middle
+    puts [format "  %s: %.6f MHz and vctl %.5f V at %.1f us, vctl moving %.4f mV/ms" $side \
+        [expr {$frequency / 1e6}] $level [expr {$middle * 1e6}] [expr {$slope}]]
+    lappend runs $run
 }
 
-lassign [measure::lock_from_slopes {*}$results] lock tau
+lassign [closedloop::lock {*}$runs] lock tau gain
+puts [format "kvco_mhz_per_v = %.3f" [expr {$gain / 1e6}]]
 puts [format "lock_mhz = %.6f" [expr {$lock / 1e6}]]
 puts [format "time_constant_ms = %.4f" [expr {$tau * 1e3}]]
 if {$corner eq "tt_1v80_27"} {

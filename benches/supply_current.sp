@@ -26,10 +26,11 @@ cload clk_out 0 50f
 
 * start the loop near mid-range
 .ic v(xanalog.vctl)={vdd/2} v(xanalog.vf)={vdd/2} v(xanalog.xintegrator.ninv)={vdd/2}
-.tran 0.1n 7u
+.option klu
+.tran 1n 5.6u
 
 * average over one chopper period, 128 clk32 cycles
-.meas tran idd avg i(vsupply) from=3u to=7u
+.meas tran idd avg i(vsupply) from=1.6u to=5.6u
 .meas tran idd_ua param='-idd*1e6'
-.meas tran clock_periods trig v(clk_out) val={vdd/2} rise=100 targ v(clk_out) val={vdd/2} rise=228
+.meas tran clock_periods trig v(clk_out) val={vdd/2} rise=50 targ v(clk_out) val={vdd/2} rise=178
 .end

@@ -38,7 +38,7 @@ puts "code_gp = $code_gp"
 # Centre the ring on the lock with the bank
 puts "bank search at vctl = [expr {$vdd / 2}] V"
 set candidates {}
-foreach bank {12 13 14 15 16 17 18 19 20} {
+for {set bank 0} {$bank < 32} {incr bank} {
     set curve [closedloop::ring_curve [dict merge $base [dict create code_hp $code_hp code_gp $code_gp bank $bank]] [list [expr {$vdd / 2}]]]
     puts [format "  bank %d: %.4f MHz" $bank [expr {[lindex $curve 1] / 1e6}]]
     lappend candidates $bank [lindex $curve 1]

@@ -410,3 +410,204 @@ C {devices/capa.sym} 840 1600 0 0 {name=Cwire_out value=2f m=1}
 C {devices/lab_pin.sym} 840 1570 0 1 {name=l178 lab=out}
 C {devices/lab_pin.sym} 840 1630 0 1 {name=l179 lab=vss}
 T {estimated output wire} 890 1640 0 0 0.2 0.2 {}
+T {bank bit inverters, static} 2600 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MI0P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=ls1 lab=bank_b0}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=ls2 lab=bank0}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=ls3 lab=vdd}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=ls4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MI0N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 70 0 1 {name=ls5 lab=bank_b0}
+C {devices/lab_pin.sym} 2580 100 0 0 {name=ls6 lab=bank0}
+C {devices/lab_pin.sym} 2620 130 0 1 {name=ls7 lab=vss}
+C {devices/lab_pin.sym} 2620 100 0 1 {name=ls8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=MI1P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 280 0 1 {name=ls9 lab=bank_b1}
+C {devices/lab_pin.sym} 2580 250 0 0 {name=ls10 lab=bank1}
+C {devices/lab_pin.sym} 2620 220 0 1 {name=ls11 lab=vdd}
+C {devices/lab_pin.sym} 2620 250 0 1 {name=ls12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 350 0 0 {name=MI1N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 320 0 1 {name=ls13 lab=bank_b1}
+C {devices/lab_pin.sym} 2580 350 0 0 {name=ls14 lab=bank1}
+C {devices/lab_pin.sym} 2620 380 0 1 {name=ls15 lab=vss}
+C {devices/lab_pin.sym} 2620 350 0 1 {name=ls16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MI2P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 530 0 1 {name=ls17 lab=bank_b2}
+C {devices/lab_pin.sym} 2580 500 0 0 {name=ls18 lab=bank2}
+C {devices/lab_pin.sym} 2620 470 0 1 {name=ls19 lab=vdd}
+C {devices/lab_pin.sym} 2620 500 0 1 {name=ls20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=MI2N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 570 0 1 {name=ls21 lab=bank_b2}
+C {devices/lab_pin.sym} 2580 600 0 0 {name=ls22 lab=bank2}
+C {devices/lab_pin.sym} 2620 630 0 1 {name=ls23 lab=vss}
+C {devices/lab_pin.sym} 2620 600 0 1 {name=ls24 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 750 0 0 {name=MI3P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 780 0 1 {name=ls25 lab=bank_b3}
+C {devices/lab_pin.sym} 2580 750 0 0 {name=ls26 lab=bank3}
+C {devices/lab_pin.sym} 2620 720 0 1 {name=ls27 lab=vdd}
+C {devices/lab_pin.sym} 2620 750 0 1 {name=ls28 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 850 0 0 {name=MI3N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 820 0 1 {name=ls29 lab=bank_b3}
+C {devices/lab_pin.sym} 2580 850 0 0 {name=ls30 lab=bank3}
+C {devices/lab_pin.sym} 2620 880 0 1 {name=ls31 lab=vss}
+C {devices/lab_pin.sym} 2620 850 0 1 {name=ls32 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1000 0 0 {name=MI4P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1030 0 1 {name=ls33 lab=bank_b4}
+C {devices/lab_pin.sym} 2580 1000 0 0 {name=ls34 lab=bank4}
+C {devices/lab_pin.sym} 2620 970 0 1 {name=ls35 lab=vdd}
+C {devices/lab_pin.sym} 2620 1000 0 1 {name=ls36 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1100 0 0 {name=MI4N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1070 0 1 {name=ls37 lab=bank_b4}
+C {devices/lab_pin.sym} 2580 1100 0 0 {name=ls38 lab=bank4}
+C {devices/lab_pin.sym} 2620 1130 0 1 {name=ls39 lab=vss}
+C {devices/lab_pin.sym} 2620 1100 0 1 {name=ls40 lab=vss}
+T {off bits short each capacitor to its own stage node, so that no plate floats and drifts} 3100 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 0 0 0 {name=MS1N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -30 0 1 {name=ls41 lab=n4}
+C {devices/lab_pin.sym} 3080 0 0 0 {name=ls42 lab=bank_b0}
+C {devices/lab_pin.sym} 3120 30 0 1 {name=ls43 lab=bb1}
+C {devices/lab_pin.sym} 3120 0 0 1 {name=ls44 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=MS1P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 30 0 1 {name=ls45 lab=n4}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=ls46 lab=bank0}
+C {devices/lab_pin.sym} 3420 -30 0 1 {name=ls47 lab=bb1}
+C {devices/lab_pin.sym} 3420 0 0 1 {name=ls48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 250 0 0 {name=MS2N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 220 0 1 {name=ls49 lab=n5}
+C {devices/lab_pin.sym} 3080 250 0 0 {name=ls50 lab=bank_b1}
+C {devices/lab_pin.sym} 3120 280 0 1 {name=ls51 lab=bb2}
+C {devices/lab_pin.sym} 3120 250 0 1 {name=ls52 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 250 0 0 {name=MS2P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 280 0 1 {name=ls53 lab=n5}
+C {devices/lab_pin.sym} 3380 250 0 0 {name=ls54 lab=bank1}
+C {devices/lab_pin.sym} 3420 220 0 1 {name=ls55 lab=bb2}
+C {devices/lab_pin.sym} 3420 250 0 1 {name=ls56 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 500 0 0 {name=MS3N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 470 0 1 {name=ls57 lab=n4}
+C {devices/lab_pin.sym} 3080 500 0 0 {name=ls58 lab=bank_b2}
+C {devices/lab_pin.sym} 3120 530 0 1 {name=ls59 lab=bb3}
+C {devices/lab_pin.sym} 3120 500 0 1 {name=ls60 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 500 0 0 {name=MS3P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 530 0 1 {name=ls61 lab=n4}
+C {devices/lab_pin.sym} 3380 500 0 0 {name=ls62 lab=bank2}
+C {devices/lab_pin.sym} 3420 470 0 1 {name=ls63 lab=bb3}
+C {devices/lab_pin.sym} 3420 500 0 1 {name=ls64 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 750 0 0 {name=MS4N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 720 0 1 {name=ls65 lab=n2}
+C {devices/lab_pin.sym} 3080 750 0 0 {name=ls66 lab=bank_b3}
+C {devices/lab_pin.sym} 3120 780 0 1 {name=ls67 lab=bb4}
+C {devices/lab_pin.sym} 3120 750 0 1 {name=ls68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 750 0 0 {name=MS4P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 780 0 1 {name=ls69 lab=n2}
+C {devices/lab_pin.sym} 3380 750 0 0 {name=ls70 lab=bank3}
+C {devices/lab_pin.sym} 3420 720 0 1 {name=ls71 lab=bb4}
+C {devices/lab_pin.sym} 3420 750 0 1 {name=ls72 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 1000 0 0 {name=MS5N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 970 0 1 {name=ls73 lab=n1}
+C {devices/lab_pin.sym} 3080 1000 0 0 {name=ls74 lab=bank_b4}
+C {devices/lab_pin.sym} 3120 1030 0 1 {name=ls75 lab=bb5}
+C {devices/lab_pin.sym} 3120 1000 0 1 {name=ls76 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 1000 0 0 {name=MS5P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 1030 0 1 {name=ls77 lab=n1}
+C {devices/lab_pin.sym} 3380 1000 0 0 {name=ls78 lab=bank4}
+C {devices/lab_pin.sym} 3420 970 0 1 {name=ls79 lab=bb5}
+C {devices/lab_pin.sym} 3420 1000 0 1 {name=ls80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 1250 0 0 {name=MS6N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 1220 0 1 {name=ls81 lab=n3}
+C {devices/lab_pin.sym} 3080 1250 0 0 {name=ls82 lab=bank_b4}
+C {devices/lab_pin.sym} 3120 1280 0 1 {name=ls83 lab=bb6}
+C {devices/lab_pin.sym} 3120 1250 0 1 {name=ls84 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 1250 0 0 {name=MS6P L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 1280 0 1 {name=ls85 lab=n3}
+C {devices/lab_pin.sym} 3380 1250 0 0 {name=ls86 lab=bank4}
+C {devices/lab_pin.sym} 3420 1220 0 1 {name=ls87 lab=bb6}
+C {devices/lab_pin.sym} 3420 1250 0 1 {name=ls88 lab=vdd}
+T {minimum size: only a short when the bit is off, and little junction load on the stage} 3500 1550 0 0 0.2 0.2 {}

@@ -38,15 +38,15 @@ proc closedloop::ring_curve {settings points} {
         ".control"]
     set middle [expr {$vdd / 2}]
     foreach point $points {
-        lappend lines "alter vcontrol dc = $point" "tran 0.2n 3u" \
-            "meas tran ring_period trig v(clk_out) val=$middle rise=20 targ v(clk_out) val=$middle rise=52" \
-            "print 32/ring_period"
+        lappend lines "alter vcontrol dc = $point" "tran 0.2n 4u" \
+            "meas tran ring_period trig v(clk_out) val=$middle rise=6 targ v(clk_out) val=$middle rise=22" \
+            "print 16/ring_period"
     }
-    lappend lines ".endc" ".end"
+    lappend lines "rusage cputime" ".endc" ".end"
     set channel [open $path w]; puts $channel [join $lines \n]; close $channel
     set text [spice::run $path]
     set curve {}
-    set values [regexp -all -inline -line {^32/ring_period\s*=\s*(\S+)} $text]
+    set values [regexp -all -inline -line {^16/ring_period\s*=\s*(\S+)} $text]
     if {[llength $values] != 2 * [llength $points]} {
         error "closedloop: the ring curve gave [expr {[llength $values] / 2}] of [llength $points] frequencies"
     }
@@ -68,14 +68,14 @@ proc closedloop::vctl_for {curve frequency} {
     error "closedloop: [format %.3f [expr {$frequency / 1e6}]] MHz lies outside the ring curve"
 }
 
-# One closed-loop run from a preset vctl; returns window end times, one per SC cycle
-proc closedloop::run {settings name vctl_start windows} {
+# Write one closed-loop deck from a preset vctl and vf
+proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
     variable vf_node
     variable vctl_node
     variable vg_node
     dict with settings {}
     set path [file join $dir $name.sp]
-    set stop [expr {($windows + 4) * 16 / 28e6 + 2e-6}]
+    set stop [expr {($windows + 4) * 16 / (0.97 * $frequency) + 1.5e-6}]
     set middle [expr {$vdd / 2}]
     set vref [expr {$vdd / 2}]
     set lines [list "* closed loop from vctl $vctl_start" {*}[closedloop::preamble $settings] \
@@ -83,31 +83,38 @@ proc closedloop::run {settings name vctl_start windows} {
         "xlogic vdd 0 clk_out rst_n [closedloop::code_nodes] clk_sc clk_chop pwm_hp pwm_gp logic_rtl" \
         "xanalog vdd 0 ibias bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
         "cload clk_out 0 50f" \
-        ".ic v($vctl_node)=$vctl_start v($vf_node)=$vref v($vg_node)=$vref" \
-        ".control" "save v(clk_out) v(clk_sc) v($vf_node) v($vctl_node)" "tran 1n $stop" \
+        ".ic v($vctl_node)=$vctl_start v($vf_node)=$vf_start v($vg_node)=$vref" \
+        ".control" "set numdgt=15" "save v(clk_out) v(clk_sc) v($vf_node) v($vctl_node)" "tran 1n $stop" \
         "let count = 1" \
         "dowhile count <= $windows" \
         "meas tran cycle_start when v(clk_sc)=$middle fall=\$&count" \
         "let search = cycle_start - 6n" \
         "meas tran boundary when v(clk_out)=$middle rise=1 td=\$&search" \
-        "echo boundary \$&count \$&boundary" \
+        "meas tran control find v($vctl_node) at=\$&boundary" \
+        "let edge = boundary" \
+        "let level = control" \
+        "print edge" \
+        "print level" \
         "let count = count + 1" \
         "end" \
-        "meas tran vf_mean avg v($vf_node) from=[expr {$stop / 2}] to=$stop" \
         "meas tran vctl_end find v($vctl_node) at=$stop" \
-        ".endc" ".end"]
+        "rusage cputime" ".endc" ".end"]
     set channel [open $path w]; puts $channel [join $lines \n]; close $channel
-    puts "  run $name"
-    set text [spice::run $path]
+    return $path
+}
+
+# Window end times of a finished run, one per SC cycle, and vctl at each
+proc closedloop::boundaries {text name windows} {
     set times {}
-    foreach {_ index time} [regexp -all -inline -line {^boundary\s+(\d+)\s+(\S+)$} $text] {
-        lappend times $time
-    }
-    if {[llength $times] != $windows} {
-        error "closedloop: $name gave [llength $times] of $windows window boundaries"
+    set levels {}
+    foreach {_ time} [regexp -all -inline -line {^edge\s*=\s*(\S+)$} $text] { lappend times $time }
+    foreach {_ level} [regexp -all -inline -line {^level\s*=\s*(\S+)$} $text] { lappend levels $level }
+    if {[llength $times] != $windows || [llength $levels] != $windows} {
+        error "closedloop: $name gave [llength $times] window boundaries and [llength $levels] vctl samples of $windows"
     }
     measure::numbers "window boundaries of $name" $times $windows
-    return $times
+    measure::numbers "vctl samples of $name" $levels $windows
+    return [list $times $levels]
 }
 
 proc closedloop::code_nodes {} {
@@ -116,25 +123,69 @@ proc closedloop::code_nodes {} {
     return $nodes
 }
 
-# Frequency drift of one run after vf settles, with each modulator's residue taken out
-proc closedloop::drift {times settle code_hp code_gp} {
+# Frequency and vctl of one run after vf settles
+# Each window's frequency, and vctl at each window's end, are fitted to a line in time plus one term
+# for each chopper phase (a chopper period spans eight windows) and one for each modulator's known
+# residue. Returns the frequency, vctl and the slope of vctl, each at the middle of the fitted span.
+proc closedloop::drift {times levels settle code_hp code_gp} {
     set frequencies [measure::window_frequencies $times 16]
     set residue_hp [measure::residue $code_hp [llength $times]]
     set residue_gp [measure::residue $code_gp [llength $times]]
-    set t {}; set f {}; set rhp {}; set rgp {}
+    set t {}; set f {}; set v {}; set rhp {}; set rgp {}; set phases {}
+    set index 0
     foreach start [lrange $times 0 end-1] end [lrange $times 1 end] frequency $frequencies \
-            hp [lrange $residue_hp 0 end-1] gp [lrange $residue_gp 0 end-1] {
+            level [lrange $levels 1 end] hp [lrange $residue_hp 0 end-1] gp [lrange $residue_gp 0 end-1] {
+        incr index
         if {$start < $settle} continue
         lappend t [expr {($start + $end) / 2}]
         lappend f $frequency
+        lappend v $level
         lappend rhp $hp
         lappend rgp $gp
+        lappend phases [expr {$index % 8}]
     }
-    set regressors [list [lrepeat [llength $t] 1.0] $t]
-    foreach residue [list $rhp $rgp] {
-        if {[llength [lsort -unique $residue]] > 1} { lappend regressors $residue }
+    if {[llength $t] < 24} {
+        error "closedloop: only [llength $t] windows after [expr {$settle * 1e6}] us, too few to fit"
     }
-    lassign [measure::regress $f $regressors] intercept slope
     set middle [expr {([lindex $t 0] + [lindex $t end]) / 2}]
-    return [list [expr {$intercept + $slope * $middle}] $slope $middle]
+    set centred {}
+    foreach value $t { lappend centred [expr {$value - $middle}] }
+    set regressors [list [lrepeat [llength $t] 1.0] $centred]
+
+    # Chopper phases, each as a deviation from phase 0
+    for {set phase 1} {$phase < 8} {incr phase} {
+        set column {}
+        foreach value $phases { lappend column [expr {$value == $phase ? 1.0 : 0.0}] }
+        lappend regressors [closedloop::zero_mean $column]
+    }
+    foreach residue [list $rhp $rgp] {
+        if {[llength [lsort -unique $residue]] > 1} { lappend regressors [closedloop::zero_mean $residue] }
+    }
+    lassign [measure::regress $f $regressors] frequency
+    lassign [measure::regress $v $regressors] level slope
+    return [list $frequency $level $slope $middle]
+}
+
+# Lock and time constant from two runs either side of lock
+# The ring's gain comes from the two runs' own frequencies and control voltages, and each run's
+# restoring slope is that gain times its vctl slope. A drift of the ring at fixed vctl is common to
+# both runs and drops out of the gain.
+proc closedloop::lock {low high} {
+    lassign $low f1 v1 s1
+    lassign $high f2 v2 s2
+    measure::numbers "closed-loop runs" [list $f1 $v1 $s1 $f2 $v2 $s2] 6
+    if {$v1 == $v2} { error "closedloop: both runs sat at the same vctl, so the ring's gain is unknown" }
+    set gain [expr {($f2 - $f1) / double($v2 - $v1)}]
+    if {$gain <= 0} { error "closedloop: the frequency falls as vctl rises between the runs" }
+    lassign [measure::lock_from_slopes $f1 [expr {$gain * $s1}] $f2 [expr {$gain * $s2}]] lock tau
+    return [list $lock $tau $gain]
+}
+
+proc closedloop::zero_mean {values} {
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / [llength $values]}]
+    set result {}
+    foreach value $values { lappend result [expr {$value - $mean}] }
+    return $result
 }

@@ -9,6 +9,8 @@ namespace eval openloop {
     # clk32 cycles from reset release to past the window's start, the second fall of clk_sc
     variable lead 40
     variable vg_node xintegrator.ninv
+    # trial frequencies and vf fixed points of the last lock search
+    variable points {}
 }
 
 # Write the bench circuit for one trial frequency and one starting vf
@@ -67,7 +69,7 @@ proc openloop::deck {path settings} {
         "let difference = v(vf) - v($vg_node)" \
         "meas tran charge integ difference from=\$&window_start to=\$&window_end" \
         "meas tran vf_mean avg v(vf) from=\$&window_start to=\$&window_end" \
-        ".endc" ".end"
+        "rusage cputime" ".endc" ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -78,6 +80,8 @@ proc openloop::deck {path settings} {
 # window and the net charge into the integrator there. The lock is where that charge is zero.
 proc openloop::lock {settings guess spread} {
     variable cycles
+    variable points
+    set points {}
     set results {}
     foreach frequency [list [expr {$guess * (1 - $spread)}] [expr {$guess * (1 + $spread)}]] {
         set runs {}
@@ -94,6 +98,7 @@ proc openloop::lock {settings guess spread} {
         set charge [measure::at [dict get $first vf_start] [dict get $first charge] [dict get $second vf_start] [dict get $second charge] $fixed]
         puts [format "    %.4f MHz: vf fixed point %.6f V, net integral %.4e V s" [expr {$frequency / 1e6}] $fixed $charge]
         lappend results $frequency $charge
+        lappend points $frequency $fixed
     }
     return [measure::zero {*}$results]
 }

@@ -30,16 +30,39 @@ proc spice::logic_model {dir root} {
 
 # Run one deck in its folder and return the log, failing on any simulator error
 proc spice::run {deck} {
-    set dir [file dirname $deck]
+    return [lindex [spice::run_all [list $deck]] 0]
+}
+
+# Run several decks at once, one ngspice each, and return their logs in order
+proc spice::run_all {decks} {
+    set jobs {}
+    foreach deck $decks {
+        set dir [file dirname $deck]
+        set log [file rootname $deck].log
+        file delete $log
+        lappend jobs "(cd '$dir' && ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1) &"
+    }
+    set status [catch {exec sh -c "[join $jobs { }] wait"} message]
+    set logs {}
+    foreach deck $decks {
+        lappend logs [spice::check_log $deck]
+    }
+    if {$status} { error "spice: ngspice stopped: $message" }
+    return $logs
+}
+
+# Read a run's log, failing on any line that voids the run
+proc spice::check_log {deck} {
     set log [file rootname $deck].log
-    set status [catch {exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"} message]
-    if {![file exists $log]} { error "spice: ngspice left no log for $deck ($message)" }
+    if {![file exists $log]} { error "spice: ngspice left no log for $deck" }
     set text [read [set channel [open $log]]][close $channel]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|unable to open} $line]} {
             error "spice: $deck failed: [string trim $line]"
         }
     }
-    if {$status} { error "spice: ngspice stopped on $deck: $message" }
+    if {![regexp {Total analysis time|Simulation executed} $text] && ![regexp -nocase {transient analysis|doing analysis} $text]} {
+        error "spice: $deck ran no analysis"
+    }
     return $text
 }

@@ -1,0 +1,155 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and its fix. Its figures come from the
+schematic, in runs made by hand outside CI with the bench named, or with a short deck at the corner
+named, while the failure was chased. They are not repeated by CI.
+
+Input chopper nearly off at the slow corner
+-------------------------------------------
+
+Seen
+   With standard-Vt transmission gates at the integrator's input, the phase margin in the loop
+   configuration fell to 37 degrees at ss, 1.62 V, -40 C (``integrator_ac``).
+Cause
+   The input common mode is vdd/2, 0.81 V at that corner, so neither half of a standard-Vt gate had
+   much overdrive. The chopper's resistance formed a pole with the pair's gate capacitance.
+Fix
+   The input chopper uses low-Vt gates, W 1 um and L 0.35 um. The phase margin is 87.7 degrees at
+   that corner.
+
+Integrator offset left unchopped by the load mirror
+---------------------------------------------------
+
+Seen
+   Four mismatch samples of ``integrator_chop`` showed up to about 3 mV of residual offset.
+Cause
+   Only the input pair and the fold nodes were chopped, so the mismatch of the NMOS load mirror
+   went straight to the output.
+Fix
+   A second output chopper, NMOS only, sits at the mirror's low-impedance nodes. The residual
+   offset under mismatch is still too large (see below).
+
+Residual offset under mismatch (open)
+-------------------------------------
+
+Seen
+   Four mismatch samples of ``integrator_chop`` at tt gave residual offsets from -1588 to +381 uV,
+   against the 50 uV of the offset budget. Away from the chopper edges the virtual ground settles to
+   about 100 uV, so most of the error comes from the transients just after each edge.
+Cause
+   Not found yet. The output chopper's nodes may float during the dead time.
+Fix
+   None yet. The open-loop lock point across supply, which is the row that this offset can move,
+   stays within its limit over five mismatch samples (``lock_supply``).
+
+Ring control device out of saturation at the slow corner
+--------------------------------------------------------
+
+Seen
+   At ss the ring's frequency stopped rising with vctl above about 1.1 V.
+Cause
+   The standard-Vt diode that sums the fixed and vctl shares left too little headroom for the
+   degenerated vctl transistor.
+Fix
+   The summing diode is a low-Vt PMOS (W 2 um, L 1 um).
+
+Logic vector cut at 32 bits in co-simulation
+--------------------------------------------
+
+Seen
+   A co-simulation wrapper with one 34-bit input vector left the logic's outputs unchanged, with no
+   message from ngspice.
+Cause
+   ngspice's Icarus interface handles at most 32 bits on one port.
+Fix
+   The logic module itself is the co-simulation top, with its own ports, which keep their order.
+
+Closed-loop frequency wrong at a loose tolerance
+------------------------------------------------
+
+Seen
+   A closed-loop run at reltol 1e-3 gave window frequencies scattered by 3000 ppm and 3000 ppm above
+   the same run at 1e-4.
+Cause
+   The ring's edge times are only as good as the simulator's tolerance, and a window of 16 cycles
+   needs them to a few picoseconds.
+Fix
+   The loop benches keep reltol at 1e-4. A run at 1e-5 was started as a check (see ``doc/loop.rst``).
+
+Window edges rounded to six digits
+----------------------------------
+
+Seen
+   The first closed-loop runs gave pairs of identical window frequencies.
+Cause
+   ngspice's ``echo`` prints a vector to six significant digits, so edge times near 5 us were rounded
+   to 10 ps.
+Fix
+   The bench prints each edge with ``print`` at 15 digits.
+
+Capacitor switch too weak at the slow corner
+--------------------------------------------
+
+Seen
+   At ss, 1.62 V, -40 C with codes 32768 and 20480, the open-loop lock point came out at 31.7 MHz,
+   5% above typical, where the passives' corner alone should have lowered it by about 20%.
+Cause
+   The transmission gates that move the 0.5 pF capacitor were standard-Vt devices (W 1 and 2 um).
+   At vf = 0.81 V and -40 C both halves had little overdrive, and the gate measured 292 kohm, so the
+   capacitor settled to only about 80% in its 245 ns phase. An incomplete packet raises the lock.
+Fix
+   Low-Vt devices, the NMOS W 1 um at L 0.15 um and the PMOS W 2 um at L 0.35 um (the low-Vt PMOS
+   model's least length). The gate measures 15 kohm at that corner and 2.6 kohm at tt.
+
+Switch leakage into vf at ff, 85 C (partly open)
+------------------------------------------------
+
+Seen
+   At ff, 1.98 V, 85 C the open-loop runs showed vf climbing by 20 mV in 8 us at a trial frequency
+   below lock, and no lock could be found.
+Cause
+   Two off PMOS devices leaked into vf. A low-Vt PMOS in the capacitor switch leaked about 50 nA
+   per 2 um, and the 30 um PMOS switch of R_gp, at L 0.15 um, leaks about 8 nA per um through R_gp.
+   Both are short-channel leakage with about 1 V across the device.
+Fix
+   The capacitor switch's PMOS is a standard-Vt device of least width at L 0.3 um (a few pA off at
+   that corner), with a low-Vt NMOS (W 0.5 um, L 0.5 um) doing the work at the slow corner.
+Attempt left out
+   The R_gp switch was made 60 um at L 0.3 um, with the driver's last stages doubled, which cut its
+   leakage to picoamperes at the same Ron. The open-loop lock then moved by 3021 ppm from 1.62 to
+   1.98 V at tt without mismatch, against 603 ppm with the 30 um switch and the same capacitor
+   switch (hand runs of ``benches/lock_supply.tcl``). The cause was not isolated. The larger switch
+   moves about twice the junction and overlap charge through R_gp at every pulse, which is the likely
+   path. The 30 um switch at
+   L 0.15 um stays, and its leakage at ff, 85 C stays open in ``signoff/pending``.
+
+Floating bank capacitors drift the ring
+---------------------------------------
+
+Seen
+   In closed-loop runs both presets drifted up in frequency while vctl stayed within 0.2 mV, so the
+   two restoring slopes put the lock 1.4% too high and, at ss, the time constant at 16 ms. The ring
+   alone at fixed vctl moved by 1200 ppm in its first 10 us.
+Cause
+   A bank capacitor whose bit was off had its lower plate floating on the switch's junction. The
+   stage swing pumped that node through the junction diode, from 0.55 V to 0.65 V over 40 us, and the
+   capacitance the stage saw changed with it.
+Fix
+   An off bit now shorts its capacitor to its own stage node through a minimum transmission gate,
+   with an inverter per bit for the gate's complement, so no plate floats. The lower plate nodes stay
+   within 10 mV of the stage's mean. The off capacitors' bottom-plate parasitics now load the stages,
+   so the ring runs about 14% slower at the same vctl and bank code, and the trim picks the bank anew.
+
+Restoring slope confounded by the ring's own drift
+--------------------------------------------------
+
+Seen
+   The same runs: a drift of the ring at fixed vctl, common to both presets, entered the frequency
+   slopes and moved the lock found from them by the drift times the time constant.
+Cause
+   A frequency slope holds every cause of frequency change, not only the loop's correction.
+Fix
+   Each run's restoring slope is now the ring's gain times the slope of vctl, which moves only
+   through the integrator. The gain comes from the two runs' own frequencies and control voltages,
+   so a common drift cancels. Window frequencies still give each run's frequency level.

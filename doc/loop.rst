@@ -1,0 +1,60 @@
+Measuring the loop on transistors
+=================================
+
+A locked loop with a 1 ms time constant takes milliseconds to settle, far longer than a transistor
+run can afford. The benches therefore measure the loop's lock point in two short ways, open loop and
+closed loop, and both are product code with their own tests (``tests/test_measure.tcl`` and
+``tests/test_closedloop.tcl``).
+
+Open-loop lock point
+--------------------
+
+``scripts/openloop.tcl`` clocks the divider, the integrator, both non-overlap generators, the switch
+drivers and the RTL logic (in d_cosim) from a bench clock at a trial frequency. The resistors conduct
+for fixed pulse widths, because the codes are multiples of 4096. One run covers a window of 16 SC
+cycles, two whole chopper periods, that starts at the second fall of clk_sc after reset.
+
+vf settles with a time constant of about 10 us, longer than the 8 us window, so the bench never
+waits for it. Each trial frequency runs twice, from starting values of vf 4 mV either side of vdd/2.
+The value of vf at the end of the window is an affine function of its value at the start, so the two
+runs give the fixed point of vf over the window, where vf repeats, and the integral of
+vf minus the integrator's virtual ground at that fixed point. That integral is the net charge into
+C_int times R_in. The lock is the frequency at which it is zero, interpolated between two trial
+frequencies. A first pair of trial frequencies 0.5% either side of an estimate is followed by a
+second pair 0.15% either side of the first result.
+
+Closed-loop lock point and time constant
+----------------------------------------
+
+``benches/loop.tcl`` runs the whole circuit (``nosto_analog`` with the RTL logic) twice, with vctl
+preset 0.5% either side of the open-loop lock and vf preset to its open-loop fixed point at that
+frequency. The boundaries of the SC cycles are the ring's rising edges that start each cycle, found
+from the falling edges of clk_sc and printed to 15 digits. Each window's frequency is 16 cycles over
+its length.
+
+The windows after the first 20 us are fitted to a straight line in time, with seven more terms for
+the chopper's phase (a chopper period spans eight windows) and one for each modulator's running
+residue, computed from the code by the same first-order accumulator as the RTL. vctl, sampled at the
+end of each window, is fitted the same way. Each run gives its frequency, its vctl and the slope of
+vctl at the middle of the fit.
+
+The ring's gain is the difference of the two frequencies over the difference of the two control
+voltages. Each run's restoring slope is that gain times its vctl slope, because vctl moves only
+through the integrator. The lock and the time constant follow from the two restoring slopes, since
+each is the run's distance from lock divided by the time constant. A drift of the ring at fixed vctl
+is common to both runs, so it drops out of the gain and does not bias the slopes. The test
+``tests/test_closedloop.tcl`` plants such a drift and checks that the lock and the time constant
+hold.
+
+The window frequencies carry about 400 ppm of numerical scatter each at reltol 1e-4 and a 1 ns
+step ceiling, so a frequency slope over 30 us would be too noisy to use. Their mean over about 60
+windows is good to about 50 ppm.
+
+Simulator accuracy
+------------------
+
+Both methods need the simulator's tolerance at reltol 1e-4. A closed-loop run of eight windows at
+reltol 1e-3 gave window frequencies 3000 ppm off and scattered by as much again. The same run at
+reltol 1e-5 gave window frequencies 64 to 116 ppm below those at 1e-4, so the closed-loop figures
+carry a numerical uncertainty of about 100 ppm. Those three runs were made by hand at tt, from vctl
+0.88 V with codes 32768 and 20480 and bank 16, and are not part of CI.

@@ -1,0 +1,62 @@
+# Closed-loop measurement tests
+
+source [file join $root scripts closedloop.tcl]
+
+# Build one synthetic run around a 32 MHz lock with tau 1 ms and K 50 MHz/V
+# vctl approaches its lock value exponentially; the ring adds a drift of its own at fixed vctl,
+# and the chopper adds a pattern to both frequency and vctl.
+proc synthetic_run {offset drift count} {
+    set lock 32e6
+    set gain 50e6
+    set tau 1e-3
+    set pattern {0 900 -400 300 -1200 500 100 -200}
+    set t 1e-6
+    set times [list $t]
+    set levels [list 0.9]
+    for {set k 1} {$k < $count} {incr k} {
+        set middle [expr {$t + 8.0 / $lock}]
+        set distance [expr {$offset * exp(-$middle / $tau)}]
+        set frequency [expr {$lock + $distance + $drift * $middle + [lindex $pattern [expr {$k % 8}]]}]
+        set t [expr {$t + 16.0 / $frequency}]
+        lappend times $t
+        set end [expr {$offset * exp(-$t / $tau)}]
+        lappend levels [expr {0.9 + $end / $gain + 2e-5 * [lindex $pattern [expr {$k % 8}]] / 1200}]
+    }
+    return [list $times $levels]
+}
+
+# One run's fit: vctl slope is -distance / (gain tau)
+lassign [synthetic_run 160e3 0 120] times levels
+lassign [closedloop::drift $times $levels 10e-6 32768 20480] frequency level slope middle
+set distance [expr {160e3 * exp(-$middle / 1e-3)}]
+check_near "drift gives the frequency at the middle" $frequency [expr {32e6 + $distance}] 40
+check_near "drift gives the vctl slope with its sign" $slope [expr {-$distance / 50e6 / 1e-3}] 0.05
+check_error "drift needs enough windows after settling" {closedloop::drift $times $levels 60e-6 32768 20480} "*too few*"
+
+# Lock and time constant, with and without a drift of the ring at fixed vctl
+foreach drift {0 300e6} name {"no ring drift" "a ring drift of 300 MHz/s"} {
+    set low [closedloop::drift {*}[synthetic_run -160e3 $drift 120] 10e-6 32768 20480]
+    set high [closedloop::drift {*}[synthetic_run 190e3 $drift 120] 10e-6 32768 20480]
+    lassign [closedloop::lock $low $high] lock tau gain
+    check_near "lock with $name" $lock [expr {32e6 + $drift * [lindex $low 3]}] 300
+    check_near "time constant with $name" $tau 1e-3 0.03e-3
+    check_near "ring gain with $name" $gain 50e6 1e6
+}
+set low [closedloop::drift {*}[synthetic_run -160e3 0 120] 10e-6 32768 20480]
+set high [closedloop::drift {*}[synthetic_run 190e3 0 120] 10e-6 32768 20480]
+lassign [closedloop::lock $high $low] lock
+check_near "lock with the runs in the other order" $lock 32e6 300
+check_error "lock refuses runs at one vctl" {closedloop::lock {32e6 0.9 1.0} {32.1e6 0.9 -1.0}} "*same vctl*"
+check_error "lock refuses a garbled run" {closedloop::lock {32e6 0.9 abc} {32.1e6 0.91 -1.0}} "*not a number*"
+
+# Boundaries read from a log, and a short log fails
+set log "edge = 1.0e-06\nlevel = 0.9\nedge = 1.5e-06\nlevel = 0.9001\n"
+lassign [closedloop::boundaries $log test 2] times levels
+check "boundaries read edges and levels" {$times eq {1.0e-06 1.5e-06} && $levels eq {0.9 0.9001}}
+check_error "boundaries refuse a short log" {closedloop::boundaries $log test 3} "*gave 2 window boundaries*"
+
+# vctl interpolation on a ring curve, rising and out of range
+set curve {0.2 20e6 0.9 32e6 1.6 60e6}
+check_near "vctl for 32 MHz" [closedloop::vctl_for $curve 32e6] 0.9 1e-9
+check_near "vctl between points" [closedloop::vctl_for $curve 46e6] 1.25 1e-9
+check_error "vctl outside the curve fails" {closedloop::vctl_for $curve 70e6} "*outside the ring curve*"
