@@ -99,8 +99,23 @@ Cause
    At vf = 0.81 V and -40 C both halves had little overdrive, and the gate measured 292 kohm, so the
    capacitor settled to only about 80% in its 245 ns phase. An incomplete packet raises the lock.
 Fix
-   Low-Vt devices, the NMOS W 1 um at L 0.15 um and the PMOS W 2 um at L 0.35 um (the low-Vt PMOS
-   model's least length). The gate measures 15 kohm at that corner and 2.6 kohm at tt.
+   The NMOS is a low-Vt device (W 0.5 um, L 0.5 um), which measures 35 kohm at that corner, so the
+   capacitor settles to about 1e-5 in its phase. The PMOS stays standard-Vt (see the next two
+   entries).
+
+Capacitor switch injection across supply
+----------------------------------------
+
+Seen
+   With the capacitor switches at W 1 um (low-Vt NMOS, L 0.5 um) and W 2 um (PMOS, L 0.3 um), the
+   open-loop lock moved by 603 ppm from 1.62 to 1.98 V at tt without mismatch (a hand run of
+   ``benches/lock_supply.tcl``).
+Cause
+   The PMOS of the charging switch leaves part of its channel charge on the capacitor when it opens,
+   and that charge grows with the overdrive, faster than the packet grows with the supply.
+Fix
+   Both devices at the least useful size, the NMOS W 0.5 um and the PMOS W 0.42 um. The same hand run
+   gives 244 ppm.
 
 Switch leakage into vf at ff, 85 C (partly open)
 ------------------------------------------------
@@ -117,12 +132,12 @@ Fix
    that corner), with a low-Vt NMOS (W 0.5 um, L 0.5 um) doing the work at the slow corner.
 Attempt left out
    The R_gp switch was made 60 um at L 0.3 um, with the driver's last stages doubled, which cut its
-   leakage to picoamperes at the same Ron. The open-loop lock then moved by 3021 ppm from 1.62 to
-   1.98 V at tt without mismatch, against 603 ppm with the 30 um switch and the same capacitor
-   switch (hand runs of ``benches/lock_supply.tcl``). The cause was not isolated. The larger switch
-   moves about twice the junction and overlap charge through R_gp at every pulse, which is the likely
-   path. The 30 um switch at
-   L 0.15 um stays, and its leakage at ff, 85 C stays open in ``signoff/pending``.
+   leakage to picoamperes at the same Ron. With it, and the first standard-Vt capacitor switch, the
+   open-loop lock moved by 3021 ppm from 1.62 to 1.98 V at tt without mismatch. The 30 um switch
+   with the larger low-Vt capacitor switch gave 603 ppm (hand runs of ``benches/lock_supply.tcl``).
+   The cause was not isolated. The larger switch moves about twice the junction and overlap charge
+   through R_gp at every pulse, which is the likely path. The 30 um switch at L 0.15 um stays, and
+   its leakage at ff, 85 C stays open in ``signoff/pending``.
 
 Floating bank capacitors drift the ring
 ---------------------------------------
