@@ -151,12 +151,10 @@ if {$logic_test::icarus && [auto_execok ngspice] eq ""} {
     } else {
         set deck_dir [file join $logic_test::work cosim]
         file mkdir $deck_dir
-        set handle [open benches/logic_rtl.spice]
-        set subckt [string map [list {$ROOT} [pwd]] [read $handle]]
-        close $handle
-        set handle [open [file join $deck_dir logic_rtl.spice] w]
-        puts -nonewline $handle $subckt
-        close $handle
+        # Link the compiled RTL under a lower-case local name, because ngspice lowers the case of
+        # sim_args and then hangs on a path that has capitals.
+        source [file join [pwd] scripts spice.tcl]
+        spice::logic_model $deck_dir [pwd]
         file copy -force tests/cases/logic_cosim.spice [file join $deck_dir logic_cosim.spice]
 
         puts "  co-simulating in ngspice"
