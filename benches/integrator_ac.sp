@@ -81,5 +81,6 @@ let unity_gain_mhz = unity_gain_hz/1e6
 echo "dc_gain_db = $&dc_gain_db"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
+rusage time
 .endc
 .end

@@ -58,7 +58,7 @@ proc simulate {tag pairs stop} {
             "print frequency$index drift$index idd$index"
     }
     lappend lines ".save [join $saves]" ".control" "let half_supply = [expr {$::vdd / 2.0}]" \
-        "tran 0.1n $stop" {*}$control "rusage cputime" ".endc" ".end"
+        "tran 0.1n $stop" {*}$control "rusage time" ".endc" ".end"
     set handle [open $deck w]
     puts $handle [join $lines \n]
     close $handle

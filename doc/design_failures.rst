@@ -168,3 +168,15 @@ Fix
    Each run's restoring slope is now the ring's gain times the slope of vctl, which moves only
    through the integrator. The gain comes from the two runs' own frequencies and control voltages,
    so a common drift cancels. Window frequencies still give each run's frequency level.
+
+Co-simulation hangs in a folder with capitals
+---------------------------------------------
+
+Seen
+   The first CI run on a fresh clone stopped in the logic's co-simulation test and never finished.
+Cause
+   ngspice lowers the case of the d_cosim model's sim_args, so an absolute path with capitals
+   names a file that does not exist, and the Icarus shim then waits for ever.
+Fix
+   Every deck that co-simulates the RTL links the compiled file into its own run folder under a
+   lower-case name (``spice::logic_model``) and names it by that relative path.

@@ -22,7 +22,8 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - R_gp sources into vf while R_hp sinks, so the drifts subtract. First order cancels at
        D_gp/R_gp = 0.55 D_hp/R_hp. A bow of about 8000 ppm remains after a linear trim.
      - ``make branches``: each branch's open-loop lock point at -40, 27 and 85 C, with the fitted
-       coefficients and the predicted best-trim deviation.
+       coefficients and the predicted best-trim deviation, recorded in ``doc/branches.rst`` (18423
+       ppm predicted, so the deviation rows are far from met).
    * - R2
      - A 1-bit first-order modulator near 1/2, 1/3 or 2/5 of full scale leaves a slow residue of up
        to half a packet, about 1000 ppm in 32 us windows.
@@ -43,8 +44,8 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - serious
      - Exactly one pulse per cycle with n from 2 to 14, resistor switches at the rail ends with no
        dead time, driven from clk32 flip-flops through matched buffers.
-     - ``lock_supply`` bench at fixed pulse widths with the drivers in place. The runs at two
-       further pulse-width pairs and fully on: *not built yet*.
+     - ``lock_supply`` bench at fixed pulse widths with the drivers in place. ``make selections``
+       at two further pulse-width pairs and fully on, recorded in ``doc/selections.rst``.
    * - R5
      - A plainly starved ring gives K_vco of 84 to 170 MHz/V, so the loop time constant falls
        below 0.4 ms, or a large floor current stops the ring from tuning 25% down.

@@ -42,7 +42,7 @@ proc closedloop::ring_curve {settings points} {
             "meas tran ring_period trig v(clk_out) val=$middle rise=6 targ v(clk_out) val=$middle rise=22" \
             "print 16/ring_period"
     }
-    lappend lines "rusage cputime" ".endc" ".end"
+    lappend lines "rusage time" ".endc" ".end"
     set channel [open $path w]; puts $channel [join $lines \n]; close $channel
     set text [spice::run $path]
     set curve {}
@@ -98,7 +98,7 @@ proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
         "let count = count + 1" \
         "end" \
         "meas tran vctl_end find v($vctl_node) at=$stop" \
-        "rusage cputime" ".endc" ".end"]
+        "rusage time" ".endc" ".end"]
     set channel [open $path w]; puts $channel [join $lines \n]; close $channel
     return $path
 }

@@ -1,6 +1,6 @@
 # CPU time of each bench in a signoff run
 
-# Sum ngspice's own time lines over every log of each run folder
+# Sum ngspice's analysis time over every log of each run folder
 proc cpu_seconds {folder} {
     set total 0.0
     set found 0
@@ -8,7 +8,7 @@ proc cpu_seconds {folder} {
         set channel [open $log]
         set text [read $channel]
         close $channel
-        foreach {_ seconds} [regexp -all -inline {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text] {
+        foreach {_ seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
             set total [expr {$total + $seconds}]
             incr found
         }

@@ -69,7 +69,7 @@ proc openloop::deck {path settings} {
         "let difference = v(vf) - v($vg_node)" \
         "meas tran charge integ difference from=\$&window_start to=\$&window_end" \
         "meas tran vf_mean avg v(vf) from=\$&window_start to=\$&window_end" \
-        "rusage cputime" ".endc" ".end"
+        "rusage time" ".endc" ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel

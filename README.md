@@ -31,11 +31,36 @@ in every 2 MHz cycle.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), on
-the kit's tt, ss and ff corners as `signoff/nosto.limits.toml` defines them. The run that made it is
-named in the last column.
+Every figure below comes from the schematic with estimated wire loads, because no block is drawn
+yet. The corners are those of `signoff/nosto.limits.toml`: tt at 1.80 V and 27 C, ss at 1.62 V and
+-40 C with passives high, ff at 1.98 V and 85 C with passives low.
 
-RESULTS_TABLE
+| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | status |
+|---|---|---|---|---|---|
+| integrator DC gain | at least 80 dB | 109.5 | 107.5 | 110.2 | met, schematic |
+| integrator phase margin in its loop | at least 55 deg | 79.0 | 87.7 | 71.1 | met, schematic |
+| open-loop lock shift, 1.62 to 1.98 V, 27 C, five mismatch samples | at most 1000 ppm | 275 to 1754 | | | unmet, schematic |
+| ring tuning below 32 MHz, bank centred | at least 25% | 70.5 | 58.1 | 77.0 | met, schematic |
+| ring tuning above 32 MHz, bank centred | at least 25% | 101.2 | 91.8 | 109.0 | met, schematic |
+| closed-loop lock against 32 MHz, production trim | at most 1000 ppm | 895 | | | met, schematic |
+| closed-loop time constant | 0.4 to 1.6 ms | 1.57 | 2.08 | 0.94 | unmet at ss, schematic |
+| supply ramp to a running SC clock | at most 5 us | 3.60 | 5.01 | 2.97 | unmet at ss, schematic |
+| supply current with logic and bias | at most 100 uA | 30.9 | | | met, schematic |
+| outputs unknown after reset | 0 | 0 | | | met, RTL in Icarus |
+| deviation after trim, -40 to 85 C | at most 4000 ppm | | | | model not built |
+| settling from 1% | at most 500 ppm | | | | model not built |
+| model against transistors | at most 500 ppm | | | | model not built |
+| logic bench, setup and hold slack, routing | | | | | not built |
+
+All figures are from the `signoff run signoff/nosto.toml` inside `.ci/run`, on a clean clone of
+this release, and come from schematics with estimated wire loads. The lock shift row runs at tt only,
+over five fixed-seed mismatch samples. The closed-loop lock is measured from two runs preset 0.5%
+either side of lock (`doc/loop.rst`), and carries a numerical uncertainty of about 100 ppm.
+
+Runs made by hand outside CI, on the same schematics, are recorded in `doc/branches.rst` (each
+resistor branch against temperature, which predicts 18423 ppm after the best two-point trim) and
+`doc/selections.rst` (the lock across supply at other pulse widths). `doc/cpu_time.rst` gives the
+CPU time of each bench in the CI run.
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its
 reason. That list is printed at the end of every CI run.
