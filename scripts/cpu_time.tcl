@@ -28,7 +28,7 @@ foreach bench [lsort [glob -nocomplain -type d -directory [file join $root spec]
         if {[catch {cpu_seconds $run} seconds]} {
             puts [format "%-16s %-40s %10s" [file tail $bench] [file tail $run] "no record"]
         } else {
-            puts [format "%-16s %-40s %10.0f" [file tail $bench] [file tail $run] $seconds]
+            puts [format "%-16s %-40s %10.1f" [file tail $bench] [file tail $run] $seconds]
         }
     }
 }

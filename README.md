@@ -102,6 +102,7 @@ You need ngspice, xschem, Icarus Verilog, Yosys, tclsh with tcllib, the SKY130 k
 | `make test` | runs the project's own tests; the last line is `N passed, N failed` |
 | `make trim` | searches the production trim on transistors and writes `trim/production.txt` |
 | `make branches` | the open-loop lock of each resistor branch at -40, 27 and 85 C |
+| `make selections` | the open-loop lock across supply at two more pulse-width pairs and fully on |
 | `signoff run signoff/nosto.toml` | the sign-off, as CI runs it |
 | `.ci/run` | the whole CI |
 
