@@ -58,7 +58,7 @@ proc openloop::deck {path settings} {
         "cring vctl 0 20f" \
         ".ic v(vf)=$vf_start v(vctl)=[expr {$vdd / 2}]"
 
-    # measure over whole windows from the first SC cycle after the lead
+    # measure over whole windows from the second SC cycle after reset
     set middle [expr {$vdd / 2}]
     lappend lines ".control" \
         "tran 1n $stop" \
