@@ -83,9 +83,9 @@ the specification's limits, copied unchanged into `signoff/nosto.limits.toml`. O
 | bank[4:0] | input | ring capacitor bank, static, from the production trim |
 | clk_out | output | 32 MHz, drives up to 50 fF |
 
-Hold rst_n low while the supply ramps, then release it. Reset holds both resistor branches off and
-keeps the switched capacitor off the filter node, so a reset during operation leaves the control
-voltage where it was.
+Hold rst_n low while the supply ramps, then release it, because the logic's registers start unknown.
+Reset holds both resistor branches off and keeps the switched capacitor off the filter node. A reset
+during operation has not been simulated yet.
 
 The production trim is in `trim/production.txt`, written by `make trim`. It measures the open-loop
 lock point on transistors at tt at 25 and 85 C for three code pairs each and solves for 32 MHz at
@@ -116,7 +116,7 @@ The test command is `make test`.
 | `spice/` | hand-written SPICE above the leaves: f2v, integrator, nosto_analog |
 | `rtl/` | the logic in SystemVerilog, its testbenches and synthesis script |
 | `benches/` | ngspice decks and Tcl command benches |
-| `scripts/` | measurement code used by the benches, each part tested in `tests/` |
+| `scripts/` | measurement code used by the benches, tested in `tests/`, and the CPU time report |
 | `trim/` | the production trim, generated |
 | `doc/` | design review, design failures, loop measurement notes, CPU time |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
