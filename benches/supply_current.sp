@@ -32,5 +32,5 @@ cload clk_out 0 50f
 * average over one chopper period, 128 clk32 cycles
 .meas tran idd avg i(vsupply) from=1.6u to=5.6u
 .meas tran idd_ua param='-idd*1e6'
-.meas tran clock_periods trig v(clk_out) val={vdd/2} rise=50 targ v(clk_out) val={vdd/2} rise=178
+.meas tran clock_periods trig v(clk_out) val={vdd/2} rise=20 targ v(clk_out) val={vdd/2} rise=148
 .end

@@ -180,3 +180,19 @@ Cause
 Fix
    Every deck that co-simulates the RTL links the compiled file into its own run folder under a
    lower-case name (``spice::logic_model``) and names it by that relative path.
+
+Simulator errors passed unseen by the command benches
+------------------------------------------------------
+
+Seen
+   Reading every log of a CI run turned up a failed ``vctl_end`` measure in three closed-loop runs
+   and a failed ``clock_periods`` measure in ``supply_current``, none of which stopped its bench.
+Cause
+   The log check in ``scripts/spice.tcl`` used ``\b`` for a word boundary, which in Tcl is a
+   backspace, so no line starting with ``Error`` ever matched. It also had no rule for a failed
+   measure, which ngspice reports and then leaves at its old value. Neither failed measure fed a
+   figure.
+Fix
+   The check uses ``\y`` and fails a run on any failed measure, with tests on logs kept in
+   ``tests/cases``. The closed-loop deck no longer measures vctl at the very end of the run, and the
+   supply-current deck counts its 128 clock periods from the 20th edge, inside the run.

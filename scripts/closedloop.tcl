@@ -97,7 +97,6 @@ proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
         "print level" \
         "let count = count + 1" \
         "end" \
-        "meas tran vctl_end find v($vctl_node) at=$stop" \
         "rusage time" ".endc" ".end"]
     set channel [open $path w]; puts $channel [join $lines \n]; close $channel
     return $path

@@ -57,8 +57,13 @@ proc spice::check_log {deck} {
     if {![file exists $log]} { error "spice: ngspice left no log for $deck" }
     set text [read [set channel [open $log]]][close $channel]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|unable to open} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|unable to open} $line]} {
             error "spice: $deck failed: [string trim $line]"
+        }
+
+        # A failed measure keeps its old value, so any later print of it would be stale
+        if {[regexp -nocase {^\s*\.?meas(ure)?\s.*failed!?\s*$} $line]} {
+            error "spice: a measure failed in $deck: [string trim $line]"
         }
     }
     if {![regexp {Total analysis time|Simulation executed} $text] && ![regexp -nocase {transient analysis|doing analysis} $text]} {
