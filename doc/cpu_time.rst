@@ -8,32 +8,32 @@ ngspice's netlist loading and the time of the Tcl scripts and of Icarus, so the 
 somewhat higher. The ``loop`` bench runs its two closed-loop simulations at once, so its wall time
 is about half its CPU time. ``logic_reset`` runs Icarus alone and has no ngspice record.
 
-The spec check took 1387 s of wall time in that run, and the whole of ``.ci/run`` about
-24 minutes.
+The spec check took 1516 s of wall time in that run, and the whole of ``.ci/run`` about
+26 minutes, with a copy of the shared lock beside the clone.
 
 ::
 
    bench            run                                           CPU s
    integrator_ac    ff_1v98_85                                      0.3
-   integrator_ac    ss_1v62_m40                                     0.4
-   integrator_ac    tt_1v80_27                                      0.3
-   lock_supply      tt_1v80_27_temp_27_sample_1                   384.2
-   lock_supply      tt_1v80_27_temp_27_sample_2                   383.6
-   lock_supply      tt_1v80_27_temp_27_sample_3                   389.7
-   lock_supply      tt_1v80_27_temp_27_sample_4                   382.4
-   lock_supply      tt_1v80_27_temp_27_sample_5                   386.5
+   integrator_ac    ss_1v62_m40                                     0.3
+   integrator_ac    tt_1v80_27                                      0.4
+   lock_supply      tt_1v80_27_temp_27_sample_1                   431.5
+   lock_supply      tt_1v80_27_temp_27_sample_2                   437.6
+   lock_supply      tt_1v80_27_temp_27_sample_3                   431.8
+   lock_supply      tt_1v80_27_temp_27_sample_4                   424.7
+   lock_supply      tt_1v80_27_temp_27_sample_5                   428.7
    logic_reset      tt_1v80_27                                no record
-   loop             ff_1v98_85                                   1484.9
-   loop             ss_1v62_m40                                  1404.8
-   loop             tt_1v80_27                                   1315.9
-   ring_tuning      ff_1v98_85                                    140.7
-   ring_tuning      ss_1v62_m40                                   133.2
-   ring_tuning      tt_1v80_27                                    126.2
-   startup          ff_1v98_85                                     91.4
-   startup          ss_1v62_m40                                    75.5
-   startup          tt_1v80_27                                     88.2
-   supply_current   tt_1v80_27                                    985.5
+   loop             ff_1v98_85                                   1824.5
+   loop             ss_1v62_m40                                  1693.6
+   loop             tt_1v80_27                                   1486.7
+   ring_tuning      ff_1v98_85                                    153.3
+   ring_tuning      ss_1v62_m40                                   141.2
+   ring_tuning      tt_1v80_27                                    137.2
+   startup          ff_1v98_85                                     86.9
+   startup          ss_1v62_m40                                    70.5
+   startup          tt_1v80_27                                     81.0
+   supply_current   tt_1v80_27                                   1069.0
 
-The plan's first estimate of about 160 CPU minutes is close: the benches above add up to about 130
+The plan's first estimate of about 160 CPU minutes is close: the benches above add up to about 150
 CPU minutes. The closed loop costs about 10 s of CPU per simulated microsecond at reltol 1e-4, so one
-loop bench takes about 23 minutes of CPU.
+loop bench takes 25 to 30 minutes of CPU.
