@@ -12,10 +12,10 @@ proc trimfile::read {path} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> key value] || ![string is integer -strict $value]} {
-            error "trim: $path has a line that is not KEY = INTEGER: $line"
+        if {![regexp {^(\w+)\s*=\s*([0-9]+)$} $line -> key value]} {
+            error "trim: $path has a line that is not KEY = DECIMAL: $line"
         }
-        dict set result $key $value
+        dict set result $key [scan $value %d]
     }
     foreach {key low high} {code_hp 8192 57344 code_gp 8192 57344 bank 0 31} {
         if {![dict exists $result $key]} { error "trim: $path has no $key" }
