@@ -29,7 +29,7 @@ cload clk_out 0 50f
 .option klu
 .tran 1n 5.6u
 
-* average over one chopper period, 128 clk32 cycles
+* average over 4 us, one chopper period only at 32 MHz (about 108 clk32 cycles with bank 16)
 .meas tran idd avg i(vsupply) from=1.6u to=5.6u
 .meas tran idd_ua param='-idd*1e6'
 .meas tran clock_periods trig v(clk_out) val={vdd/2} rise=20 targ v(clk_out) val={vdd/2} rise=148

@@ -196,3 +196,39 @@ Fix
    The check uses ``\y`` and fails a run on any failed measure, with tests on logs kept in
    ``tests/cases``. The closed-loop deck no longer measures vctl at the very end of the run, and the
    supply-current deck counts its 128 clock periods from the 20th edge, inside the run.
+
+Loop time constant too long at the slow corner (open)
+-----------------------------------------------------
+
+Seen
+   ``loop`` at ss, 1.62 V, -40 C gives a time constant of 2.08 ms against at most 1.6 ms (CI run).
+Cause
+   With the production bank (13) the ring locks near vctl 1.17 V at that corner, where its gain is
+   28.6 MHz/V instead of about 50, and R_in C_int is 358 us there against 298 us at tt.
+Fix
+   None yet. A flatter ring gain over vctl, or a bank that follows the corner, would shorten it.
+
+Start-up too slow at the slow corner (open)
+-------------------------------------------
+
+Seen
+   ``startup`` at ss gives 5.01 us against at most 5 us (CI run), with bank 16 and codes 32768 and
+   20480 from the bench's tie-offs.
+Cause
+   vctl is near 0.34 V when reset is released, so the ring starts at about 7 MHz at that corner and
+   needs 34 cycles to the second dump phase.
+Fix
+   None yet. The integrator must bring vctl near vref at power-up.
+
+Command benches blind to a crashed ngspice
+------------------------------------------
+
+Seen
+   A read of ``scripts/spice.tcl`` found that two closed-loop runs started together were waited for
+   with the shell's ``wait``, which returns 0 whatever ngspice returned.
+Cause
+   A crash after the log's first analysis line would have passed the log check, and only a missing
+   figure further on would have stopped the bench.
+Fix
+   Each run writes ngspice's exit code beside its log, and any code other than 0 fails the bench. A
+   test runs a deck that exits with code 3.

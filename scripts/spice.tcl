@@ -39,13 +39,19 @@ proc spice::run_all {decks} {
     foreach deck $decks {
         set dir [file dirname $deck]
         set log [file rootname $deck].log
-        file delete $log
-        lappend jobs "(cd '$dir' && ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1) &"
+        file delete $log $log.status
+        lappend jobs "(cd '$dir' && ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1; echo \$? > '[file tail $log].status') &"
     }
     set status [catch {exec sh -c "[join $jobs { }] wait"} message]
     set logs {}
     foreach deck $decks {
         lappend logs [spice::check_log $deck]
+
+        # Keep ngspice's own exit code, which the shell's wait does not pass on
+        set code [file rootname $deck].log.status
+        if {![file exists $code]} { error "spice: ngspice left no exit code for $deck" }
+        set value [string trim [read [set channel [open $code]]][close $channel]]
+        if {$value ne "0"} { error "spice: ngspice exited with $value on $deck" }
     }
     if {$status} { error "spice: ngspice stopped: $message" }
     return $logs

@@ -9,3 +9,9 @@ check_error "a failed measure fails the run" {spice::check_log [file join $cases
 check_error "an error line fails the run" {spice::check_log [file join $cases spice_error.sp]} "*unknown subckt*"
 check_error "a log with no analysis fails" {spice::check_log [file join $cases spice_idle.sp]} "*ran no analysis*"
 check_error "a missing log fails" {spice::check_log [file join $cases spice_absent.sp]} "*left no log*"
+
+# A run whose ngspice exits non-zero fails even with a clean log
+set scratch [file join $root build tests spice]
+file mkdir $scratch
+file copy -force [file join $cases spice_exit_code.sp] $scratch
+check_error "a non-zero exit of ngspice fails the run" {spice::run [file join $scratch spice_exit_code.sp]} "*exited with 3*"
