@@ -7,9 +7,9 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test trim branches selections clean
+.PHONY: all netlists layout plots rtl test trim branches selections clean
 
-all: netlists rtl logic-spice
+all: netlists layout rtl logic-spice
 
 # Netlist each xschem leaf
 netlists: $(NETLISTS)
@@ -18,6 +18,31 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# Draw the core cells in Magic, and write the netlists that they are checked against
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := f2v integrator
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%.spice)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/place.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && LAYOUT_OUT=$(abspath $(@D)) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
+	@test -s $@
+
+# Each drawn cell's netlist is its SPICE level with the xschem leaves inside it
+$(BUILD)/layout/f2v.spice: spice/f2v.spice $(BUILD)/xschem/tgate.spice $(BUILD)/xschem/rswitch.spice
+$(BUILD)/layout/integrator.spice: spice/integrator.spice $(BUILD)/xschem/ota.spice
+$(BUILD)/layout/%.spice:
+	@mkdir -p $(@D)
+	cat $< > $@
+	for leaf in $(filter $(BUILD)/xschem/%,$^); do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$leaf >> $@; \
+	done
+
+# Plot the drawn cells for the documents
+plots: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/f2v.gds doc/f2v_layout.png
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/integrator.gds doc/integrator_layout.png
 
 clean:
 	rm -rf $(BUILD)
