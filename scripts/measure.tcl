@@ -17,7 +17,7 @@ proc measure::values {text names} {
             error "measure: $name is missing from the simulation log"
         }
         set value [dict get $found $key]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+        if {![measure::finite $value]} {
             error "measure: $name is not a number ($value)"
         }
         dict set result $name $value
@@ -25,13 +25,22 @@ proc measure::values {text names} {
     return $result
 }
 
-# Check that a list holds only numbers
+# Tell whether a string is a finite number
+# Tcl reads nan, inf and infinity as doubles, and ngspice prints them for failed
+# expressions, so they are refused here.
+proc measure::finite {value} {
+    if {![string is double -strict $value]} { return 0 }
+    if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} { return 0 }
+    return 1
+}
+
+# Check that a list holds only finite numbers
 proc measure::numbers {what values {least 1}} {
     if {[llength $values] < $least} {
         error "measure: $what needs at least $least values, got [llength $values]"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![measure::finite $value]} {
             error "measure: $what holds a value that is not a number ($value)"
         }
     }
@@ -72,6 +81,8 @@ proc measure::zero {x1 y1 x2 y2} {
 # Average frequency of each window between successive boundary edges
 proc measure::window_frequencies {boundaries cycles} {
     measure::numbers "window boundaries" $boundaries 2
+    measure::numbers "cycles per window" [list $cycles] 1
+    if {$cycles <= 0} { error "measure: a window must hold at least one cycle, got $cycles" }
     set result {}
     foreach start [lrange $boundaries 0 end-1] end [lrange $boundaries 1 end] {
         if {$end <= $start} {

@@ -20,8 +20,19 @@ check_near "zero crossing" [measure::zero 31e6 -2.0 33e6 6.0] 31.5e6 1e-3
 check_near "zero crossing, points swapped" [measure::zero 33e6 6.0 31e6 -2.0] 31.5e6 1e-3
 check_error "zero crossing of a flat line" {measure::zero 31e6 1.0 33e6 1.0} "*no crossing*"
 
-# Interpolation to a point
+# Interpolation to a point, inside and outside the two points
 check_near "interpolation" [measure::at 1.0 10.0 3.0 30.0 2.5] 25.0 1e-12
+check_near "extrapolation above the points" [measure::at 1.0 10.0 3.0 30.0 4.0] 40.0 1e-12
+check_near "extrapolation below, points swapped" [measure::at 3.0 30.0 1.0 10.0 -1.0] -10.0 1e-12
+check_error "interpolation refuses two points at one x" {measure::at 1.0 10.0 1.0 30.0 2.0} "*same x*"
+check_error "interpolation refuses a garbled x" {measure::at 1.0 10.0 3.0 30.0 x2} "*not a number*"
+
+# Values that Tcl reads as doubles but are not finite
+foreach bad {nan NaN inf -Inf infinity} {
+    check_error "values refuses $bad" {measure::values "vf_end = $bad\n" {vf_end}} "*not a number*"
+    check_error "a list check refuses $bad" {measure::numbers "test" [list 1.0 $bad]} "*not a number*"
+}
+check_error "fixed point refuses inf" {measure::fixed_point 0.5 inf 1.5 1.4} "*not a number*"
 
 # Windows of 16 cycles at 32 MHz
 set edges {}
@@ -31,6 +42,10 @@ check "four windows from five edges" {[llength $frequencies] == 4}
 check_near "window frequency is 32 MHz" [lindex $frequencies 0] 32e6 1e-3
 check_error "windows refuse edges out of order" {measure::window_frequencies {2e-6 1e-6} 16} "*not rising*"
 check_error "windows need two edges" {measure::window_frequencies {1e-6} 16} "*at least 2*"
+check_error "windows refuse a garbled edge" {measure::window_frequencies {1e-6 1.5e-6 x} 16} "*not a number*"
+check_error "windows refuse nan edges" {measure::window_frequencies {1e-6 nan 2e-6} 16} "*not a number*"
+check_error "windows refuse a count of no cycles" {measure::window_frequencies {1e-6 2e-6} 0} "*at least one cycle*"
+check_error "windows refuse a garbled count" {measure::window_frequencies {1e-6 2e-6} sixteen} "*not a number*"
 
 # Line fit of y = 3 - 2 x
 lassign [measure::line {0 1 2 3} {3 1 -1 -3}] intercept slope
@@ -46,6 +61,10 @@ lassign [measure::regress $y [list [lrepeat 6 1.0] $t $r]] c0 c1 c2
 check_near "regression recovers the residue gain" $c2 5.0 1e-9
 check_near "regression recovers the slope" $c1 2.0 1e-9
 check_error "regression refuses dependent regressors" {measure::regress $y [list [lrepeat 6 1.0] [lrepeat 6 2.0]]} "*not independent*"
+check_error "regression refuses a short regressor" {measure::regress $y [list [lrepeat 6 1.0] [lrange $t 0 4]]} "*5 values for 6*"
+check_error "regression refuses a garbled value" {measure::regress [lreplace $y 2 2 oops] [list [lrepeat 6 1.0] $t]} "*not a number*"
+check_error "regression refuses nan in a regressor" {measure::regress $y [list [lrepeat 6 1.0] [lreplace $t 3 3 nan]]} "*not a number*"
+check_error "regression needs more samples than terms" {measure::regress {1.0 2.0} [list {1 1} {0 1} {1 0}]} "*at least 3*"
 
 # Lock and time constant: f = 32 MHz + d, slope -d/tau with tau = 1 ms
 set d 160e3
