@@ -54,11 +54,13 @@ proc segment {name device x length params} {
     place::device $name sky130_fd_pr__$device $x [expr {$length / 2.0}] origin l $length guard 0 {*}$params
 }
 proc dummy {name} {
+    # Tie both ends to the substrate below the segment
     lassign [place::centre $name a] x ya
     lassign [place::centre $name b] x yb
     place::wire metal1 0.3 $x $ya [expr {$x + 0.6}] $ya
     place::wire metal1 0.3 $x $yb [expr {$x + 0.6}] $yb
-    place::wire metal1 0.3 [expr {$x + 0.6}] $ya [expr {$x + 0.6}] $yb
+    place::wire metal1 0.3 [expr {$x + 0.6}] $ya [expr {$x + 0.6}] [expr {$yb - 2.0}]
+    place::tap [expr {$x + 0.6}] [expr {$yb - 2.0}]
 }
 proc chain {names first} {
     # Join the segments in series, alternating lower and upper ends

@@ -66,12 +66,18 @@ set top_end [expr {[dict get $ota top] - 2.0}]
 set jumper_end [dict get $ota right]
 
 # Compensation: nulling resistor and Miller capacitor right of the jumpers
+# The Miller capacitor is a column of units on one bottom plate, strapped by the vctl wire.
 set ota_top [expr {$top_end + 2.0}]
 set rz_x [expr {$jumper_end + 3.0}]
 place::device XRZ sky130_fd_pr__res_high_po_0p35 $rz_x [expr {$ota_top + 24.0}] origin l 40 guard 0
-set cc_x [expr {$rz_x + 17.0}]
+set cc_x [expr {$rz_x + 20.0}]
 set cc_y [expr {[lindex [place::centre XRZ a] 1] - 6.0}]
-place::device XCC sky130_fd_pr__cap_mim_m3_1 $cc_x $cc_y origin w 22 l 22 bconnect 0
+set miller_units 3
+for {set i 0} {$i < $miller_units} {incr i} {
+    place::device XCC$i sky130_fd_pr__cap_mim_m3_1 $cc_x [expr {$cc_y + $i * 32.0}] origin w 30 l 30 bconnect 0
+}
+set cc_top [expr {$cc_y + ($miller_units - 1) * 32.0 + 15.5}]
+place::rect metal3 [expr {$cc_x - 15.5}] [expr {$cc_y - 15.5}] [expr {$cc_x + 15.5}] $cc_top
 
 # Run o1 from its jumper to the resistor's lower end
 lassign [place::centre XRZ b] x y
@@ -86,8 +92,8 @@ place::via via1 $x $y
 place::via via2 $x $y
 place::wire metal3 0.5 $x $y $cc_x $y
 
-# Input resistor, ten segments in series with a shorted dummy at each end
-set rin_x [expr {$cc_x + 18.0}]
+# Input resistor, ten segments in series with a dummy tied to the substrate at each end
+set rin_x [expr {$cc_x + 22.0}]
 set rin_pitch 2.0
 set rin_y [expr {$ota_top - 72.0}]
 for {set i 0} {$i < 12} {incr i} {
@@ -96,10 +102,12 @@ for {set i 0} {$i < 12} {incr i} {
 foreach i {0 11} {
     lassign [place::centre XRIN$i a] x ya
     lassign [place::centre XRIN$i b] x yb
-    set side [expr {$i == 0 ? -0.6 : 0.6}]
+    set side [expr {$i == 0 ? -0.8 : 0.8}]
     place::wire metal1 0.3 $x $ya [expr {$x + $side}] $ya
     place::wire metal1 0.3 $x $yb [expr {$x + $side}] $yb
     place::wire metal1 0.3 [expr {$x + $side}] $ya [expr {$x + $side}] $yb
+    place::tap [expr {$x + $side}] [expr {$yb - 2.0}]
+    place::wire metal1 0.3 [expr {$x + $side}] $yb [expr {$x + $side}] [expr {$yb - 2.0}]
 }
 for {set i 1} {$i < 10} {incr i} {
     set end [expr {$i % 2 ? "b" : "a"}]
@@ -114,7 +122,7 @@ set columns 10
 set rows 11
 set unit_pitch 32.0
 set array_x 16.0
-set array_y [expr {$ota_top + 72.0}]
+set array_y [expr {$cc_top + 36.0}]
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         place::device XCINT_${r}_$c sky130_fd_pr__cap_mim_m3_1 \

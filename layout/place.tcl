@@ -186,6 +186,14 @@ proc place::via {kind x y} {
     }
 }
 
+# Tie a point on metal 1 to the substrate through a small tap
+proc place::tap {x y} {
+    place::rect psubdiff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    place::rect psubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    place::rect locali [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    place::via mcon $x $y
+}
+
 # Label a port on a metal box
 proc place::pin {name layer x1 y1 x2 y2 index} {
     place::rect $layer $x1 $y1 $x2 $y2
