@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl test trim branches selections clean
+.PHONY: all netlists layout plots rtl test trim branches selections crossings clean
 
 all: netlists layout rtl logic-spice
 
@@ -58,6 +58,12 @@ trim: all
 	@mkdir -p trim
 	cp $$(find $(BUILD)/trim -name production.txt) trim/production.txt
 	@cat trim/production.txt
+
+# Each block's shortest bench once at the crossings of process, supply, temperature and passives
+CROSSINGS := ss_1v62_85,ff_1v62_85,ff_1v98_85_passives_high,ss_1v62_m40_passives_low
+crossings: all
+	signoff sim benches/crossings.toml lock_supply integrator_ac ring_tuning startup \
+	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 
 # Open-loop lock of each resistor branch at -40, 27 and 85 C
 branches: all
