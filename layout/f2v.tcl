@@ -36,6 +36,7 @@ set switches [place::transistors $nmos $pmos {vdd vss phi1 phi1_b phi2 phi2_b se
 set column [dict get $switches columns]
 set block_top [dict get $switches top]
 set block_right [dict get $switches right]
+set vss_y [dict get $switches vss]
 
 # Switched capacitor beside the switches
 set cs_x [expr {$block_right + 10.0}]
@@ -54,13 +55,14 @@ proc segment {name device x length params} {
     place::device $name sky130_fd_pr__$device $x [expr {$length / 2.0}] origin l $length guard 0 {*}$params
 }
 proc dummy {name} {
-    # Tie both ends to the substrate below the segment
+    # Tie both ends to the vss line below the field
+    global vss_y
     lassign [place::centre $name a] x ya
     lassign [place::centre $name b] x yb
     place::wire metal1 0.3 $x $ya [expr {$x + 0.6}] $ya
     place::wire metal1 0.3 $x $yb [expr {$x + 0.6}] $yb
-    place::wire metal1 0.3 [expr {$x + 0.6}] $ya [expr {$x + 0.6}] [expr {$yb - 2.0}]
-    place::tap [expr {$x + 0.6}] [expr {$yb - 2.0}]
+    place::wire metal1 0.3 [expr {$x + 0.6}] $ya [expr {$x + 0.6}] $vss_y
+    place::via via1 [expr {$x + 0.6}] $vss_y
 }
 proc chain {names first} {
     # Join the segments in series, alternating lower and upper ends
@@ -118,6 +120,7 @@ segment RREFD1 res_high_po_0p69 [expr {$x + $position * $ref_pitch}] $ref_length
 dummy RREFD0
 dummy RREFD1
 set field_right [expr {$x + ($position + 1) * $ref_pitch}]
+place::wire metal2 0.3 [dict get $column vss] $vss_y $field_right $vss_y
 
 # Join each arm: pairs on metal 1 below, pair to pair on metal 2 above
 set ref_top [expr {[lindex [place::terminal RREFU0 a] 3]}]

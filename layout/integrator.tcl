@@ -92,13 +92,14 @@ place::via via1 $x $y
 place::via via2 $x $y
 place::wire metal3 0.5 $x $y $cc_x $y
 
-# Input resistor, ten segments in series with a dummy tied to the substrate at each end
+# Input resistor, ten segments in series with a dummy tied to vss at each end
 set rin_x [expr {$cc_x + 22.0}]
 set rin_pitch 2.0
 set rin_y [expr {$ota_top - 72.0}]
 for {set i 0} {$i < 12} {incr i} {
     place::device XRIN$i sky130_fd_pr__res_high_po_0p35 [expr {$rin_x + $i * $rin_pitch}] $rin_y origin l 149 guard 0
 }
+set vss_y [dict get $ota vss]
 foreach i {0 11} {
     lassign [place::centre XRIN$i a] x ya
     lassign [place::centre XRIN$i b] x yb
@@ -106,9 +107,9 @@ foreach i {0 11} {
     place::wire metal1 0.3 $x $ya [expr {$x + $side}] $ya
     place::wire metal1 0.3 $x $yb [expr {$x + $side}] $yb
     place::wire metal1 0.3 [expr {$x + $side}] $ya [expr {$x + $side}] $yb
-    place::tap [expr {$x + $side}] [expr {$yb - 2.0}]
-    place::wire metal1 0.3 [expr {$x + $side}] $yb [expr {$x + $side}] [expr {$yb - 2.0}]
+    place::via via1 [expr {$x + $side}] $vss_y
 }
+place::wire metal2 0.3 [dict get $jumper vss] $vss_y [expr {$rin_x + 11 * $rin_pitch + 0.8}] $vss_y
 for {set i 1} {$i < 10} {incr i} {
     set end [expr {$i % 2 ? "b" : "a"}]
     lassign [place::centre XRIN$i $end] x1 y

@@ -186,14 +186,6 @@ proc place::via {kind x y} {
     }
 }
 
-# Tie a point on metal 1 to the substrate through a small tap
-proc place::tap {x y} {
-    place::rect psubdiff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    place::rect psubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    place::rect locali [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    place::via mcon $x $y
-}
-
 # Label a port on a metal box
 proc place::pin {name layer x1 y1 x2 y2 index} {
     place::rect $layer $x1 $y1 $x2 $y2
@@ -208,7 +200,8 @@ proc place::pin {name layer x1 y1 x2 y2 index} {
 # first use, and each terminal runs to its track on metal 1. A net that uses more
 # than one channel, or is listed as leaving, gets a metal 3 column right of the
 # rows. The tables hold instance, device, W, L, fingers, copies, drain, gate and
-# source. The result holds the columns, the top of the block and its right edge.
+# source. The result holds the columns, the top of the block, its right edge and
+# the height of the vss track.
 namespace eval place {
     variable pitch 0.7
     variable gap 0.7
@@ -361,7 +354,7 @@ proc place::transistors {nmos pmos leaving} {
         set y $track($channel,$net)
         place::wire metal2 0.3 [tcl::mathfunc::min {*}$reach($name)] $y [tcl::mathfunc::max {*}$reach($name)] $y
     }
-    return [dict create columns $columns top $block_top right $x]
+    return [dict create columns $columns top $block_top right $x vss $track(bottom,vss)]
 }
 
 # Write the cell as GDS, and count Magic's DRC errors when asked to
