@@ -10,53 +10,57 @@ snap internal
 load integrator -silent
 
 # OTA transistors: instance, device, W, L, fingers, copies, drain, gate, source
-# The input pair and the input chopper sit in common centroid (A B B A), with half
-# of each pair device on either side of the row's centre.
+# The input pair sits in common centroid, A B B A A B B A, between the halves of
+# the input chopper, which pairs its switches the same way.
 set nmos {
     MNB1  nfet_01v8      1    4    1  2  nbias nbias vss
     MNB3  nfet_01v8      1    4    1  1  pcas  nbias vss
     MNT   nfet_01v8      1    4    1  4  tail  nbias vss
-    MNB2  nfet_01v8      0.42 8    1  1  ncas  ncas  vss
+    MNB2  nfet_01v8      0.42 14   1  1  ncas  ncas  vss
     SI1N  nfet_01v8_lvt  1    0.35 1  1  vref  ch1   gb
     SI2N  nfet_01v8_lvt  1    0.35 1  1  ninv  ch1   ga
-    MA1   nfet_01v8_lvt  4    1    1  1  xa    ga    tail
-    MB1   nfet_01v8_lvt  4    1    1  1  xb    gb    tail
-    MB2   nfet_01v8_lvt  4    1    1  1  xb    gb    tail
-    MA2   nfet_01v8_lvt  4    1    1  1  xa    ga    tail
+    MA1   nfet_01v8_lvt  8    4    1  1  xa    ga    tail
+    MB1   nfet_01v8_lvt  8    4    1  1  xb    gb    tail
+    MB2   nfet_01v8_lvt  8    4    1  1  xb    gb    tail
+    MA2   nfet_01v8_lvt  8    4    1  1  xa    ga    tail
+    MA3   nfet_01v8_lvt  8    4    1  1  xa    ga    tail
+    MB3   nfet_01v8_lvt  8    4    1  1  xb    gb    tail
+    MB4   nfet_01v8_lvt  8    4    1  1  xb    gb    tail
+    MA4   nfet_01v8_lvt  8    4    1  1  xa    ga    tail
     SI3N  nfet_01v8_lvt  1    0.35 1  1  vref  ch2   ga
     SI4N  nfet_01v8_lvt  1    0.35 1  1  ninv  ch2   gb
-    SO1N  nfet_01v8      0.42 0.15 1  1  xa    ch1   ya
-    SO2N  nfet_01v8      0.42 0.15 1  1  xb    ch1   yb
-    SO3N  nfet_01v8      0.42 0.15 1  1  xa    ch2   yb
-    SO4N  nfet_01v8      0.42 0.15 1  1  xb    ch2   ya
-    MNCA  nfet_01v8      2    1    1  1  da    ncas  sa
-    MNCB  nfet_01v8      2    1    1  1  o1    ncas  sb
-    SM1N  nfet_01v8      0.42 0.15 1  1  ma    ch1   sa
-    SM2N  nfet_01v8      0.42 0.15 1  1  mb    ch1   sb
-    SM3N  nfet_01v8      0.42 0.15 1  1  ma    ch2   sb
-    SM4N  nfet_01v8      0.42 0.15 1  1  mb    ch2   sa
+    SO1N  nfet_01v8      0.42 0.15 1  1  xa    ch2_b ya
+    SO2N  nfet_01v8      0.42 0.15 1  1  xb    ch2_b yb
+    SO3N  nfet_01v8      0.42 0.15 1  1  xa    ch1_b yb
+    SO4N  nfet_01v8      0.42 0.15 1  1  xb    ch1_b ya
+    MNCA  nfet_01v8      4    2    1  1  da    ncas  sa
+    MNCB  nfet_01v8      4    2    1  1  o1    ncas  sb
+    SM1N  nfet_01v8      0.42 0.15 1  1  ma    ch2_b sa
+    SM2N  nfet_01v8      0.42 0.15 1  1  mb    ch2_b sb
+    SM3N  nfet_01v8      0.42 0.15 1  1  ma    ch1_b sb
+    SM4N  nfet_01v8      0.42 0.15 1  1  mb    ch1_b sa
     MNA   nfet_01v8      1    4    1  1  ma    da    vss
     MNB   nfet_01v8      1    4    1  1  mb    da    vss
     MN6   nfet_01v8      1    4    1  4  vctl  o1    vss
 }
 set pmos {
-    MPB0  pfet_01v8_lvt  1    4    1  2  ibias ibias vdd
-    MPB1  pfet_01v8_lvt  1    4    1  2  nbias ibias vdd
-    MPB2  pfet_01v8_lvt  1    4    1  1  ncas  ibias vdd
-    MPB3  pfet_01v8_lvt  0.42 3    1  1  pcas  pcas  vdd
+    MPB0  pfet_01v8_lvt  4    8    1  2  ibias ibias vdd
+    MPB1  pfet_01v8_lvt  4    8    1  2  nbias ibias vdd
+    MPB2  pfet_01v8_lvt  4    8    1  1  ncas  ibias vdd
+    MPB3  pfet_01v8_lvt  0.42 10   1  1  pcas  pcas  vdd
     SI1P  pfet_01v8_lvt  1    0.35 1  1  vref  ch1_b gb
     SI2P  pfet_01v8_lvt  1    0.35 1  1  ninv  ch1_b ga
-    MPA   pfet_01v8_lvt  1    4    1  3  xa    ibias vdd
-    MPBB  pfet_01v8_lvt  1    4    1  3  xb    ibias vdd
+    MPA   pfet_01v8_lvt  4    8    1  3  xa    ibias vdd
+    MPBB  pfet_01v8_lvt  4    8    1  3  xb    ibias vdd
     SI3P  pfet_01v8_lvt  1    0.35 1  1  vref  ch2_b ga
     SI4P  pfet_01v8_lvt  1    0.35 1  1  ninv  ch2_b gb
-    SO1P  pfet_01v8      0.42 0.15 1  1  xa    ch1_b ya
-    SO2P  pfet_01v8      0.42 0.15 1  1  xb    ch1_b yb
-    SO3P  pfet_01v8      0.42 0.15 1  1  xa    ch2_b yb
-    SO4P  pfet_01v8      0.42 0.15 1  1  xb    ch2_b ya
-    MPCA  pfet_01v8_lvt  2    1    1  1  da    pcas  ya
-    MPCB  pfet_01v8_lvt  2    1    1  1  o1    pcas  yb
-    MP6   pfet_01v8_lvt  1    4    1  4  vctl  ibias vdd
+    SO1P  pfet_01v8      0.42 0.15 1  1  xa    ch2   ya
+    SO2P  pfet_01v8      0.42 0.15 1  1  xb    ch2   yb
+    SO3P  pfet_01v8      0.42 0.15 1  1  xa    ch1   yb
+    SO4P  pfet_01v8      0.42 0.15 1  1  xb    ch1   ya
+    MPCA  pfet_01v8_lvt  12   3    1  1  da    pcas  ya
+    MPCB  pfet_01v8_lvt  12   3    1  1  o1    pcas  yb
+    MP6   pfet_01v8_lvt  4    8    1  4  vctl  ibias vdd
 }
 
 # Place the OTA

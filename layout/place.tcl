@@ -218,8 +218,9 @@ proc place::row {devices anchor y} {
             set instance [expr {$copies > 1 ? "$name$copy" : $name}]
             set params [place::mos_params $anchor $w $l $fingers]
             set width [place::width sky130_fd_pr__$device {*}$params]
-            place::device $instance sky130_fd_pr__$device [expr {$x + $width / 2.0}] $y $anchor {*}$params
-            set x [expr {$x + $width + $gap}]
+            set centre [place::clear [expr {$x + $width / 2.0}]]
+            place::device $instance sky130_fd_pr__$device $centre $y $anchor {*}$params
+            set x [expr {$centre + $width / 2.0 + $gap}]
             set side [expr {$anchor eq "bottom" ? "n" : "p"}]
             foreach terminal {d s g} net [list $drain $source $gate] {
                 set channel [expr {$terminal eq "g" ? "gate" : "${side}sd"}]
@@ -228,6 +229,27 @@ proc place::row {devices anchor y} {
                 }
             }
             lappend placed($anchor) $instance
+        }
+    }
+    return $x
+}
+
+# Move a gate right until it is clear of the gate drops already placed
+# The two rows' gate drops share the middle channel, so no two may stand closer
+# than a drop and a via pad allow.
+proc place::clear {x} {
+    variable drops
+    if {![info exists drops(gate)]} { return $x }
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach item $drops(gate) {
+            lassign [lindex $item 0] x1 y1 x2 y2
+            set other [expr {($x1 + $x2) / 2.0}]
+            if {abs($x - $other) < 0.699} {
+                set x [expr {$other + 0.7}]
+                set moved 1
+            }
         }
     }
     return $x
