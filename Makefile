@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test trim branches selections clean
+.PHONY: all netlists rtl test trim branches selections integrator-rc clean
 
 all: netlists rtl logic-spice
 
@@ -41,3 +41,9 @@ branches: all
 # Open-loop lock at two more pulse-width pairs and fully on, at both supply ends
 selections: all
 	signoff sim signoff/nosto.toml selections --corner tt_1v80_27 --out $(BUILD)/selections
+
+# R_in C_int of the integrator at each corner
+integrator-rc: netlists
+	for corner in tt_1v80_27 ss_1v62_m40 ff_1v98_85; do \
+		signoff sim signoff/nosto.toml integrator_rc --corner $$corner --out $(BUILD)/integrator_rc/$$corner || exit 1; \
+	done

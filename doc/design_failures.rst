@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing is kept here with its cause and its fix. Its figures come from the
-schematic, in runs made by hand outside CI with the bench named, or with a short deck at the corner
-named, while the failure was chased. They are not repeated by CI.
+schematic, in runs outside CI made with the bench named, or with a short deck at the corner named,
+while the failure was chased. They are not repeated by CI.
 
 Input chopper nearly off at the slow corner
 -------------------------------------------
@@ -28,20 +28,71 @@ Cause
    went straight to the output.
 Fix
    A second output chopper, NMOS only, sits at the mirror's low-impedance nodes. The residual
-   offset under mismatch is still too large (see below).
+   offset under mismatch was still too large (see the next two entries).
 
-Residual offset under mismatch (open)
--------------------------------------
+Residual offset misread by the chopper bench
+--------------------------------------------
 
 Seen
-   Four mismatch samples of ``integrator_chop`` at tt gave residual offsets from -1588 to +381 uV,
-   against the 50 uV of the offset budget. Away from the chopper edges the virtual ground settles to
-   about 100 uV, so most of the error comes from the transients just after each edge.
+   Four mismatch samples of the first ``integrator_chop`` gave residual offsets from -1588 to
+   +381 uV, and five gave -1584 to +386 uV with make-before-break output choppers (first attempt
+   below).
 Cause
-   Not found yet. The output chopper's nodes may float during the dead time.
+   The bench took the offset from vctl alone, sampled 12 us apart, and an ideal integrator on
+   replicas of R_in and C_int. The start from its initial condition threw the virtual ground to
+   0.13 V for about 0.5 us, and the reference divider was still settling from that kick 15 us later.
+   The virtual ground follows vref, so vctl moved with vref, and that movement was read as offset.
+   The charge through R_in agreed with the average of the virtual ground against vref, which was
+   +88 uV in the sample that the bench put at -1584 uV.
 Fix
-   None yet. The open-loop lock point across supply, which is the row that this offset can move,
-   stays within its limit over five mismatch samples (``lock_supply``).
+   The bench now averages the virtual ground against vref over a whole chopper period at the real
+   nodes, with the divider as its source (``benches/loads``). That average is where vf settles at
+   lock, because the OTA's inputs carry no net current (under 0.01 fC per chopper edge in a run
+   with a current probe in series).
+
+Residual offset from the unchopped cascodes
+-------------------------------------------
+
+Seen
+   With the bench repaired, five mismatch samples still gave residual offsets of -334 to +625 uV
+   (a run of the repaired bench without the ring, at tt), and each equalled the mean of the
+   static offsets in the two chopper phases.
+Cause
+   An offset that is the same in both phases comes from a device outside the choppers. A 1 mV shift
+   of each gate in turn, in operating points of the OTA as a follower, showed that the PMOS cascodes
+   moved the output by 42 uV per mV and every other device by under 4 uV per mV. The fold source
+   had 0.28 V across it against a saturation voltage of 0.26 V, so the fold node's conductance was
+   1.25 uS, and a cascode's threshold error moved the fold current by that much per volt.
+Fix
+   Three attempts at tt. The static follower below is a short deck with the OTA alone as a
+   follower, whose operating points in the two phases give the unchopped offset.
+
+   #. Make-before-break output and mirror choppers (each pair gated by the other phase's
+      complement, so no node floats in the dead time): -1584 to +386 uV on the first bench, no
+      change. This was the cause suggested by the review, and it is kept because it costs nothing.
+   #. Fold sources and bias PMOS at W 2 um, PMOS cascode bias lowered to give the fold sources
+      0.4 V, input pair W 16 um L 2 um, cascodes W 8 um L 2 um: sensitivity 12.5 uV per mV and a
+      spread (sigma) of 39 uV over 20 samples of the static follower.
+   #. PMOS units at W 4 um L 8 um, input pair at W 32 um L 4 um, fold sources at 0.52 V, the mirror
+      at 0.31 V, PMOS cascodes at W 12 um L 3 um, NMOS cascodes at W 4 um L 2 um, and the Miller
+      capacitor doubled to 2 pF for phase margin: sensitivity 5.8 uV per mV, sigma 12.7 uV over
+      20 samples of the static follower, and -12.6 to +25.0 uV on the five samples of
+      ``integrator_chop`` with the ring as load (``doc/integrator.rst``).
+
+Offset bench at ff reads the divider's leakage (open)
+-----------------------------------------------------
+
+Seen
+   ``integrator_chop`` at ff, 1.98 V, 85 C reads 47.4 uV without mismatch, the same in both static
+   phases, and 39 to 79 uV over the five mismatch samples, against 0.9 uV at tt.
+Cause
+   With the divider held in reset, its R_gp switch leaks about 0.1 uA into vf at that corner. A run
+   with current probes in series with R_in and C_int found vf 153 mV above the virtual ground and
+   113 nA through R_in, so vctl ramps at about 0.6 V/ms, and the OTA needs about 49 uV at its input
+   to drive that ramp through the Miller capacitor.
+Fix
+   None in the integrator. The figure at ff is the integrator's own once the divider's leakage into
+   vf meets its 0.2 nA budget, and the row is held at tt until then.
 
 Ring control device out of saturation at the slow corner
 --------------------------------------------------------

@@ -103,6 +103,7 @@ You need ngspice, xschem, Icarus Verilog, Yosys, tclsh with tcllib, the SKY130 k
 | `make trim` | searches the production trim on transistors and writes `trim/production.txt` |
 | `make branches` | the open-loop lock of each resistor branch at -40, 27 and 85 C |
 | `make selections` | the open-loop lock across supply at two more pulse-width pairs and fully on |
+| `make integrator-rc` | R_in, C_int and R_in C_int of the integrator at the three corners |
 | `signoff run signoff/nosto.toml` | the sign-off, as CI runs it |
 | `.ci/run` | the whole CI |
 
@@ -115,8 +116,8 @@ The test command is `make test`.
 | `cells/` | xschem leaf cells: ring, nonoverlap, ota, bias, tgate, rswitch, driver |
 | `spice/` | hand-written SPICE above the leaves: f2v, integrator, nosto_analog |
 | `rtl/` | the logic in SystemVerilog, its testbenches and synthesis script |
-| `benches/` | ngspice decks and Tcl command benches |
+| `benches/` | ngspice decks and Tcl command benches; `benches/loads/` holds the neighbours that every integrator bench includes |
 | `scripts/` | measurement code used by the benches, tested in `tests/`, and the CPU time report |
 | `trim/` | the production trim, generated |
-| `doc/` | design review, design failures, loop measurement notes, CPU time |
+| `doc/` | design review, design failures, integrator, loop measurement notes, CPU time |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
