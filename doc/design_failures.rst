@@ -283,3 +283,47 @@ Cause
 Fix
    Each run writes ngspice's exit code beside its log, and any code other than 0 fails the bench. A
    test runs a deck that exits with code 3.
+
+Phase margin lost to the integrating capacitor's bottom plate
+-------------------------------------------------------------
+
+Seen
+   The first extracted integrator gave 27 degrees of phase margin at tt, against 81 degrees for the
+   same circuit on the schematic, with the same in-place bench (``integrator_ac``, run outside CI with
+   ``signoff sim signoff/nosto.toml integrator_ac --corner tt_1v80_27``, extracted and
+   ``--schematic``).
+Cause
+   C_int is 110 MIM units on one metal 3 bottom plate of about 0.11 mm2, which puts about 3 pF from
+   the virtual ground to the substrate. Through the 200 pF of C_int, vctl sees that 3 pF as its load
+   at the OTA's crossover, about sixty times the ring's input. The output pole fell to near the
+   unity-gain frequency.
+Fix
+   The Miller capacitor is three 30 um units, 5.5 pF, which brings the unity-gain frequency down to
+   about 0.5 MHz, far above the loop's 160 Hz crossover. The extracted margin is then 69, 79 and 62
+   degrees at tt, ss and ff.
+
+Resistor dummies left floating in the drawn cells
+-------------------------------------------------
+
+Seen
+   The first extracted integrator gave a singular matrix at the operating point, at a net named after
+   the place of an input-resistor dummy.
+Cause
+   Each dummy had its two ends shorted together and nothing else, so it formed a net with no DC path.
+   A local substrate tap did not help, because Magic's extraction gives each tap island its own net.
+Fix
+   Both ends of every dummy run to the vss line on metal, and LVS drops them as shorted devices.
+
+Gate contacts staggered on short multi-finger switches
+------------------------------------------------------
+
+Seen
+   Drawing the resistor switches with the PDK cell's fingers (W 4 um in 2 fingers, W 20 um in 4 at L
+   0.15 um) gave metal 1 spacing errors and a gate contact on each side of the channel.
+Cause
+   At L 0.15 um the gate contacts of neighbouring fingers do not fit side by side, so the cell places
+   them alternately above and below the channel, and the drain and source straps cross the upper ones.
+Fix
+   The switches are drawn as single-finger copies of W 2 and 5 um, which LVS merges into the
+   schematic's devices. The drain junction that each switch puts on its resistor end is the copies',
+   and the extracted divider carries it.
