@@ -367,19 +367,12 @@ C {devices/lab_pin.sym} 1220 1630 0 1 {name=l158 lab=sa}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l159 lab=ch1_b}
 C {devices/lab_pin.sym} 1220 1600 0 1 {name=l160 lab=vss}
 T {minimum NMOS alone at the 0.3 V mirror drains; gated by the other phase's complement, so the mirror never floats} 1260 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RZ W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2000 0 0 {name=RZ L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l161 lab=o1}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l162 lab=z}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l163 lab=vss}
 T {W 0.35 L 40, about 40 kohm: above 1/gm of the second stage, so the zero sits in the left half plane} 60 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2000 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2000 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1970 0 1 {name=l164 lab=out}
 C {devices/lab_pin.sym} 400 2030 0 1 {name=l165 lab=z}
-T {31 x 31 um, about 2 pF: unity gain near 2 MHz, below the cascode source poles} 460 2040 0 0 0.15 0.15 {}
-C {devices/capa.sym} 800 2000 0 0 {name=Cwire_o1 m=1 value=5f}
-C {devices/lab_pin.sym} 800 1970 0 1 {name=l166 lab=o1}
-C {devices/lab_pin.sym} 800 2030 0 1 {name=l167 lab=vss}
-C {devices/capa.sym} 1200 2000 0 0 {name=Cwire_out m=1 value=10f}
-C {devices/lab_pin.sym} 1200 1970 0 1 {name=l168 lab=out}
-C {devices/lab_pin.sym} 1200 2030 0 1 {name=l169 lab=vss}
-T {estimated wire loads} 860 2040 0 0 0.15 0.15 {}
+T {3 units of 30 x 30 um, 5.5 pF: unity gain near 0.5 MHz, because C_int's bottom plate puts about 3 pF on the output} 460 2040 0 0 0.15 0.15 {}

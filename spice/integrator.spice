@@ -4,16 +4,16 @@
 * Ten 150 um segments of res_high_po, W 0.35, about 1.5 Mohm in all. R_in is held
 * well under 2 Mohm because the chopper's injected charge flows out through it as offset.
 .subckt integrator_rin a b vss
-XR1 a n1 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR2 n1 n2 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR3 n2 n3 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR4 n3 n4 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR5 n4 n5 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR6 n5 n6 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR7 n6 n7 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR8 n7 n8 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR9 n8 n9 vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
-XR10 n9 b vss sky130_fd_pr__res_high_po W=0.35 L=149 mult=1 m=1
+XR1 a n1 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR2 n1 n2 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR3 n2 n3 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR4 n3 n4 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR5 n4 n5 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR6 n5 n6 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR7 n6 n7 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR8 n7 n8 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR9 n8 n9 vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
+XR10 n9 b vss sky130_fd_pr__res_high_po_0p35 L=149 mult=1 m=1
 .ends integrator_rin
 
 * Integrating capacitor
