@@ -64,7 +64,12 @@ set pmos {
 }
 
 # Place the OTA
-set ota [place::transistors $nmos $pmos {vdd vss ibias vref ninv ch1 ch1_b ch2 ch2_b vctl o1}]
+# The pair's gates take the middle channel's first tracks between two bias lines, and a
+# vss shield stands between the bias lines and the chopper clocks, so that no clock edge
+# couples into ga or gb along their run to the columns.
+set ota [place::transistors $nmos $pmos {vdd vss ibias vref ninv ch1 ch1_b ch2 ch2_b vctl o1} {
+    middle {nbias ga gb ncas da o1 ibias pcas vss ch1 ch1_b ch2 ch2_b}
+}]
 set jumper [dict get $ota columns]
 set top_end [expr {[dict get $ota top] - 2.0}]
 set jumper_end [dict get $ota right]

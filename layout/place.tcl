@@ -201,7 +201,8 @@ proc place::pin {name layer x1 y1 x2 y2 index} {
 # than one channel, or is listed as leaving, gets a metal 3 column right of the
 # rows. The tables hold instance, device, W, L, fingers, copies, drain, gate and
 # source. The result holds the columns, the top of the block, its right edge and
-# the height of the vss track.
+# the height of the vss track. A dict of lists can name the nets that take a channel's
+# first tracks, in order, so that quiet nets stand between sensitive ones and clocks.
 namespace eval place {
     variable pitch 0.7
     variable gap 0.7
@@ -281,6 +282,12 @@ proc place::tracks {channel list start step} {
     return $y
 }
 
+# Nets that take the first tracks of a channel, nearest the row
+proc place::first {first channel} {
+    if {[dict exists $first $channel]} { return [dict get $first $channel] }
+    return {}
+}
+
 proc place::drop {channel list} {
     variable track
     variable reach
@@ -296,7 +303,7 @@ proc place::drop {channel list} {
     }
 }
 
-proc place::transistors {nmos pmos leaving} {
+proc place::transistors {nmos pmos leaving {first {}}} {
     variable pitch
     variable column_pitch
     variable drops
@@ -310,7 +317,7 @@ proc place::transistors {nmos pmos leaving} {
     lassign [place::row_extent bottom] - nmos_low - nmos_high
     set middle_start [expr {$nmos_high + 1.0}]
     set gate_nets [lmap {instance device w l fingers copies drain gate source} [concat $nmos $pmos] {set gate}]
-    set middle_end [place::tracks middle $gate_nets $middle_start $pitch]
+    set middle_end [place::tracks middle [concat [place::first $first middle] $gate_nets] $middle_start $pitch]
     set pmos_depth 0.0
     foreach {instance device w l fingers copies drain gate source} $pmos {
         set rects [place::layers [place::cell sky130_fd_pr__$device {*}[place::mos_params top $w $l $fingers]]]
@@ -324,9 +331,9 @@ proc place::transistors {nmos pmos leaving} {
 
     # Place the outer channels, with the taps next to the rows
     set tap_bottom [expr {$nmos_low - 0.6}]
-    set bottom_end [place::tracks bottom [concat $drops(nsd) vss] [expr {$tap_bottom - 1.0}] -$pitch]
+    set bottom_end [place::tracks bottom [concat [place::first $first bottom] $drops(nsd) vss] [expr {$tap_bottom - 1.0}] -$pitch]
     set tap_top [expr {$pmos_high + 0.6}]
-    set top_end [place::tracks top [concat $drops(psd) vdd] [expr {$tap_top + 1.0}] $pitch]
+    set top_end [place::tracks top [concat [place::first $first top] $drops(psd) vdd] [expr {$tap_top + 1.0}] $pitch]
     place::drop middle $drops(gate)
     place::drop bottom $drops(nsd)
     place::drop top $drops(psd)
@@ -368,6 +375,13 @@ proc place::transistors {nmos pmos leaving} {
         place::wire metal3 0.4 $x [tcl::mathfunc::min {*}$ys] $x $high
         foreach y $ys { place::via via2 $x $y }
         set x [expr {$x + $column_pitch}]
+    }
+
+    # Run a supply listed first in a channel along the whole row, as a shield
+    foreach channel {middle bottom top} {
+        foreach net [place::first $first $channel] {
+            if {$net in {vdd vss}} { lappend reach($channel,$net) -0.6 }
+        }
     }
 
     # Draw the tracks
