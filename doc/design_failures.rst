@@ -327,3 +327,22 @@ Fix
    The switches are drawn as single-finger copies of W 2 and 5 um, which LVS merges into the
    schematic's devices. The drain junction that each switch puts on its resistor end is the copies',
    and the extracted divider carries it.
+
+Chopper clocks coupled into the input pair's gates
+--------------------------------------------------
+
+Seen
+   The extracted integrator left -149 uV of offset after chopping without mismatch, against -5.7 uV
+   on the schematic (``integrator_chop`` at tt, run outside CI with ``signoff sim
+   signoff/nosto.toml integrator_chop --corner tt_1v80_27 --samples 0``, extracted and
+   ``--schematic``). The error alternated between about -220 and -45 uV from one chopper phase to the
+   next.
+Cause
+   The middle channel of the drawn OTA gave its tracks in order of first use, which put the chopper
+   clocks ch1 and ch2 beside the pair's gate nets ga and gb for the whole run to their columns, about
+   100 um. Each clock edge coupled a different charge into ga and gb, and the input chopper passed it
+   to the virtual ground, where R_in turns it into offset.
+Fix
+   ga and gb take the channel's first tracks, between the nbias and ncas bias lines, and a vss shield
+   runs along the whole row between the bias lines and the clocks. The extracted offset without
+   mismatch is then -1.1 uV.
