@@ -9,7 +9,9 @@ integrator offset before and after chopping
 vsupply vdd 0 {vdd}
 
 * Hold the chopper in phase one, then in phase two, then run it at 250 kHz with 200 ps edges
-vclock clock 0 pwl(0 {vdd} 3u {vdd} 3.0002u 0 6u 0 6.0002u {vdd} 8u {vdd} 8.0002u 0 10u 0) r=6u
+* Each static phase lasts long enough for the OTA to slew in from its start, which takes
+* up to 4 us with the drawn cell's 5.5 pF Miller capacitor.
+vclock clock 0 pwl(0 {vdd} 6u {vdd} 6.0002u 0 10u 0 10.0002u {vdd} 12u {vdd} 12.0002u 0 14u 0) r=10u
 
 xphases vdd 0 clock ch1 ch1_b ch2 ch2_b chopper_phases
 xbias vdd 0 ib_ring ib_ota bias_source
@@ -21,11 +23,11 @@ xring vdd 0 vctl ib_ring ring_load
 .ic v(vctl)={vdd/2} v(xintegrator.ninv)={vdd/2}
 
 .save v(clock) v(ch1) v(ch2) v(vf) v(vref) v(vctl) v(xintegrator.ninv)
-.tran 1n 14u
+.tran 1n 18u
 
 * Static offset in each phase, after the start and the phase change have settled
-.meas tran offset_straight avg par('v(xintegrator.ninv)-v(vref)') from=2u to=3u
-.meas tran offset_crossed avg par('v(xintegrator.ninv)-v(vref)') from=5u to=6u
+.meas tran offset_straight avg par('v(xintegrator.ninv)-v(vref)') from=5u to=6u
+.meas tran offset_crossed avg par('v(xintegrator.ninv)-v(vref)') from=9u to=10u
 .meas tran offset_straight_uv param='1e6*offset_straight'
 .meas tran offset_crossed_uv param='1e6*offset_crossed'
 .meas tran unchopped_offset_uv param='offset_straight_uv'
@@ -33,7 +35,7 @@ xring vdd 0 vctl ib_ring ring_load
 * Residual offset over the second chopper period
 * The virtual ground's average against vref is the offset, because vf settles to it at lock
 * and the OTA's inputs carry no net current.
-.meas tran offset avg par('v(xintegrator.ninv)-v(vref)') from=10u to=14u
+.meas tran offset avg par('v(xintegrator.ninv)-v(vref)') from=14u to=18u
 .meas tran offset_uv param='1e6*offset'
 .meas tran offset_magnitude_uv param='1e6*abs(offset)'
 .end
