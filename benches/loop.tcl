@@ -3,54 +3,96 @@
 set root [pwd]
 source [file join $root scripts closedloop.tcl]
 source [file join $root scripts trimfile.tcl]
+source [file join $root scripts openloop.tcl]
 
 set dir [spice::env SIGNOFF_DIR]
 set corner [spice::env SIGNOFF_CORNER]
 set vdd [spice::env SIGNOFF_VDD]
 set trim [trimfile::read [file join $root trim production.txt]]
+set settings [dict create root $root dir $dir vdd $vdd \
+    header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
+    logic [spice::logic_model $dir $root] bank [dict get $trim bank]]
 
-# Choose the codes
-# The typical corner runs the production trim. Elsewhere the codes are multiples of 4096, so the
-# modulators leave no residue and the lock falls where the corner's passives put it.
+# Measure the divider's lock at fixed pulse widths around the trim
+# Three code pairs that are multiples of 4096 carry no modulator residue, so their open-loop locks
+# are exact. The lock is linear in the two codes, and the plane through them gives the lock of any
+# pair, including the production codes, whose 16-cycle windows do not average to code/65536.
+proc nominal {code_hp code_gp} {
+    expr {16 * (($code_hp / 65536.0) / 225e3 - ($code_gp / 65536.0) / 245e3) / 0.5e-12}
+}
+set rows {}
+set scale 1.0
+set index 0
+foreach pair [closedloop::plane_points [dict get $trim code_hp] [dict get $trim code_gp]] {
+    lassign $pair hp gp
+    incr index
+    puts "open-loop lock at fixed widths $hp and $gp"
+    set guess [expr {$scale * [nominal $hp $gp]}]
+    set pair_settings [dict merge $settings [dict create code_hp $hp code_gp $gp label plane$index]]
+    set lock [openloop::lock $pair_settings $guess 0.01]
+    if {abs($lock / $guess - 1) > 0.01} {
+        dict set pair_settings label plane${index}_fine
+        set lock [openloop::lock $pair_settings $lock 0.004]
+    }
+    if {$index == 1} {
+        set scale [expr {$lock / [nominal $hp $gp]}]
+        set vf_points $openloop::points
+        set vf_lock $lock
+    }
+    puts [format "  %.6f MHz" [expr {$lock / 1e6}]]
+    lappend rows [list $hp $gp $lock]
+}
+set plane [measure::plane $rows]
+
+# Choose the codes and the bank
+# The typical corner runs the production trim. Elsewhere the codes are the multiples of 4096 that
+# lock nearest 32 MHz, and the bank is the one that centres the ring on that lock.
 if {$corner eq "tt_1v80_27"} {
     set code_hp [dict get $trim code_hp]
     set code_gp [dict get $trim code_gp]
+    set estimate [closedloop::plane_at $plane $code_hp $code_gp]
+    set bank [dict get $trim bank]
 } else {
-    set code_hp 32768
-    set code_gp 20480
+    lassign [closedloop::corner_pair $plane 32e6 [dict get $trim code_hp] [dict get $trim code_gp]] code_hp code_gp
+    set estimate [closedloop::plane_at $plane $code_hp $code_gp]
+    puts "centring bank"
+    set bank [closedloop::centre_bank $settings $estimate [dict get $trim bank]]
 }
-set settings [dict create root $root dir $dir vdd $vdd \
-    header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
-    logic [spice::logic_model $dir $root] code_hp $code_hp code_gp $code_gp bank [dict get $trim bank]]
-puts "codes $code_hp and $code_gp, bank [dict get $trim bank]"
-
-# Estimate the lock open loop
-# Four short runs with a bench clock place the lock well enough to preset the closed loop near it.
-source [file join $root scripts openloop.tcl]
-set nominal [expr {16 * (($code_hp / 65536.0) / 225e3 - ($code_gp / 65536.0) / 245e3) / 0.5e-12}]
-puts "open-loop estimate"
-set guess [openloop::lock [dict merge $settings [dict create label open]] $nominal 0.01]
-if {abs($guess / $nominal - 1) > 0.01} {
-    set guess [openloop::lock [dict merge $settings [dict create label open_fine]] $guess 0.004]
-}
-set vf_points $openloop::points
-puts [format "open_loop_mhz = %.6f" [expr {$guess / 1e6}]]
+dict set settings code_hp $code_hp
+dict set settings code_gp $code_gp
+dict set settings bank $bank
+puts "codes $code_hp and $code_gp, bank $bank"
+puts [format "open_loop_mhz = %.6f" [expr {$estimate / 1e6}]]
 
 # Preset vctl 0.5% either side of the estimate
+# A coarse ring curve finds the segment, and a fine one 30 mV either side of each preset's vctl
+# interpolates it, because the coarse points sit a quarter volt apart on a curved line.
 puts "ring curve"
 set span [expr {$vdd - 0.4}]
 set points {}
 for {set k 0} {$k <= 6} {incr k} { lappend points [format %.4f [expr {0.2 + $span * $k / 6.0}]] }
 set curve [closedloop::ring_curve $settings $points]
 puts "  $curve"
+set fine {}
+foreach factor {0.995 1.005} {
+    set rough [closedloop::vctl_for $curve [expr {$estimate * $factor}]]
+    foreach step {-0.03 0 0.03} { lappend fine [format %.4f [expr {$rough + $step}]] }
+}
+set fine_curve [closedloop::ring_curve $settings [lsort -real -unique $fine]]
+puts "  $fine_curve"
+
+# vf starts at its open-loop fixed point, moved along the first pair's slope to each preset
+lassign $vf_points f1 vf1 f2 vf2
+set vf_slope [expr {($vf2 - $vf1) / ($f2 - $f1)}]
+set vf_at_lock [measure::at $f1 $vf1 $f2 $vf2 $vf_lock]
 
 set windows 100
 set settle 20e-6
 set decks {}
 foreach side {low high} factor {0.995 1.005} {
-    set preset [expr {$guess * $factor}]
-    set vctl [closedloop::vctl_for $curve $preset]
-    set vf [measure::at {*}$vf_points $preset]
+    set preset [expr {$estimate * $factor}]
+    set vctl [closedloop::vctl_for $fine_curve $preset]
+    set vf [expr {$vf_at_lock + $vf_slope * ($preset - $estimate)}]
     puts [format "  %s: preset %.4f MHz, vctl %.4f V, vf %.5f V" $side [expr {$preset / 1e6}] $vctl $vf]
     lappend decks [closedloop::deck $settings loop_$side $vctl $vf $preset $windows]
 }
@@ -68,7 +110,10 @@ foreach side {low high} text [spice::run_all $decks] {
 lassign [closedloop::lock {*}$runs] lock tau gain
 puts [format "kvco_mhz_per_v = %.3f" [expr {$gain / 1e6}]]
 puts [format "lock_mhz = %.6f" [expr {$lock / 1e6}]]
+puts [format "estimate_error_ppm = %.1f" [expr {($estimate / $lock - 1) * 1e6}]]
+puts [format "presets_bracket = %d" [closedloop::brackets {*}$runs $lock]]
 puts [format "time_constant_ms = %.4f" [expr {$tau * 1e3}]]
+puts [format "lock_offset_ppm = %.1f" [expr {($lock / 32e6 - 1) * 1e6}]]
 if {$corner eq "tt_1v80_27"} {
     puts [format "lock_error_ppm = %.1f" [expr {abs($lock - 32e6) / 32e6 * 1e6}]]
 }

@@ -1,6 +1,7 @@
 # Ring tuning range and K_vco
 
 source [file join [file dirname [info script]] .. scripts ring_search.tcl]
+set load [file normalize [file join [file dirname [info script]] loads ota_bias_input.spice]]
 
 set target 32e6
 set periods 10
@@ -21,11 +22,12 @@ set runs 0
 
 # Write and run one deck with a ring per (code, vctl) pair
 proc simulate {tag pairs stop} {
-    global env work periods settle runs
+    global env work periods settle runs load
     set deck [file join $work $tag.sp]
     set lines [list "* ring tuning, $tag" \
         ".include \"$env(SIGNOFF_HEADER)\"" \
-        ".include \"$env(SIGNOFF_NETLIST)\""]
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"$load\""]
     set saves {}
     set control {}
     set index 0
@@ -37,11 +39,14 @@ proc simulate {tag pairs stop} {
         }
 
         # Ramp the supply so that the ring starts by itself
+        # Each ring has its own bias block, with the OTA's bias input on the second output.
         lappend lines "vsupply$index vdd$index 0 pwl(0 0 100n {vdd})" \
             "vcontrol$index control$index 0 $vctl" \
             "rcontrol$index control$index vctl$index 10k" \
-            "ibias$index ibias$index 0 1u" \
-            "xring$index vdd$index 0 vctl$index [join $bits] ibias$index out$index ring" \
+            "ibias$index vdd$index ibias$index 1u" \
+            "xbias$index vdd$index 0 ibias$index ib_ring$index ib_ota$index bias" \
+            "xload$index vdd$index ib_ota$index ota_bias_input" \
+            "xring$index vdd$index 0 vctl$index [join $bits] ib_ring$index out$index ring" \
             "cload$index out$index 0 60f"
         lappend saves "v(out$index)" "i(vsupply$index)"
 

@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 440 30 0 1 {name=l5 lab=nfix}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
-T {fixed share, 2 of 5 units of ibias: under half the lock current at ss} 470 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M3 L=2 W=1 nf=1 mult=1
+T {2 of 5 units of ibias: 0.4 uA into the nfix diode} 470 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M3 L=2 W=1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=nfix}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=nfix}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {fixed share diode, L 2 for matching} 890 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M4 L=2 W=1 nf=1 mult=1
+T {nfix diode, 2 units of 0.2 uA, L 2 for matching} 890 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M4 L=2 W=1 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -50,21 +50,63 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=nfix}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {returns the fixed share from the PMOS diode} 1310 40 0 0 0.2 0.2 {}
+T {fixed share, 3 units: 0.6 uA, under half the 1.6 uA at the centre} 1310 40 0 0 0.2 0.2 {}
+T {vctl pair against mid-supply} 1680 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 0 0 0 {name=M5 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l17 lab=vbp}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=vctl}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 lab=deg}
-C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {vctl share, LVT W 4 L 1: small Vgs spread over corners, about 7 fF at vctl} 1730 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R1 W=0.35 L=360 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=l21 lab=deg}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l22 lab=vss}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l23 lab=vss}
-T {about 330 kohm: sets K_vco near 50 MHz/V} 2150 40 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=lp1 lab=vbp}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=lp2 lab=vctl}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=lp3 lab=pair_a}
+C {devices/lab_pin.sym} 1700 0 0 1 {name=lp4 lab=vss}
+T {vctl half of the pair, LVT W 4 L 1 for headroom at ss, about 7 fF at vctl} 1730 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M40 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=lp5 lab=vdd}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=lp6 lab=vmid}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=lp7 lab=pair_b}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=lp8 lab=vss}
+T {mid-supply half, matched to M5} 2150 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 -400 0 0 {name=R1 W=0.35 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 -430 0 1 {name=lp9 lab=pair_a}
+C {devices/lab_pin.sym} 1680 -370 0 1 {name=lp10 lab=pair_b}
+C {devices/lab_pin.sym} 1660 -400 0 0 {name=lp11 lab=vss}
+T {about 186 kohm between the sources sets K_vco near 60 MHz/V at every corner} 1730 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=M41 L=2 W=1 nf=1 mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -430 0 1 {name=lp12 lab=pair_a}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=lp13 lab=nfix}
+C {devices/lab_pin.sym} 2120 -370 0 1 {name=lp14 lab=vss}
+C {devices/lab_pin.sym} 2120 -400 0 1 {name=lp15 lab=vss}
+T {tail, 5 units of the nfix diode: 1 uA} 2150 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -400 0 0 {name=M42 L=2 W=1 nf=1 mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -430 0 1 {name=lp16 lab=pair_b}
+C {devices/lab_pin.sym} 2500 -400 0 0 {name=lp17 lab=nfix}
+C {devices/lab_pin.sym} 2540 -370 0 1 {name=lp18 lab=vss}
+C {devices/lab_pin.sym} 2540 -400 0 1 {name=lp19 lab=vss}
+T {tail, 5 units of the nfix diode: 1 uA} 2570 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2520 0 0 0 {name=R2 W=0.35 L=1500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=lp20 lab=vdd}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=lp21 lab=vmid}
+C {devices/lab_pin.sym} 2500 0 0 0 {name=lp22 lab=vss}
+T {about 1.4 Mohm: 0.65 uA at 1.8 V} 2570 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2520 200 0 0 {name=R3 W=0.35 L=1500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2520 170 0 1 {name=lp23 lab=vmid}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=lp24 lab=vss}
+C {devices/lab_pin.sym} 2500 200 0 0 {name=lp25 lab=vss}
+T {mid-supply tap, ratiometric like vref} 2570 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M6 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,7 +115,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l24 lab=vbp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd}
-T {LVT diode W 2: low Vsg keeps the vctl device saturated up to VDD - 0.2 V} 50 240 0 0 0.2 0.2 {}
+T {summing diode, LVT W 2: low Vsg leaves the pair headroom at ss} 50 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 200 0 0 {name=M7 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] ring_search.tcl]
 
 namespace eval closedloop {
     variable vctl_node xanalog.vctl
@@ -15,6 +16,8 @@ proc closedloop::preamble {settings} {
     set lines [list ".include \"$header\"" ".include \"$netlist\"" \
         ".include \"$root/spice/f2v.spice\"" ".include \"$root/spice/integrator.spice\"" \
         ".include \"$root/spice/nosto_analog.spice\"" ".include \"$logic\"" \
+        ".include \"$root/benches/loads/ota_bias_input.spice\"" \
+        ".include \"$root/benches/loads/pulse_flops.spice\"" \
         ".param vdd=$vdd" "vsupply vdd 0 $vdd" "ibias vdd ibias 1u"]
     foreach name {hp gp} code [list $code_hp $code_gp] {
         for {set bit 0} {$bit < 16} {incr bit} {
@@ -33,7 +36,7 @@ proc closedloop::ring_curve {settings points} {
     set path [file join $dir ring_curve.sp]
     set lines [list "* ring against vctl" {*}[closedloop::preamble $settings] \
         "vcontrol vctl 0 [lindex $points 0]" \
-        "xbias vdd 0 ibias ib_ring ib_ota bias" "rota vdd ib_ota 100k" \
+        "xbias vdd 0 ibias ib_ring ib_ota bias" "xload vdd ib_ota ota_bias_input" \
         "xring vdd 0 vctl bank0 bank1 bank2 bank3 bank4 ib_ring clk_out ring" "cload clk_out 0 50f" \
         ".control"]
     set middle [expr {$vdd / 2}]
@@ -79,9 +82,10 @@ proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
     set middle [expr {$vdd / 2}]
     set vref [expr {$vdd / 2}]
     set lines [list "* closed loop from vctl $vctl_start" {*}[closedloop::preamble $settings] \
-        "vreset rst_n 0 pwl(0 0 1u 0 1.0001u $vdd)" \
-        "xlogic vdd 0 clk_out rst_n [closedloop::code_nodes] clk_sc clk_chop pwm_hp pwm_gp logic_rtl" \
-        "xanalog vdd 0 ibias bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
+        "vreset reset_source 0 pwl(0 0 1u 0 1.001u $vdd)" "rreset reset_source rst_n 1k" \
+        "xlogic vdd 0 clk_out rst_n [closedloop::code_nodes] rtl_sc rtl_chop rtl_hp rtl_gp logic_rtl" \
+        "xflops vdd 0 clk_out rtl_sc rtl_chop rtl_hp rtl_gp clk_sc clk_chop pwm_hp pwm_gp pulse_flops" \
+        "xanalog vdd 0 ibias rst_n bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
         "cload clk_out 0 50f" \
         ".ic v($vctl_node)=$vctl_start v($vf_node)=$vf_start v($vg_node)=$vref" \
         ".control" "set numdgt=15" "save v(clk_out) v(clk_sc) v($vf_node) v($vctl_node)" "tran 1n $stop" \
@@ -187,4 +191,107 @@ proc closedloop::zero_mean {values} {
     set result {}
     foreach value $values { lappend result [expr {$value - $mean}] }
     return $result
+}
+
+# Ring frequency at one vctl for several bank codes, one ring each
+proc closedloop::bank_frequencies {settings banks vctl} {
+    dict with settings {}
+    set path [file join $dir bank_[join $banks _].sp]
+    set lines [list "* ring against bank code" ".include \"$header\"" ".include \"$netlist\"" \
+        ".include \"$root/benches/loads/ota_bias_input.spice\"" ".param vdd=$vdd" \
+        "vsupply vdd 0 $vdd" "vcontrol vctl 0 $vctl" "vhigh high 0 $vdd"]
+    set saves {}
+    foreach bank $banks {
+        set bits {}
+        for {set bit 0} {$bit < 5} {incr bit} { lappend bits [expr {($bank >> $bit) & 1 ? "high" : "0"}] }
+        lappend lines "ibias$bank vdd ibias$bank 1u" "xbias$bank vdd 0 ibias$bank ib_ring$bank ib_ota$bank bias" \
+            "xload$bank vdd ib_ota$bank ota_bias_input" \
+            "xring$bank vdd 0 vctl [join $bits] ib_ring$bank out$bank ring" "cload$bank out$bank 0 50f"
+        lappend saves v(out$bank)
+    }
+    set middle [expr {$vdd / 2}]
+    lappend lines ".control" "save [join $saves]" "tran 0.2n 3u"
+    foreach bank $banks {
+        lappend lines "meas tran period$bank trig v(out$bank) val=$middle rise=6 targ v(out$bank) val=$middle rise=22" \
+            "let bank_frequency$bank = 16 / period$bank" "print bank_frequency$bank"
+    }
+    lappend lines "rusage time" ".endc" ".end"
+    set channel [open $path w]; puts $channel [join $lines \n]; close $channel
+    set text [spice::run $path]
+    set names [lmap bank $banks { list bank_frequency$bank }]
+    set figures [ring_search::parse_figures $text [join $names]]
+    set table {}
+    foreach bank $banks { lappend table $bank [dict get $figures bank_frequency$bank] }
+    return $table
+}
+
+# Bank code that puts a frequency nearest mid-range vctl, searched as in the ring bench
+proc closedloop::centre_bank {settings target start} {
+    set vctl [expr {[dict get $settings vdd] / 2.0}]
+    set table {}
+    set codes [list $start [expr {$start < 31 ? $start + 1 : $start - 1}]]
+    for {set round 0} {$round < 5} {incr round} {
+        lappend table {*}[closedloop::bank_frequencies $settings $codes $vctl]
+        foreach {code frequency} $table { puts [format "  bank %2d: %.3f MHz at vctl %.3f V" $code [expr {$frequency / 1e6}] $vctl] }
+        set bank [ring_search::bracketed $table $target]
+        if {$bank ne ""} { return $bank }
+        set guess [ring_search::predict $table $target]
+        set known [dict keys [dict create {*}$table]]
+        set codes {}
+        foreach code [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
+            if {$code >= 0 && $code <= 31 && $code ni $known} { lappend codes $code }
+        }
+        if {![llength $codes]} break
+    }
+    error "closedloop: no bank code brackets [format %.3f [expr {$target / 1e6}]] MHz ($table)"
+}
+
+# Three pairs of fixed pulse widths (multiples of 4096) around a code pair
+proc closedloop::plane_points {code_hp code_gp} {
+    foreach code [list $code_hp $code_gp] {
+        if {![string is integer -strict $code] || $code < 8192 || $code > 57344} {
+            error "closedloop: code $code lies outside 8192 to 57344"
+        }
+    }
+    set hp [expr {min(53248, ($code_hp / 4096) * 4096)}]
+    set gp [expr {min(53248, ($code_gp / 4096) * 4096)}]
+    return [list [list $hp $gp] [list [expr {$hp + 4096}] $gp] [list $hp [expr {$gp + 4096}]]]
+}
+
+# Lock frequency of a plane a + b code_hp + c code_gp at one code pair
+proc closedloop::plane_at {plane code_hp code_gp} {
+    lassign $plane a b c
+    measure::numbers "plane" [list $a $b $c $code_hp $code_gp] 5
+    return [expr {$a + $b * $code_hp + $c * $code_gp}]
+}
+
+# Pair of fixed pulse widths whose lock lies nearest a target
+# Pairs within a tenth of a percent of the best are taken as equal, and the one nearest the
+# reference pair wins, so that the plane is not extrapolated further than it must be.
+proc closedloop::corner_pair {plane target code_hp code_gp} {
+    set candidates {}
+    for {set n_hp 2} {$n_hp <= 14} {incr n_hp} {
+        for {set n_gp 2} {$n_gp <= 14} {incr n_gp} {
+            set hp [expr {$n_hp * 4096}]
+            set gp [expr {$n_gp * 4096}]
+            set frequency [closedloop::plane_at $plane $hp $gp]
+            if {$frequency <= 0} continue
+            set distance [expr {hypot($hp - $code_hp, $gp - $code_gp)}]
+            lappend candidates [list $hp $gp [expr {abs($frequency / $target - 1)}] $distance]
+        }
+    }
+    if {![llength $candidates]} { error "closedloop: no code pair gives a positive lock frequency" }
+    set best [lindex [lsort -real -index 2 $candidates] 0 2]
+    set near [lmap candidate $candidates {
+        if {[lindex $candidate 2] <= $best + 1e-3} { set candidate } else { continue }
+    }]
+    return [lrange [lindex [lsort -real -index 3 $near] 0] 0 1]
+}
+
+# Whether two runs' frequencies lie either side of the lock
+proc closedloop::brackets {low high lock} {
+    set f1 [lindex $low 0]
+    set f2 [lindex $high 0]
+    measure::numbers "bracket" [list $f1 $f2 $lock] 3
+    return [expr {($f1 - $lock) * ($f2 - $lock) < 0}]
 }

@@ -1,6 +1,6 @@
 * nosto-clock analog core
 
-.subckt nosto_analog vdd vss ibias bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out
+.subckt nosto_analog vdd vss ibias rst_n bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out
 
 * bias from the SoC's 1 uA
 xbias vdd vss ibias ib_ring ib_ota bias
@@ -20,5 +20,9 @@ xdriver vdd vss pwm_hp pwm_gp sel_hp sel_gp_b driver
 * divider and integrator
 xf2v vdd vss sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v
 xintegrator vdd vss ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator
+
+* vf and vref held at mid-supply while reset is asserted
+* vctl then starts near vref at power-up, and a reset during operation leaves no current in R_in.
+xprecharge vdd vss rst_n vref vf precharge
 
 .ends nosto_analog

@@ -60,3 +60,36 @@ set curve {0.2 20e6 0.9 32e6 1.6 60e6}
 check_near "vctl for 32 MHz" [closedloop::vctl_for $curve 32e6] 0.9 1e-9
 check_near "vctl between points" [closedloop::vctl_for $curve 46e6] 1.25 1e-9
 check_error "vctl outside the curve fails" {closedloop::vctl_for $curve 70e6} "*outside the ring curve*"
+
+# Fixed-width pairs around a code pair
+check "plane points floor both codes to 4096" {[closedloop::plane_points 46275 34328] eq {{45056 32768} {49152 32768} {45056 36864}}}
+check "plane points stay inside the range at the top" {[closedloop::plane_points 57344 57344] eq {{53248 53248} {57344 53248} {53248 57344}}}
+check_error "plane points refuse a code out of range" {closedloop::plane_points 4096 32768} "*outside 8192*"
+check_error "plane points refuse a garbled code" {closedloop::plane_points 4x96 32768} "*outside 8192*"
+
+# Plane through three fixed-width locks, read back at a pair with a residue
+# f = 2 MHz + 2170 Hz per code_hp - 1990 Hz per code_gp
+proc plane_lock {hp gp} { expr {2e6 + 2170.0 * $hp - 1990.0 * $gp} }
+set rows [lmap pair [closedloop::plane_points 46275 34328] { list {*}$pair [plane_lock {*}$pair] }]
+set plane [measure::plane $rows]
+check_near "plane gives the lock between its points" [closedloop::plane_at $plane 46275 34328] [plane_lock 46275 34328] 1e-3
+check_error "plane refuses a garbled code" {closedloop::plane_at $plane 46275 x} "*not a number*"
+
+# Pair nearest the target, ties going to the pair nearest the reference
+set pair [closedloop::corner_pair $plane 32e6 46275 34328]
+set best 1.0
+for {set hp 8192} {$hp <= 57344} {incr hp 4096} {
+    for {set gp 8192} {$gp <= 57344} {incr gp 4096} {
+        set best [expr {min($best, abs([plane_lock $hp $gp] / 32e6 - 1))}]
+    }
+}
+check_near "corner pair locks as near 32 MHz as any pair" [expr {abs([plane_lock {*}$pair] / 32e6 - 1)}] $best 1e-3
+check "corner pair is a pair of multiples of 4096" {[lindex $pair 0] % 4096 == 0 && [lindex $pair 1] % 4096 == 0}
+set flat {32e6 0.0 0.0}
+check "corner pair on a flat plane is the one nearest the reference" {[closedloop::corner_pair $flat 32e6 46275 34328] eq {45056 32768}}
+check "corner pair on a flat plane follows the reference" {[closedloop::corner_pair $flat 32e6 20000 50000] eq {20480 49152}}
+
+# Bracketing of the lock by two runs, in both orders
+check "runs either side bracket the lock" {[closedloop::brackets {31.9e6 0.8 1} {32.1e6 0.9 -1} 32e6] == 1}
+check "runs either side bracket the lock, reversed" {[closedloop::brackets {32.1e6 0.9 -1} {31.9e6 0.8 1} 32e6] == 1}
+check "runs on one side do not bracket the lock" {[closedloop::brackets {32.07e6 0.8 -1} {32.39e6 0.9 -2} 31.97e6] == 0}

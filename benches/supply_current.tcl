@@ -1,0 +1,72 @@
+# Supply current with the logic as kit cells
+
+set root [pwd]
+source [file join $root scripts spice.tcl]
+source [file join $root scripts trimfile.tcl]
+source [file join $root scripts ties.tcl]
+source [file join $root scripts measure.tcl]
+
+set dir [spice::env SIGNOFF_DIR]
+set vdd [spice::env SIGNOFF_VDD]
+set trim [trimfile::read [file join $root trim production.txt]]
+set logic [file join $root build logic nosto_logic.spice]
+if {![file exists $logic]} {
+    puts stderr "supply_current: $logic is missing; run make"
+    exit 1
+}
+
+# Tie the production trim
+set ties [file join $dir ties.spice]
+set channel [open $ties w]
+puts $channel [ties::subckt [dict get $trim code_hp] [dict get $trim code_gp] [dict get $trim bank]]
+close $channel
+puts "codes [dict get $trim code_hp] and [dict get $trim code_gp], bank [dict get $trim bank]"
+
+# Start the loop near mid-range and release reset early
+# clk_chop first rises 64 clk32 cycles after reset and again 128 cycles later. The run stops
+# 1 us after that second rise even with the ring 10% slow.
+set release 0.3e-6
+set stop [expr {$release + 1e-6 + 200 / (0.9 * 32e6)}]
+set middle [expr {$vdd / 2}]
+set lines [list "* supply current with the logic as kit cells" \
+    ".include \"[spice::env SIGNOFF_HEADER]\"" ".include \"[spice::env SIGNOFF_NETLIST]\"" \
+    ".include \"$root/spice/f2v.spice\"" ".include \"$root/spice/integrator.spice\"" \
+    ".include \"$root/spice/nosto_analog.spice\"" ".include \"$logic\"" ".include \"$ties\"" \
+    ".param vdd=$vdd" \
+    "vsupply vdd 0 $vdd" \
+    "ibias vdd ibias 1u" \
+    "vreset reset_source 0 pwl(0 0 $release 0 [expr {$release + 1e-9}] $vdd)" \
+    "rreset reset_source rst_n 1k" \
+    [ties::instance vdd 0] \
+    "xlogic vdd 0 clk_out rst_n [ties::code_nodes] clk_sc clk_chop pwm_hp pwm_gp logic_cells" \
+    "xanalog vdd 0 ibias rst_n [ties::bank_nodes] clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
+    "cload clk_out 0 50f" \
+    ".ic v(xanalog.vctl)=$middle v(xanalog.vf)=$middle v(xanalog.xintegrator.ninv)=$middle" \
+    ".option klu" \
+    ".control" \
+    "save i(vsupply) v(clk_chop)" \
+    "tran 1n $stop" \
+    "meas tran chop_start when v(clk_chop)=$middle rise=1" \
+    "meas tran chop_end when v(clk_chop)=$middle rise=2" \
+    "meas tran idd avg i(vsupply) from=chop_start to=chop_end" \
+    "let idd_ua = -idd * 1e6" \
+    "let chop_us = (chop_end - chop_start) * 1e6" \
+    "let ring_mhz = 128 / (chop_end - chop_start) / 1e6" \
+    "print idd_ua chop_us ring_mhz" \
+    "rusage time" ".endc" ".end"]
+set deck [file join $dir supply_current.sp]
+set channel [open $deck w]
+puts $channel [join $lines \n]
+close $channel
+
+# Run and report
+puts "supply current run"
+if {[catch {
+    set figures [measure::values [spice::run $deck] {idd_ua chop_us ring_mhz}]
+} message]} {
+    puts stderr "supply_current: $message"
+    exit 1
+}
+puts [format "chop_us = %.4f" [dict get $figures chop_us]]
+puts [format "ring_mhz = %.3f" [dict get $figures ring_mhz]]
+puts [format "idd_ua = %.3f" [dict get $figures idd_ua]]
