@@ -197,28 +197,63 @@ Fix
    ``tests/cases``. The closed-loop deck no longer measures vctl at the very end of the run, and the
    supply-current deck counts its 128 clock periods from the 20th edge, inside the run.
 
-Loop time constant too long at the slow corner (open)
------------------------------------------------------
+Loop time constant too long at the slow corner
+----------------------------------------------
 
 Seen
-   ``loop`` at ss, 1.62 V, -40 C gives a time constant of 2.08 ms against at most 1.6 ms (CI run).
+   ``loop`` at ss, 1.62 V, -40 C gave a time constant of 2.08 ms against at most 1.6 ms (CI run).
 Cause
-   With the production bank (13) the ring locks near vctl 1.17 V at that corner, where its gain is
-   28.6 MHz/V instead of about 50, and R_in C_int is 358 us there against 298 us at tt.
+   With the production bank (13) the ring locked near vctl 1.17 V at that corner, where its gain
+   was 28.6 MHz/V, and R_in C_int is 358 us there against 298 us at tt. The vctl branch was one
+   LVT transistor degenerated to ground, so its current, and the ring's gain at a given frequency,
+   depended on the transistor's threshold and on where the bank put the lock.
 Fix
-   None yet. A flatter ring gain over vctl, or a bank that follows the corner, would shorten it.
+   The vctl branch is a pair of LVT transistors, vctl against a mid-supply tap, with 186 kohm
+   between the sources and 1 uA under each side. Its gain no longer depends on the threshold, and
+   it saturates at the ends of the range, so the fixed share (0.6 uA) and the full tail (2 uA) set
+   the tuning range. ``ring_tuning`` gives K_vco of 66.2, 61.2 and 69.1 MHz/V at tt, ss and ff.
+   At ss and ff the loop bench now centres the bank at the corner.
 
-Start-up too slow at the slow corner (open)
--------------------------------------------
+Start-up too slow at the slow corner
+------------------------------------
 
 Seen
-   ``startup`` at ss gives 5.01 us against at most 5 us (CI run), with bank 16 and codes 32768 and
+   ``startup`` at ss gave 5.01 us against at most 5 us (CI run), with bank 16 and codes 32768 and
    20480 from the bench's tie-offs.
 Cause
-   vctl is near 0.34 V when reset is released, so the ring starts at about 7 MHz at that corner and
-   needs 34 cycles to the second dump phase.
+   vctl was near 0.34 V when reset was released, because vref lags the supply by 2.6 us through
+   its 500 kohm arms, so the ring started at about 7 MHz at that corner.
 Fix
-   None yet. The integrator must bring vctl near vref at power-up.
+   The ``precharge`` cell holds vf and vref at mid-supply while reset is asserted
+   (``doc/startup.rst``). The bench gives 2.72 us at ss with vctl at 0.740 V at release.
+
+Precharge too weak at the slow corner
+-------------------------------------
+
+Seen
+   With a 2 x 8 kohm divider on vref and vf joined to it through the transmission gate, vref was
+   0.35 V at release at ss, 1.62 V, -40 C. With 2 x 4 kohm on vf it was 0.69 V, against 0.81 V
+   (``benches/startup.tcl`` at ss, runs outside CI).
+Cause
+   The divider's switches conduct only above about 1.2 V of supply at that corner, which leaves
+   about 0.7 us to charge the 100 pF on vf before the release.
+Fix
+   A 2 x 2.5 kohm divider on vf with W 32 um and W 8 um switches at L 0.5 um. vref follows vf
+   through the gate. At that corner vf is 0.754 V and vref 0.751 V at release.
+
+Closed-loop presets both above the lock
+---------------------------------------
+
+Seen
+   At tt both closed-loop runs ended above the lock (32.07 and 32.39 MHz against 31.97 MHz), so
+   the lock was an extrapolation of the two restoring slopes (CI run).
+Cause
+   The open-loop estimate (32.24 MHz) was 0.8% high. It was measured at the production codes,
+   whose modulators carry a residue, and 16 cycles of such a code do not average to code/65536.
+Fix
+   The estimate comes from a plane through the open-loop locks of three fixed-width pairs that
+   bracket the production codes (``doc/loop.rst``), and the bench prints whether the two runs
+   bracket the lock.
 
 Command benches blind to a crashed ngspice
 ------------------------------------------

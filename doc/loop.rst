@@ -23,12 +23,37 @@ C_int times R_in. The lock is the frequency at which it is zero, interpolated be
 frequencies. A first pair of trial frequencies 0.5% either side of an estimate is followed by a
 second pair 0.15% either side of the first result.
 
+Codes, bank and presets
+-----------------------
+
+The closed loop needs a preset near its lock, and an open-loop run at the production codes does
+not give one. Those codes carry a modulator residue, so the 16 cycles of an open-loop window do not
+average to code/65536, and at tt the estimate came out 0.8% high. Both presets then ended above the
+lock. ``benches/loop.tcl`` therefore measures the open-loop lock at three pairs of fixed pulse
+widths (multiples of 4096) that bracket the production codes: the pair below both codes and the
+pairs one step above in each code. The lock is linear in the two codes, so the plane through the
+three locks gives the lock of any pair.
+
+At tt the loop runs the production trim, with the plane's lock at the production codes as its
+estimate and the production bank. At the other corners it runs the pair of multiples of 4096,
+within one step of the production codes' own bracketing pairs, whose lock on the plane lies
+nearest 32 MHz. Staying near the production codes keeps the ratio of the two branches, which sets
+the divider's gain and so the time constant, near that of the production trim. The bank is then
+searched, as in the ring bench, for the code that puts the ring nearest the estimate at vctl =
+vdd/2.
+
+The presets lie 0.5% either side of the estimate. A ring curve of seven points from 0.2 V to
+vdd - 0.2 V finds the vctl of each preset roughly, and a second curve 30 mV either side of each
+rough value interpolates it. vf starts at the first pair's open-loop fixed point, moved along that
+pair's slope of vf against frequency. The bench prints ``presets_bracket`` (1 when the two runs end
+on either side of the lock) and ``estimate_error_ppm``.
+
 Closed-loop lock point and time constant
 ----------------------------------------
 
-``benches/loop.tcl`` runs the whole circuit (``nosto_analog`` with the RTL logic) twice, with vctl
-preset 0.5% either side of the open-loop lock and vf preset to its open-loop fixed point at that
-frequency. The boundaries of the SC cycles are the ring's rising edges that start each cycle, found
+``benches/loop.tcl`` runs the whole circuit (``nosto_analog`` with the RTL logic) twice, from the
+two presets. Reset is held for the first microsecond, through 1 kohm, and the precharge cell holds
+vf at vref during that time. The boundaries of the SC cycles are the ring's rising edges that start each cycle, found
 from the falling edges of clk_sc and printed to 15 digits. Each window's frequency is 16 cycles over
 its length.
 

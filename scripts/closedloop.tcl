@@ -17,7 +17,6 @@ proc closedloop::preamble {settings} {
         ".include \"$root/spice/f2v.spice\"" ".include \"$root/spice/integrator.spice\"" \
         ".include \"$root/spice/nosto_analog.spice\"" ".include \"$logic\"" \
         ".include \"$root/benches/loads/ota_bias_input.spice\"" \
-        ".include \"$root/benches/loads/pulse_flops.spice\"" \
         ".param vdd=$vdd" "vsupply vdd 0 $vdd" "ibias vdd ibias 1u"]
     foreach name {hp gp} code [list $code_hp $code_gp] {
         for {set bit 0} {$bit < 16} {incr bit} {
@@ -83,8 +82,7 @@ proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
     set vref [expr {$vdd / 2}]
     set lines [list "* closed loop from vctl $vctl_start" {*}[closedloop::preamble $settings] \
         "vreset reset_source 0 pwl(0 0 1u 0 1.001u $vdd)" "rreset reset_source rst_n 1k" \
-        "xlogic vdd 0 clk_out rst_n [closedloop::code_nodes] rtl_sc rtl_chop rtl_hp rtl_gp logic_rtl" \
-        "xflops vdd 0 clk_out rtl_sc rtl_chop rtl_hp rtl_gp clk_sc clk_chop pwm_hp pwm_gp pulse_flops" \
+        "xlogic vdd 0 clk_out rst_n [closedloop::code_nodes] clk_sc clk_chop pwm_hp pwm_gp logic_rtl" \
         "xanalog vdd 0 ibias rst_n bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
         "cload clk_out 0 50f" \
         ".ic v($vctl_node)=$vctl_start v($vf_node)=$vf_start v($vg_node)=$vref" \
@@ -265,27 +263,25 @@ proc closedloop::plane_at {plane code_hp code_gp} {
     return [expr {$a + $b * $code_hp + $c * $code_gp}]
 }
 
-# Pair of fixed pulse widths whose lock lies nearest a target
-# Pairs within a tenth of a percent of the best are taken as equal, and the one nearest the
-# reference pair wins, so that the plane is not extrapolated further than it must be.
+# Pair of fixed pulse widths near a reference pair whose lock lies nearest a target
+# Only multiples of 4096 within one step of the reference's own bracketing pairs are tried, so that
+# the ratio of the two branches, which sets the divider's gain and so the loop's time constant,
+# stays near the reference's, and the plane is not extrapolated far.
 proc closedloop::corner_pair {plane target code_hp code_gp} {
     set candidates {}
-    for {set n_hp 2} {$n_hp <= 14} {incr n_hp} {
-        for {set n_gp 2} {$n_gp <= 14} {incr n_gp} {
+    set low_hp [expr {$code_hp / 4096}]
+    set low_gp [expr {$code_gp / 4096}]
+    for {set n_hp [expr {max(2, $low_hp - 1)}]} {$n_hp <= min(14, $low_hp + 2)} {incr n_hp} {
+        for {set n_gp [expr {max(2, $low_gp - 1)}]} {$n_gp <= min(14, $low_gp + 2)} {incr n_gp} {
             set hp [expr {$n_hp * 4096}]
             set gp [expr {$n_gp * 4096}]
             set frequency [closedloop::plane_at $plane $hp $gp]
             if {$frequency <= 0} continue
-            set distance [expr {hypot($hp - $code_hp, $gp - $code_gp)}]
-            lappend candidates [list $hp $gp [expr {abs($frequency / $target - 1)}] $distance]
+            lappend candidates [list $hp $gp [expr {abs($frequency / $target - 1)}]]
         }
     }
-    if {![llength $candidates]} { error "closedloop: no code pair gives a positive lock frequency" }
-    set best [lindex [lsort -real -index 2 $candidates] 0 2]
-    set near [lmap candidate $candidates {
-        if {[lindex $candidate 2] <= $best + 1e-3} { set candidate } else { continue }
-    }]
-    return [lrange [lindex [lsort -real -index 3 $near] 0] 0 1]
+    if {![llength $candidates]} { error "closedloop: no code pair near $code_hp and $code_gp gives a positive lock" }
+    return [lrange [lindex [lsort -real -index 2 $candidates] 0] 0 1]
 }
 
 # Whether two runs' frequencies lie either side of the lock

@@ -75,19 +75,23 @@ set plane [measure::plane $rows]
 check_near "plane gives the lock between its points" [closedloop::plane_at $plane 46275 34328] [plane_lock 46275 34328] 1e-3
 check_error "plane refuses a garbled code" {closedloop::plane_at $plane 46275 x} "*not a number*"
 
-# Pair nearest the target, ties going to the pair nearest the reference
+# Pair nearest the target among the neighbours of the reference pair
 set pair [closedloop::corner_pair $plane 32e6 46275 34328]
 set best 1.0
-for {set hp 8192} {$hp <= 57344} {incr hp 4096} {
-    for {set gp 8192} {$gp <= 57344} {incr gp 4096} {
+foreach hp {40960 45056 49152 53248} {
+    foreach gp {28672 32768 36864 40960} {
         set best [expr {min($best, abs([plane_lock $hp $gp] / 32e6 - 1))}]
     }
 }
-check_near "corner pair locks as near 32 MHz as any pair" [expr {abs([plane_lock {*}$pair] / 32e6 - 1)}] $best 1e-3
+check_near "corner pair locks as near 32 MHz as any neighbour" [expr {abs([plane_lock {*}$pair] / 32e6 - 1)}] $best 1e-9
 check "corner pair is a pair of multiples of 4096" {[lindex $pair 0] % 4096 == 0 && [lindex $pair 1] % 4096 == 0}
-set flat {32e6 0.0 0.0}
-check "corner pair on a flat plane is the one nearest the reference" {[closedloop::corner_pair $flat 32e6 46275 34328] eq {45056 32768}}
-check "corner pair on a flat plane follows the reference" {[closedloop::corner_pair $flat 32e6 20000 50000] eq {20480 49152}}
+check "corner pair stays within a step of the reference" {abs([lindex $pair 0] - 46275) < 8192 && abs([lindex $pair 1] - 34328) < 8192}
+proc plane_through {hp gp} { list [expr {32e6 - 2170.0 * $hp + 1990.0 * $gp}] 2170.0 -1990.0 }
+check "corner pair finds the top neighbour" {[closedloop::corner_pair [plane_through 53248 32768] 32e6 46275 34328] eq {53248 32768}}
+check "corner pair finds the bottom neighbour" {[closedloop::corner_pair [plane_through 40960 28672] 32e6 46275 34328] eq {40960 28672}}
+check "corner pair ignores a better pair two steps away" {[closedloop::corner_pair [plane_through 36864 24576] 32e6 46275 34328] ne {36864 24576}}
+set edge [closedloop::corner_pair [plane_through 57344 8192] 32e6 57344 8192]
+check "corner pair keeps to the code range" {[lindex $edge 0] <= 57344 && [lindex $edge 1] >= 8192 && $edge eq {57344 8192}}
 
 # Bracketing of the lock by two runs, in both orders
 check "runs either side bracket the lock" {[closedloop::brackets {31.9e6 0.8 1} {32.1e6 0.9 -1} 32e6] == 1}

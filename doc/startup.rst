@@ -1,0 +1,84 @@
+Start-up and reset
+==================
+
+The reference has no self-biased block. The bias current comes from the SoC, and the ring runs at
+any control voltage, because a fixed share of the bias current always starves it. What sets the
+start-up time is therefore where vctl sits when reset is released, and that is set by vref, the
+integrator's virtual ground and vf.
+
+Precharge during reset
+----------------------
+
+Without help, vref lags the supply by its 500 kohm arms with 10 pF (about 2.6 us), and vf starts at
+0 V behind 100 pF. The ``precharge`` cell holds both at mid-supply while rst_n is low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Duty
+   * - M3, R1, R2, M4
+     - A 2 x 2.5 kohm res_high_po divider on vf, switched at both rail ends by L 0.5 um devices,
+       which leak picoamperes into vf when off
+   * - M5, M6
+     - A low-Vt transmission gate from vf to vref
+   * - M1, M2
+     - The reset inverter for the NMOS gates
+
+The divider draws 0.3 to 0.5 mA, but only while reset is asserted. When rst_n rises, the
+divider opens and vref returns to the F2V's own divider. In operation vf and vref differ by
+millivolts, so the open gate leaks almost nothing between them.
+
+Because vf equals vref during reset, no current flows in R_in, and the integrator holds vctl.
+At power-up C_int is empty, so vctl follows the virtual ground, which follows vref. A reset during
+operation therefore neither winds vctl to a rail nor leaves it where the loop would need to slew
+back.
+
+Start-up bench
+--------------
+
+``benches/startup.tcl`` runs the whole circuit from a supply ramp of 1 us, with the bias current
+ramping alongside and rst_n released through 1 kohm 0.5 us after the ramp ends. The codes and the
+bank are the production trim, read from ``trim/production.txt``. The logic is the RTL in
+co-simulation, and its four outputs are registered once more by the kit's ``dfxtp_1`` in
+transistors (``benches/loads/pulse_flops.spice``), so the switch drivers and the non-overlap
+generators see real cell edges at the corner. The figure ``clock_us`` is the time from the start
+of the ramp to the second rising edge of the capacitor's dump phase after the release.
+
+The following figures come from the schematic, in a run outside CI, made by
+``signoff sim signoff/nosto.toml startup --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vctl at release (V)
+     - vref at release (V)
+     - vf at release (V)
+     - vdd/2 (V)
+     - Ring at release (MHz)
+     - clock_us (limit 5)
+   * - tt_1v80_27
+     - 0.878
+     - 0.881
+     - 0.882
+     - 0.90
+     - 33.9
+     - 2.27
+   * - ss_1v62_m40
+     - 0.740
+     - 0.751
+     - 0.754
+     - 0.81
+     - 21.1
+     - 2.72
+   * - ff_1v98_85
+     - 0.989
+     - 0.991
+     - 0.991
+     - 0.99
+     - 37.5
+     - 2.22
+
+At ss, -40 C the divider's switches conduct only once the supply passes about 1.2 V, so vf is
+still 7% short of mid-supply at the release. It reaches mid-supply within about 0.3 us.
