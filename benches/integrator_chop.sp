@@ -1,6 +1,5 @@
 integrator offset before and after chopping
 .include $ROOT/spice/f2v.spice
-.include $ROOT/spice/integrator.spice
 .include $ROOT/benches/loads/bias_source.spice
 .include $ROOT/benches/loads/chopper_phases.spice
 .include $ROOT/benches/loads/f2v_source.spice

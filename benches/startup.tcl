@@ -22,7 +22,7 @@ set release 1.5e-6
 set middle [expr {$vdd / 2}]
 set lines [list "* start-up from a supply ramp" \
     ".include \"[spice::env SIGNOFF_HEADER]\"" ".include \"[spice::env SIGNOFF_NETLIST]\"" \
-    ".include \"$root/spice/f2v.spice\"" ".include \"$root/spice/integrator.spice\"" \
+    ".include \"$root/spice/f2v.spice\"" \
     ".include \"$root/spice/nosto_analog.spice\"" ".include \"[spice::logic_model $dir $root]\"" \
     ".include \"$root/benches/loads/pulse_flops.spice\"" ".include \"$ties\"" \
     ".param vdd=$vdd" \

@@ -30,7 +30,7 @@ set stop [expr {$release + 1e-6 + 200 / (0.9 * 32e6)}]
 set middle [expr {$vdd / 2}]
 set lines [list "* supply current with the logic as kit cells" \
     ".include \"[spice::env SIGNOFF_HEADER]\"" ".include \"[spice::env SIGNOFF_NETLIST]\"" \
-    ".include \"$root/spice/f2v.spice\"" ".include \"$root/spice/integrator.spice\"" \
+    ".include \"$root/spice/f2v.spice\"" \
     ".include \"$root/spice/nosto_analog.spice\"" ".include \"$logic\"" ".include \"$ties\"" \
     ".param vdd=$vdd" \
     "vsupply vdd 0 $vdd" \

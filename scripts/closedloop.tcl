@@ -14,7 +14,7 @@ namespace eval closedloop {
 proc closedloop::preamble {settings} {
     dict with settings {}
     set lines [list ".include \"$header\"" ".include \"$netlist\"" \
-        ".include \"$root/spice/f2v.spice\"" ".include \"$root/spice/integrator.spice\"" \
+        ".include \"$root/spice/f2v.spice\"" \
         ".include \"$root/spice/nosto_analog.spice\"" ".include \"$logic\"" \
         ".include \"$root/benches/loads/ota_bias_input.spice\"" \
         ".param vdd=$vdd" "vsupply vdd 0 $vdd" "ibias vdd ibias 1u"]
