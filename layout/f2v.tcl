@@ -11,9 +11,9 @@ load f2v -silent
 
 # Sizes, as in the schematic
 set hp_segments 4
-set hp_length 96
+set hp_length 104
 set gp_segments 8
-set gp_length 143
+set gp_length 155
 set ref_segments 8
 set ref_length 131.25
 set filter_units 54
@@ -25,12 +25,12 @@ set ref_units 6
 set nmos {
     CHARGEN nfet_01v8_lvt 0.5  0.5  1 1 vdd     phi1     cs
     DUMPN   nfet_01v8_lvt 0.5  0.5  1 1 cs      phi2     vf
-    SWHP    nfet_01v8     2    0.15 1 2 hp_low  sel_hp   vss
+    SWHP    nfet_01v8     1.1  0.15 1 2 hp_low  sel_hp   vss
 }
 set pmos {
     CHARGEP pfet_01v8     0.42 0.3  1 1 cs      phi1_b   vdd
     DUMPP   pfet_01v8     0.42 0.3  1 1 vf      phi2_b   cs
-    SWGP    pfet_01v8_hvt 5    0.15 1 4 gp_high sel_gp_b vdd
+    SWGP    pfet_01v8_hvt 5    0.15 1 2 gp_high sel_gp_b vdd
 }
 set switches [place::transistors $nmos $pmos {vdd vss phi1 phi1_b phi2 phi2_b sel_hp sel_gp_b cs vf hp_low gp_high}]
 set column [dict get $switches columns]
