@@ -6,20 +6,21 @@ source [file join $root scripts openloop.tcl]
 set dir [spice::env SIGNOFF_DIR]
 set settings [dict create root $root dir $dir \
     header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
-    logic [spice::logic_model $dir $root]]
+    logic [spice::logic_model $dir $root] flops 1]
 
 # Lock at each selection and supply
 # 65535 keeps a resistor on in all but one cycle of 4096, so no edge falls inside a window.
 foreach {name code_hp code_gp} {narrow 24576 12288 wide 40960 28672 full 65535 65535} {
-    set nominal [expr {16 * (($code_hp / 65536.0) / 225e3 - ($code_gp / 65536.0) / 245e3) / 0.5e-12}]
+    set guess [openloop::predict $code_hp $code_gp [spice::env SIGNOFF_TEMP]]
+    set coarse 0.01
     foreach vdd {1.62 1.98} {
         set label [format "%s_v%03d" $name [expr {round($vdd * 100)}]]
         puts "lock with codes $code_hp and $code_gp at $vdd V"
         set here [dict merge $settings [dict create vdd $vdd label $label code_hp $code_hp code_gp $code_gp]]
-        set first [openloop::lock $here $nominal 0.01]
-        dict set here label ${label}_fine
-        set lock($vdd) [openloop::lock $here $first 0.002]
+        set lock($vdd) [openloop::search $here $guess $coarse]
         puts [format "f_%s_mhz = %.6f" $label [expr {$lock($vdd) / 1e6}]]
+        set guess $lock($vdd)
+        set coarse 0
     }
     set mean [expr {($lock(1.62) + $lock(1.98)) / 2}]
     puts [format "shift_%s_ppm = %.2f" $name [expr {($lock(1.98) - $lock(1.62)) / $mean * 1e6}]]

@@ -25,7 +25,8 @@ proc openloop::deck {path settings} {
 
     set lines [list "* open-loop lock point, $label" \
         ".include \"$header\"" ".include \"$netlist\"" \
-        ".include \"$root/spice/f2v.spice\"" ".include \"$root/spice/integrator.spice\"" \
+        ".include \"[expr {[info exists f2v] ? $f2v : "$root/spice/f2v.spice"}]\"" \
+        ".include \"$root/spice/integrator.spice\"" \
         ".include \"$logic\""]
     if {[info exists temperature]} { lappend lines ".temp $temperature" }
     lappend lines ".param vdd=$vdd" \
@@ -48,8 +49,18 @@ proc openloop::deck {path settings} {
     foreach name {hp gp} { for {set bit 0} {$bit < 16} {incr bit} { lappend codes code_${name}$bit } }
 
     # blocks as in nosto_analog, with the bench clock in place of the ring
-    lappend lines "xlogic vdd 0 clk32 rst_n $codes clk_sc clk_chop pwm_hp pwm_gp logic_rtl" \
-        "xbias vdd 0 ibias vdd ib_ota bias" \
+    # With flops set, the RTL's outputs are taken again by the kit's flip-flops on transistors, so
+    # that the edges reaching the divider follow corner and supply, one clk32 cycle later. The
+    # flip-flops make a run about eight times slower, so only the supply benches set it.
+    if {[info exists flops] && $flops} {
+        lappend lines "xlogic vdd 0 clk32 rst_n $codes logic_sc logic_chop logic_hp logic_gp logic_rtl"
+        foreach {flop input output} {sc logic_sc clk_sc chop logic_chop clk_chop hp logic_hp pwm_hp gp logic_gp pwm_gp} {
+            lappend lines "xflop_$flop clk32 $input vdd 0 0 vdd vdd $output sky130_fd_sc_hd__dfrtp_1"
+        }
+    } else {
+        lappend lines "xlogic vdd 0 clk32 rst_n $codes clk_sc clk_chop pwm_hp pwm_gp logic_rtl"
+    }
+    lappend lines "xbias vdd 0 ibias vdd ib_ota bias" \
         "xphase_sc vdd 0 clk_sc sc_high sc_high_b sc_low sc_low_b nonoverlap" \
         "xphase_chop vdd 0 clk_chop ch1 ch1_b ch2 ch2_b nonoverlap" \
         "xdriver vdd 0 pwm_hp pwm_gp sel_hp sel_gp_b driver" \
@@ -84,14 +95,20 @@ proc openloop::lock {settings guess spread} {
     set points {}
     set results {}
     foreach frequency [list [expr {$guess * (1 - $spread)}] [expr {$guess * (1 + $spread)}]] {
-        set runs {}
+        set decks {}
         foreach offset {-0.004 0.004} {
             set vdd [dict get $settings vdd]
             set name [format "%s_%.4f_%s" [dict get $settings label] [expr {$frequency / 1e6}] [expr {$offset > 0 ? "up" : "down"}]]
             set path [file join [dict get $settings dir] $name.sp]
             puts "  run $name"
             openloop::deck $path [dict merge $settings [dict create frequency $frequency vf_start [expr {$vdd / 2 + $offset}]]]
-            lappend runs [measure::values [spice::run $path] {vf_start vf_end charge}]
+            lappend decks $path
+        }
+
+        # Run both starting values at once, two ngspice processes
+        set runs {}
+        foreach log [spice::run_all $decks] {
+            lappend runs [measure::values $log {vf_start vf_end charge}]
         }
         lassign $runs first second
         set fixed [measure::fixed_point [dict get $first vf_start] [dict get $first vf_end] [dict get $second vf_start] [dict get $second vf_end]]
@@ -101,4 +118,60 @@ proc openloop::lock {settings guess spread} {
         lappend points $frequency $fixed
     }
     return [measure::zero {*}$results]
+}
+
+# Lock expected from the nominal design at a code pair and temperature
+# R_hp and R_gp follow the kit's sheet temperature coefficients about 30 C, and the packet includes
+# the switches' and R_gp's edge charge.
+proc openloop::predict {code_hp code_gp {temperature 27}} {
+    set dt [expr {$temperature - 30.0}]
+    set r_hp [expr {198e3 * (1 + 5.14e-4 * $dt + 1.22e-6 * $dt * $dt)}]
+    set r_gp [expr {218e3 * (1 + 8.92e-4 * $dt + 0.84e-6 * $dt * $dt)}]
+    set packet 0.556e-12
+    return [expr {16 * (($code_hp / 65536.0) / $r_hp - ($code_gp / 65536.0) / $r_gp) / $packet}]
+}
+
+# Lock of one selection, from a coarse bracket about the guess and fine brackets about each result
+# A fine bracket is repeated while the lock falls outside it, because the zero found by
+# extrapolation carries the curvature of the net charge against frequency.
+proc openloop::search {settings guess coarse {fine 0.0015}} {
+    set label [dict get $settings label]
+    if {$coarse > 0} {
+        set guess [openloop::lock [dict replace $settings label ${label}_coarse] $guess $coarse]
+    }
+    for {set pass 1} {$pass <= 3} {incr pass} {
+        set lock [openloop::lock [dict replace $settings label ${label}_fine$pass] $guess $fine]
+        if {abs($lock - $guess) <= $fine * $guess} { return $lock }
+        puts [format "  lock %.6f MHz lies outside the bracket, searching again" [expr {$lock / 1e6}]]
+        set guess $lock
+    }
+    error "openloop: the lock of $label did not settle inside a bracket of [expr {$fine * 100}]%"
+}
+
+# Lock plane f = a + b code_hp + c code_gp at each temperature, from three code pairs
+# Every code is a multiple of 4096, so each cycle carries the same pulse and the lock has no
+# modulator residue. The first lock scales the design's prediction for all the others.
+proc openloop::planes {base temperatures pairs} {
+    set scale ""
+    set result {}
+    foreach temperature $temperatures {
+        set rows {}
+        foreach pair $pairs {
+            lassign $pair code_hp code_gp
+            puts "lock at $temperature C with codes $code_hp and $code_gp"
+            set here [dict merge $base [dict create temperature $temperature code_hp $code_hp code_gp $code_gp \
+                label [format "t%s_%d_%d" [string map {- m} $temperature] $code_hp $code_gp]]]
+            set predicted [openloop::predict $code_hp $code_gp $temperature]
+            if {$scale eq ""} {
+                set lock [openloop::search $here $predicted 0.01]
+                set scale [expr {$lock / $predicted}]
+            } else {
+                set lock [openloop::search $here [expr {$predicted * $scale}] 0]
+            }
+            puts [format "  lock %.6f MHz" [expr {$lock / 1e6}]]
+            lappend rows [list $code_hp $code_gp $lock]
+        }
+        dict set result $temperature [measure::plane $rows]
+    }
+    return $result
 }

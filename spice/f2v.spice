@@ -9,22 +9,42 @@ xcharge vdd vss phi1 phi1_b vdd cs tgate
 xdump vdd vss phi2 phi2_b cs vf tgate
 
 * R_hp sinks vf while sel_hp is high
-* 4 x 118 um of 0.69 um res_high_po: 225 kohm, split so that its substrate capacitance is spread
-xrhp1 vf hp1 vss sky130_fd_pr__res_high_po_0p69 L=118
-xrhp2 hp1 hp2 vss sky130_fd_pr__res_high_po_0p69 L=118
-xrhp3 hp2 hp3 vss sky130_fd_pr__res_high_po_0p69 L=118
-xrhp4 hp3 hp_low vss sky130_fd_pr__res_high_po_0p69 L=118
+* 4 x 104 um of 0.69 um res_high_po: 198 kohm, which puts the typical trim's code_hp near 1/2
+xrhp1 vf hp1 vss sky130_fd_pr__res_high_po_0p69 L=104
+xrhp2 hp1 hp2 vss sky130_fd_pr__res_high_po_0p69 L=104
+xrhp3 hp2 hp3 vss sky130_fd_pr__res_high_po_0p69 L=104
+xrhp4 hp3 hp_low vss sky130_fd_pr__res_high_po_0p69 L=104
 
 * R_gp sources into vf while sel_gp_b is low
-* 8 x 174 um of 0.33 um res_generic_po: 245 kohm
-xrgp1 gp_high gp1 sky130_fd_pr__res_generic_po W=0.33 L=174
-xrgp2 gp1 gp2 sky130_fd_pr__res_generic_po W=0.33 L=174
-xrgp3 gp2 gp3 sky130_fd_pr__res_generic_po W=0.33 L=174
-xrgp4 gp3 gp4 sky130_fd_pr__res_generic_po W=0.33 L=174
-xrgp5 gp4 gp5 sky130_fd_pr__res_generic_po W=0.33 L=174
-xrgp6 gp5 gp6 sky130_fd_pr__res_generic_po W=0.33 L=174
-xrgp7 gp6 gp7 sky130_fd_pr__res_generic_po W=0.33 L=174
-xrgp8 gp7 vf sky130_fd_pr__res_generic_po W=0.33 L=174
+* 8 x 155 um of 0.33 um res_generic_po: 218 kohm, in the same ratio to R_hp as before
+xrgp1 gp_high gp1 sky130_fd_pr__res_generic_po W=0.33 L=155
+xrgp2 gp1 gp2 sky130_fd_pr__res_generic_po W=0.33 L=155
+xrgp3 gp2 gp3 sky130_fd_pr__res_generic_po W=0.33 L=155
+xrgp4 gp3 gp4 sky130_fd_pr__res_generic_po W=0.33 L=155
+xrgp5 gp4 gp5 sky130_fd_pr__res_generic_po W=0.33 L=155
+xrgp6 gp5 gp6 sky130_fd_pr__res_generic_po W=0.33 L=155
+xrgp7 gp6 gp7 sky130_fd_pr__res_generic_po W=0.33 L=155
+xrgp8 gp7 vf sky130_fd_pr__res_generic_po W=0.33 L=155
+
+* substrate capacitance of R_gp, an estimate until the block is drawn and extracted
+* The kit's res_generic_po has none. Each segment gets 0.106 fF/um2 of area and 0.054 fF/um of
+* edge, 22.2 fF, split between its ends.
+csub_gp1a gp_high vss 11.1f
+csub_gp1b gp1 vss 11.1f
+csub_gp2a gp1 vss 11.1f
+csub_gp2b gp2 vss 11.1f
+csub_gp3a gp2 vss 11.1f
+csub_gp3b gp3 vss 11.1f
+csub_gp4a gp3 vss 11.1f
+csub_gp4b gp4 vss 11.1f
+csub_gp5a gp4 vss 11.1f
+csub_gp5b gp5 vss 11.1f
+csub_gp6a gp5 vss 11.1f
+csub_gp6b gp6 vss 11.1f
+csub_gp7a gp6 vss 11.1f
+csub_gp7b gp7 vss 11.1f
+csub_gp8a gp7 vss 11.1f
+csub_gp8b vf vss 11.1f
 
 * switches at the rail ends, so vf sees no switch junction
 xswitch vdd vss sel_hp sel_gp_b hp_low gp_high rswitch

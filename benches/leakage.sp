@@ -1,0 +1,44 @@
+* leakage into vf with the switches off
+
+.include $ROOT/spice/f2v.spice
+
+vsupply vdd 0 {vdd}
+
+* resistor switches off, switched ends held at vf
+vsel_hp sel_hp 0 0
+vsel_gp sel_gp_b 0 {vdd}
+vhp_end hp_low 0 {vdd/2}
+vgp_end gp_high 0 {vdd/2}
+xswitch vdd 0 sel_hp sel_gp_b hp_low gp_high rswitch
+
+* dump switch off with the capacitor charged
+vcs_full cs_full 0 {vdd}
+vvf_dump vf_dump 0 {vdd/2}
+xdump vdd 0 0 vdd cs_full vf_dump tgate
+
+* charge switch off while the capacitor sits on vf
+vvf_charge vf_charge 0 {vdd/2}
+xcharge vdd 0 0 vdd vdd vf_charge tgate
+
+* whole divider in the charge phase, vf held
+* Its net current also holds the junctions on vf and both resistors' leakage paths.
+vphase_on phase_on 0 {vdd}
+vvf vf 0 {vdd/2}
+xf2v vdd 0 phase_on 0 0 phase_on 0 phase_on vf vref f2v
+
+.control
+op
+
+* report each path into vf in nA, positive into vf
+let gp_switch_na = i(vgp_end) * 1e9
+let hp_switch_na = i(vhp_end) * 1e9
+let dump_switch_na = i(vvf_dump) * 1e9
+let charge_switch_na = i(vvf_charge) * 1e9
+let f2v_net_na = i(vvf) * 1e9
+print gp_switch_na hp_switch_na dump_switch_na charge_switch_na f2v_net_na
+
+* sum the paths by magnitude, so that opposite signs cannot hide one
+let leakage_na = abs(gp_switch_na) + abs(hp_switch_na) + abs(dump_switch_na) + abs(charge_switch_na)
+print leakage_na
+.endc
+.end

@@ -1,0 +1,37 @@
+# Open-loop search tests
+
+source [file join $root scripts openloop.tcl]
+
+# Stand in for the simulated lock with a net charge that is linear in 1/f, zero at 33 MHz
+# The interpolated zero then carries the same curvature error as a real bracket.
+rename openloop::lock openloop::simulated_lock
+set calls 0
+proc openloop::lock {settings guess spread} {
+    incr ::calls
+    set truth 33e6
+    set low [expr {$guess * (1 - $spread)}]
+    set high [expr {$guess * (1 + $spread)}]
+    set charge_low [expr {1 - $truth / $low}]
+    set charge_high [expr {1 - $truth / $high}]
+    return [measure::zero $low $charge_low $high $charge_high]
+}
+
+puts "  search from 3% below with a coarse bracket"
+set lock [openloop::search {label stub} 32.0e6 0.01]
+check_near "search finds the lock from 3% below" $lock 33e6 100
+puts "  search from 0.1% above with fine brackets only"
+set calls 0
+set lock [openloop::search {label stub} 33.033e6 0]
+check_near "search finds the lock from 0.1% above" $lock 33e6 100
+check "a close guess needs one fine bracket" {$calls == 1}
+
+# Stand in for a lock that runs away, which must stop the search
+proc openloop::lock {settings guess spread} { return [expr {$guess * 1.01}] }
+check_error "search stops when the lock never settles" {openloop::search {label stub} 33e6 0} "*did not settle*"
+rename openloop::lock ""
+rename openloop::simulated_lock openloop::lock
+
+# Prediction of the nominal design
+check "predicted R_hp lock falls with temperature" {[openloop::predict 32768 0 85] < [openloop::predict 32768 0 -40]}
+check "predicted lock falls as code_gp rises" {[openloop::predict 32768 20480] < [openloop::predict 32768 16384]}
+check_near "predicted lock at the bench's pair" [openloop::predict 32768 20480 27] 33.5e6 1.5e6
