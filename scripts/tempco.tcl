@@ -49,3 +49,29 @@ proc tempco::best_deviation {temperatures hp gp low high} {
     if {$best eq ""} { error "tempco: no weighting of the branches keeps the frequency positive" }
     return $best
 }
+
+# Print each branch from the lock planes, its fit and the best two-point trim's deviation
+# The plane's code_hp slope is R_hp's branch and its code_gp slope R_gp's, each with every pulse
+# edge in place. They are printed as the lock of each branch alone at codes 32768 and 20480. The
+# intercept, which follows neither code, joins the R_hp branch for the deviation.
+proc tempco::report {planes temperatures} {
+    set hp {}; set gp {}; set fixed {}
+    foreach temperature $temperatures {
+        lassign [dict get $planes $temperature] a b c
+        lappend hp [expr {$b * 32768}]
+        lappend gp [expr {-$c * 20480}]
+        lappend fixed [expr {$a + $b * 32768}]
+        set tag [string map {- m} $temperature]
+        puts [format "f_%s_hp_mhz = %.6f" $tag [expr {$b * 32768 / 1e6}]]
+        puts [format "f_%s_gp_mhz = %.6f" $tag [expr {-$c * 20480 / 1e6}]]
+        puts [format "f_%s_intercept_mhz = %.6f" $tag [expr {$a / 1e6}]]
+    }
+    foreach name {hp gp} values [list $hp $gp] {
+        lassign [tempco::fit $temperatures $values 27] tc1 tc2
+        puts [format "%s_tc1_ppm_per_k = %.2f" $name [expr {$tc1 * 1e6}]]
+        puts [format "%s_tc2_ppm_per_k2 = %.4f" $name [expr {$tc2 * 1e6}]]
+    }
+    set deviation [tempco::best_deviation $temperatures $fixed $gp [lindex $temperatures 0] [lindex $temperatures end]]
+    puts [format "best_trim_deviation_ppm = %.0f" $deviation]
+    return $deviation
+}
