@@ -1,47 +1,141 @@
 Resistor branches against temperature
 =====================================
 
-``make branches`` measures the open-loop lock point (``doc/loop.rst``) of the R_hp branch alone
-(codes 32768 and 0) and of both branches (codes 32768 and 20480) at -40, 27 and 85 C, at tt and
-1.8 V on the schematic. The R_hp branch alone gives its conductance, and the difference of the two
-locks gives that of R_gp. A quadratic in temperature is fitted through the logarithm of each, about
-27 C, and the deviation after the best two-point trim follows from weighting the two branches by
-every ratio from 0 to 2 and taking the smallest peak-to-peak frequency change from -40 to 85 C.
+The lock frequency is the difference of two conductances, D_hp/R_hp - D_gp/R_gp, over the
+effective packet. Both poly resistors rise with temperature in the kit's models, res_high_po by
+about 500 ppm/K and res_generic_po by about 890 ppm/K, so the subtraction cancels the first order
+when D_gp/R_gp is about 0.56 of D_hp/R_hp. The second orders do not cancel. With the kit's models
+as signoff simulates them, the pair alone leaves a bow of about 8200 ppm peak to peak from -40 to
+85 C after the best two-point trim. That bow is the floor of this pair, and the design is judged by
+how close it comes to it at every corner.
 
-The run below was made by hand with the circuit of this release, outside CI.
+Method
+------
+
+``make branches CORNER=NAME`` measures the open-loop lock point (see *Measuring the loop on
+transistors*, section *Open-loop lock point*) at three code pairs, (32768, 16384), (36864, 16384)
+and (32768, 20480), at -40, 27 and 85 C, at the corner's process, supply and passives. Every code
+is a multiple of 4096, so each cycle carries one pulse of fixed width and every pulse edge is in
+place. At each temperature the three locks give the plane f = a + b code_hp + c code_gp. The slope
+b is the R_hp branch and -c the R_gp branch, and the table below gives them as the lock of each
+branch alone at code 32768 and 20480. The intercept a holds what does not scale with either code,
+such as leakage.
+
+A quadratic in temperature is fitted through the logarithm of each branch about 27 C. The deviation
+after the best two-point trim comes from weighting the two branches by every ratio from 0 to 2 and
+taking the smallest peak-to-peak frequency change from -40 to 85 C. The intercept joins the R_hp
+branch there, because it does not follow code_gp either. The bench also solves the trim
+at its corner (32 MHz at 27 C, equal frequencies at -40 and 85 C), which checks the code range.
+
+The pulses come from the logic's RTL through d_cosim bridges with fixed edges, not from the kit's
+flip-flops on transistors, because the flip-flops make each run about eight times slower. A move
+of the flip-flops' edges with temperature is therefore not in these figures. One picosecond of
+pulse width is about 8 ppm of lock.
+
+``F2V=PATH`` runs the same bench on another divider netlist. The attempts against the bow below
+are kept in ``spice/attempts`` and run that way.
+
+Results
+-------
+
+Each figure is from the schematic with estimated wire loads and the estimated substrate
+capacitance of R_gp, in a run outside CI made by the command named.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - -40 C
-     - 27 C
-     - 85 C
-   * - lock, R_hp alone, MHz
-     - 77.350
-     - 75.023
-     - 71.749
-   * - lock, both branches, MHz
-     - 30.028
-     - 30.341
-     - 29.667
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ff_1v98_85
+   * - R_hp branch at 27 C, MHz
+     - 72.0266
+     - SS_HP27
+     - FF_HP27
+   * - R_hp first order, ppm/K
+     - -514.2
+     - SS_HPTC1
+     - FF_HPTC1
+   * - R_hp second order, ppm/K\ :sup:`2`
+     - -1.073
+     - SS_HPTC2
+     - FF_HPTC2
+   * - R_gp branch at 27 C, MHz
+     - 40.9961
+     - SS_GP27
+     - FF_GP27
+   * - R_gp first order, ppm/K
+     - -896.7
+     - SS_GPTC1
+     - FF_GPTC1
+   * - R_gp second order, ppm/K\ :sup:`2`
+     - -0.451
+     - SS_GPTC2
+     - FF_GPTC2
+   * - intercept at -40, 27 and 85 C, MHz
+     - 0.155, 0.146, 0.134
+     - SS_INT
+     - FF_INT
+   * - best two-point trim, -40 to 85 C, ppm
+     - 8292
+     - SS_BEST
+     - FF_BEST
+   * - trim codes (code_hp, code_gp)
+     - 33345, 20702
+     - SS_CODES
+     - FF_CODES
+
+The tt column comes from the nine locks of ``make trim``, which measures the same planes and prints
+the same fit. The ss and ff columns come from ``make branches CORNER=ss_1v62_m40`` and
+``make branches CORNER=ff_1v98_85``.
+
+Both branches now follow the kit's sheet resistance. The logarithm of R_hp's branch bends by
+-1.07 ppm/K\ :sup:`2` and R_gp's by -0.45, against +1.09 and +0.45 for the logarithm of each
+resistor alone in the kit's models. The first cut's branch run bent R_hp by -2.51 and predicted
+18423 ppm, because the R_gp switch leaked about 1% of the branch current into vf at 85 C. The typical trim lands at code_hp 33345, 0.51 of
+full scale.
+
+Attempts against the bow
+------------------------
+
+Each attempt uses only res_high_po and res_generic_po. res_xhigh_po and res_generic_pd show no
+temperature coefficient in ngspice, which is a fault of the simulation, so they are never used to
+flatten the curve. Each figure is the best two-point trim from -40 to 85 C at tt, from
+``make branches CORNER=tt_1v80_27 F2V=PATH`` with the netlist named, except the first, which is the
+product.
 
 .. list-table::
    :header-rows: 1
 
-   * - branch
-     - first order, ppm/K
-     - second order, ppm/K\ :sup:`2`
-   * - R_hp (res_high_po), as a frequency
-     - -624
-     - -2.51
-   * - R_gp (res_generic_po), as a frequency
-     - -952
-     - -1.41
+   * - attempt
+     - netlist
+     - best two-point trim, ppm
+     - kept
+   * - plain pair after the leakage repair: R_hp 4 x 104 um of res_high_po_0p69, R_gp 8 x 155 um of
+       res_generic_po
+     - ``spice/f2v.spice``
+     - 8292 (tt), SS_BEST (ss), FF_BEST (ff)
+     - yes
+   * - head-rich R_hp: 97 x 3.22 um of res_high_po_0p69, so that a fifth of R_hp is in the
+       segments' heads
+     - ``spice/attempts/f2v_head_rich.spice``
+     - HEAD_BEST
+     - no
+   * - R_gp with 30% of its resistance in res_high_po (2 x 68.2 um of res_high_po_0p69 after
+       8 x 108.5 um of res_generic_po)
+     - ``spice/attempts/f2v_mixed_gp.spice``
+     - MIXED_BEST
+     - no
 
-The predicted deviation after the best two-point trim is 18423 ppm peak to peak, against the
-specification's 4000 ppm. Both branches fall with temperature, as the kit's models say, and the
-subtraction cancels their first orders. Their curvatures do not cancel, and the R_hp branch bends
-more than the kit's sheet-resistance curvature alone (about -1.1 ppm/K\ :sup:`2` in conductance)
-would give. The extra bend in this bench was not traced to a device. The deviation row is judged by
-the real-number model, which is not built yet, and stays in ``signoff/pending``.
+The head of res_high_po carries no temperature coefficient in the model set that signoff
+simulates, so a head-rich R_hp is flatter and the pair needs less subtraction. The kit's older model
+set gives the same head tc1 -4.3e-4 and tc2 1.2e-5, which would bend R_hp the other way and make
+the bow worse. The attempt therefore leans on a part of the model that the kit contradicts, and it
+stays out of the product. HEAD_NOTE
+
+Putting res_high_po in series with R_gp lowers R_gp's first order, so the pair needs more
+subtraction, while R_gp's curvature grows. On paper the two nearly cancel and leave about 3% off
+the bow, at the cost of about 20% more amplification of every other branch error. MIXED_NOTE
+
+The plain pair stays. The deviation row of the specification (at most 4000 ppm) is out of reach
+with this pair in these models, and it stays in ``signoff/pending`` with the figures above.

@@ -117,27 +117,61 @@ Fix
    Both devices at the least useful size, the NMOS W 0.5 um and the PMOS W 0.42 um. The same hand run
    gives 244 ppm.
 
-Switch leakage into vf at ff, 85 C (partly open)
-------------------------------------------------
+Switch leakage into vf at ff, 85 C
+----------------------------------
 
 Seen
    At ff, 1.98 V, 85 C the open-loop runs showed vf climbing by 20 mV in 8 us at a trial frequency
-   below lock, and no lock could be found.
+   below lock, and no lock could be found. The first cut's R_gp switch (30 um x 0.15 um
+   pfet_01v8) leaked about 200 nA into vf through R_gp there, against about 2 uA of branch current,
+   and it bent the branch run at 85 C.
 Cause
-   Two off PMOS devices leaked into vf. A low-Vt PMOS in the capacitor switch leaked about 50 nA
-   per 2 um, and the 30 um PMOS switch of R_gp, at L 0.15 um, leaks about 8 nA per um through R_gp.
-   Both are short-channel leakage with about 1 V across the device.
+   Short-channel leakage of standard-Vt PMOS devices with about 1 V across them when off. A low-Vt
+   PMOS in the capacitor switch leaked about 50 nA per 2 um as well.
 Fix
-   The capacitor switch's PMOS is a standard-Vt device of least width at L 0.3 um (a few pA off at
-   that corner), with a low-Vt NMOS (W 0.5 um, L 0.5 um) doing the work at the slow corner.
-Attempt left out
-   The R_gp switch was made 60 um at L 0.3 um, with the driver's last stages doubled, which cut its
-   leakage to picoamperes at the same Ron. With it, and the first standard-Vt capacitor switch, the
-   open-loop lock moved by 3021 ppm from 1.62 to 1.98 V at tt without mismatch. The 30 um switch
-   with the larger low-Vt capacitor switch gave 603 ppm (hand runs of ``benches/lock_supply.tcl``).
-   The cause was not isolated. The larger switch moves about twice the junction and overlap charge
-   through R_gp at every pulse, which is the likely path. The 30 um switch at L 0.15 um stays, and
-   its leakage at ff, 85 C stays open in ``signoff/pending``.
+   The capacitor switch's PMOS is a standard-Vt device of least width at L 0.3 um. The R_gp switch
+   is a pfet_01v8_hvt, W 10 um at L 0.15 um, and the R_hp switch an nfet_01v8 of W 2.2 um. The
+   ``leakage`` bench now holds every path into vf to at most 0.2 nA at every corner (row
+   ``f2v_leakage``), and gives 0.060 nA at ff, 1.98 V, 85 C.
+
+R_gp switch charge grows faster than the packet
+-----------------------------------------------
+
+Seen
+   With the R_gp switch as a 20 um pfet_01v8_hvt (Ron 0.1% of R_gp) and R_hp and R_gp at 184 and
+   201 kohm, the charge per R_gp pulse was 39.05 fF times the supply at 1.62 V and 38.80 fF times
+   the supply at 1.98 V. That alone moves the lock by 1009 ppm across supply, against a budget of
+   150 ppm for all edge charge. With a 10 um device the same run gave 35.80 and 35.83 fF (-96 ppm).
+   Both are runs outside CI, made by
+   ``signoff sim signoff/nosto.toml edge_charge --corner tt_1v80_27`` on the schematic.
+Cause
+   The part that changes with W is the switch's own charge on gp_high (junction, overlap and
+   channel), which does not scale with the supply. Which of the three dominates was not isolated.
+   The substrate capacitance of R_gp, which is linear, makes up most of the charge and does not
+   move.
+Fix
+   The R_gp switch is held at W 10 um, where Ron is 0.18% of R_gp, and the R_hp switch is
+   narrowed to W 2.2 um so that both Ron shares stay equal. The larger Ron moves each branch by
+   several hundred ppm across supply, but the two moves cancel to within about 300 ppm because
+   the shares are equal (``doc/selections.rst``).
+
+Lock across supply beyond the divider's own edges (open)
+--------------------------------------------------------
+
+Seen
+   ``lock_supply`` at tt, 27 C without mismatch moves by 1070 ppm from 1.62 to 1.98 V against at
+   most 1000 ppm, while the edge charge run of the same divider with vf held at half the supply
+   predicts +21 ppm (runs outside CI, made by
+   ``signoff sim signoff/nosto.toml lock_supply --corner tt_1v80_27 --samples 0`` and
+   ``signoff sim signoff/nosto.toml edge_charge --corner tt_1v80_27``).
+Cause
+   Not isolated. The held-vf run leaves out the integrator and the ripple on vf, and about 220 uV of
+   residual offset moving across supply would explain the difference. The first cut's 244 ppm most
+   likely rested on its 30 um R_gp switch, whose edge charge grows faster than the packet (a 20 um
+   switch gave about +1000 ppm), cancelling it.
+Fix
+   None yet. The divider's own part is held small rather than tuned to cancel an error that was not
+   found.
 
 Floating bank capacitors drift the ring
 ---------------------------------------

@@ -117,7 +117,18 @@ proc openloop::lock {settings guess spread} {
         lappend results $frequency $charge
         lappend points $frequency $fixed
     }
-    return [measure::zero {*}$results]
+    return [openloop::zero_in_period {*}$results]
+}
+
+# Frequency where the net charge crosses zero, interpolated in the period
+# Over a fixed number of cycles the resistors' charge grows with the period and the packets' does
+# not, so the net charge is a straight line in the period and a far bracket still lands close.
+proc openloop::zero_in_period {frequency1 charge1 frequency2 charge2} {
+    measure::numbers "lock bracket" [list $frequency1 $charge1 $frequency2 $charge2] 4
+    if {$frequency1 <= 0 || $frequency2 <= 0} { error "openloop: trial frequencies must be positive" }
+    set period [measure::zero [expr {1.0 / $frequency1}] $charge1 [expr {1.0 / $frequency2}] $charge2]
+    if {$period <= 0} { error "openloop: the bracket puts the lock at a period of $period s" }
+    return [expr {1.0 / $period}]
 }
 
 # Lock expected from the nominal design at a code pair and temperature

@@ -36,3 +36,10 @@ check "predicted R_hp lock falls with temperature" {[openloop::predict 32768 0 8
 check "predicted lock falls as code_gp rises" {[openloop::predict 32768 20480] < [openloop::predict 32768 16384]}
 # The trim search found 31.18 MHz for this pair at tt, 1.8 V, 27 C on the schematic
 check_near "predicted lock at the bench's pair" [openloop::predict 32768 20480 27] 31.18e6 0.4e6
+
+# Zero crossing in the period
+puts "  net charge linear in the period, bracket 10% below the lock"
+check_near "a far bracket lands on the lock" [openloop::zero_in_period 29e6 [expr {1 - 32e6 / 29e6}] 29.3e6 [expr {1 - 32e6 / 29.3e6}]] 32e6 1
+check_near "the order of the bracket does not matter" [openloop::zero_in_period 29.3e6 [expr {1 - 32e6 / 29.3e6}] 29e6 [expr {1 - 32e6 / 29e6}]] 32e6 1
+check_error "a garbled bracket fails" {openloop::zero_in_period 29e6 x 29.3e6 0.1} "*not a number*"
+check_error "a zero frequency fails" {openloop::zero_in_period 0 0.1 29.3e6 0.2} "*positive*"
