@@ -161,7 +161,8 @@ proc openloop::search {settings guess coarse {fine 0.0015}} {
 
 # Lock plane f = a + b code_hp + c code_gp at each temperature, from three code pairs
 # Every code is a multiple of 4096, so each cycle carries the same pulse and the lock has no
-# modulator residue. The first lock scales the design's prediction for all the others.
+# modulator residue. The first lock scales the design's prediction for all the others. A fine
+# bracket of 0.5% is enough here because the lock is interpolated in the period.
 proc openloop::planes {base temperatures pairs} {
     set scale ""
     set result {}
@@ -174,10 +175,10 @@ proc openloop::planes {base temperatures pairs} {
                 label [format "t%s_%d_%d" [string map {- m} $temperature] $code_hp $code_gp]]]
             set predicted [openloop::predict $code_hp $code_gp $temperature]
             if {$scale eq ""} {
-                set lock [openloop::search $here $predicted 0.01]
+                set lock [openloop::search $here $predicted 0.01 0.005]
                 set scale [expr {$lock / $predicted}]
             } else {
-                set lock [openloop::search $here [expr {$predicted * $scale}] 0]
+                set lock [openloop::search $here [expr {$predicted * $scale}] 0 0.005]
             }
             puts [format "  lock %.6f MHz" [expr {$lock / 1e6}]]
             lappend rows [list $code_hp $code_gp $lock]
