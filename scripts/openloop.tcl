@@ -161,11 +161,11 @@ proc openloop::search {settings guess coarse {fine 0.0015}} {
 
 # Lock plane f = a + b code_hp + c code_gp at each temperature, from three code pairs
 # Every code is a multiple of 4096, so each cycle carries the same pulse and the lock has no
-# modulator residue. The first lock scales the design's prediction for all the others. A fine
-# bracket of 0.5% is enough here because the lock is interpolated in the period.
+# modulator residue. A fine bracket of 0.5% is enough here because the lock is interpolated in the
+# period.
 proc openloop::planes {base temperatures pairs} {
-    set scale ""
     set result {}
+    set previous ""
     foreach temperature $temperatures {
         set rows {}
         foreach pair $pairs {
@@ -173,17 +173,41 @@ proc openloop::planes {base temperatures pairs} {
             puts "lock at $temperature C with codes $code_hp and $code_gp"
             set here [dict merge $base [dict create temperature $temperature code_hp $code_hp code_gp $code_gp \
                 label [format "t%s_%d_%d" [string map {- m} $temperature] $code_hp $code_gp]]]
-            set predicted [openloop::predict $code_hp $code_gp $temperature]
-            if {$scale eq ""} {
-                set lock [openloop::search $here $predicted 0.01 0.005]
-                set scale [expr {$lock / $predicted}]
+            set guess [openloop::guess $rows $previous $code_hp $code_gp $temperature]
+            if {$guess eq ""} {
+                set lock [openloop::search $here [openloop::predict $code_hp $code_gp $temperature] 0.01 0.005]
             } else {
-                set lock [openloop::search $here [expr {$predicted * $scale}] 0 0.005]
+                set lock [openloop::search $here $guess 0 0.005]
             }
             puts [format "  lock %.6f MHz" [expr {$lock / 1e6}]]
             lappend rows [list $code_hp $code_gp $lock]
         }
-        dict set result $temperature [measure::plane $rows]
+        set plane [measure::plane $rows]
+        dict set result $temperature $plane
+        set previous [list $temperature $plane]
     }
     return $result
+}
+
+# Best guess of a lock from what is measured so far, or nothing before the first lock
+# The nearest lock at this temperature is moved by the design's own prediction. Before that, the last
+# temperature's plane is moved by the design's temperature coefficients.
+proc openloop::guess {rows previous code_hp code_gp temperature} {
+    set predicted [openloop::predict $code_hp $code_gp $temperature]
+    set nearest ""
+    foreach row $rows {
+        lassign $row h g lock
+        set distance [expr {abs($h - $code_hp) + abs($g - $code_gp)}]
+        if {$nearest eq "" || $distance < $nearest} {
+            set nearest $distance
+            set guess [expr {$lock * $predicted / [openloop::predict $h $g $temperature]}]
+        }
+    }
+    if {$nearest ne ""} { return $guess }
+    if {$previous ne ""} {
+        lassign $previous warmer plane
+        lassign $plane a b c
+        return [expr {($a + $b * $code_hp + $c * $code_gp) * $predicted / [openloop::predict $code_hp $code_gp $warmer]}]
+    }
+    return ""
 }
