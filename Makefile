@@ -22,7 +22,7 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 # Draw the core cells in Magic, and write the netlists that they are checked against
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := f2v integrator
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%.spice)
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%.spice) $(BUILD)/layout/f2v.extracted.spice
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/place.tcl
 	@mkdir -p $(@D)
@@ -38,6 +38,11 @@ $(BUILD)/layout/%.spice:
 	for leaf in $(filter $(BUILD)/xschem/%,$^); do \
 	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$leaf >> $@; \
 	done
+
+# Magic's extraction of the divider with the body capacitance of res_generic_po added
+$(BUILD)/layout/f2v.extracted.spice: $(BUILD)/layout/f2v.gds $(BUILD)/layout/f2v.spice layout/body_capacitance.tcl
+	signoff extract layout/extract.toml f2v
+	tclsh layout/body_capacitance.tcl $(BUILD)/extracted/f2v.spice $@ vss
 
 # Plot the drawn cells for the documents
 plots: layout

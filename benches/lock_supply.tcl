@@ -8,6 +8,13 @@ set settings [dict create root $root dir $dir \
     header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
     logic [spice::logic_model $dir $root] code_hp 32768 code_gp 20480 flops 1]
 
+# Drive the divider from bench sources when asked, for the drawn divider's own configuration
+if {[lindex $argv 0] eq "bench"} {
+    puts "bench sources in place of the logic, the phase cells and the drivers"
+    dict set settings bench_clocks 1
+    dict set settings flops 0
+}
+
 # Find the lock at each end of the supply range
 # The low end starts from a coarse bracket about the design's lock, the high end from the low end's.
 set guess [openloop::predict 32768 20480 [spice::env SIGNOFF_TEMP]]

@@ -23,11 +23,11 @@ proc openloop::deck {path settings} {
     set release 200e-9
     set stop [expr {$release + ($lead + 16 * $cycles + 8) * $period}]
 
-    set lines [list "* open-loop lock point, $label" \
-        ".include \"$header\"" ".include \"$netlist\"" \
-        ".include \"[expr {[info exists f2v] ? $f2v : "$root/spice/f2v.spice"}]\"" \
-        ".include \"$root/spice/integrator.spice\"" \
-        ".include \"$logic\""]
+    # A divider netlist named for an attempt comes before the signoff netlist, so that its
+    # definition of f2v is the one ngspice keeps, since it ignores a later one.
+    set lines [list "* open-loop lock point, $label" ".include \"$header\""]
+    if {[info exists f2v]} { lappend lines ".include \"$f2v\"" }
+    lappend lines ".include \"$netlist\"" ".include \"$root/spice/f2v.spice\"" ".include \"$logic\""
     if {[info exists temperature]} { lappend lines ".temp $temperature" }
     lappend lines ".param vdd=$vdd" \
         "vsupply vdd 0 $vdd" \
@@ -38,6 +38,22 @@ proc openloop::deck {path settings} {
     lappend lines "vclock clock_source 0 pulse(0 $vdd [expr {$period / 4}] 100p 100p $high $period)" \
         "rclock clock_source clk32 2k" "cclock clk32 0 5f" \
         "vreset rst_n 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] $vdd)"
+
+    # With bench_clocks set, bench sources take the place of the logic, the phase cells and the
+    # drivers, for the configuration of the drawn divider, which may simulate drawn cells only.
+    if {[info exists bench_clocks] && $bench_clocks} {
+        lappend lines {*}[openloop::bench_sources $vdd $period $release $code_hp $code_gp] \
+            "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
+            "ibias_ota ib_ota 0 1u" \
+            "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
+            "cring vctl 0 20f" \
+            ".ic v(vf)=$vf_start v(vctl)=[expr {$vdd / 2}]"
+        openloop::measures lines $vdd $period $stop
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        return
+    }
 
     # static codes
     foreach name {hp gp} code [list $code_hp $code_gp] {
@@ -69,7 +85,17 @@ proc openloop::deck {path settings} {
         "cring vctl 0 20f" \
         ".ic v(vf)=$vf_start v(vctl)=[expr {$vdd / 2}]"
 
-    # measure over whole windows from the second SC cycle after reset
+    openloop::measures lines $vdd $period $stop
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Measure over whole windows from the second SC cycle after reset
+proc openloop::measures {name vdd period stop} {
+    variable cycles
+    variable vg_node
+    upvar 1 $name lines
     set middle [expr {$vdd / 2}]
     lappend lines ".control" \
         "tran 1n $stop" \
@@ -81,9 +107,43 @@ proc openloop::deck {path settings} {
         "meas tran charge integ difference from=\$&window_start to=\$&window_end" \
         "meas tran vf_mean avg v(vf) from=\$&window_start to=\$&window_end" \
         "rusage time" ".endc" ".end"
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+}
+
+# Bench sources for the SC phases, the chopper phases and the resistor switches
+# Each cycle of 16 clock periods starts with clk_sc low, the capacitor charging, and each
+# resistor conducts for the first n periods, n = code/4096, as the logic drives them. Phases
+# keep 3 ns of dead time, edges take 100 ps, and every source drives through 2 kohm.
+proc openloop::bench_sources {vdd period release code_hp code_gp} {
+    foreach code [list $code_hp $code_gp] {
+        if {$code % 4096} { error "openloop: bench clocks need codes that are multiples of 4096, not $code" }
+    }
+    set edge 100e-12
+    set dead 3e-9
+    set cycle [expr {16 * $period}]
+    set chop [expr {128 * $period}]
+    set lines {}
+    set start [expr {$release + $period / 4}]
+    set half [expr {8 * $period}]
+    foreach {name active delay width repeat} [list \
+            sc_low 1 [expr {$start + $dead}] [expr {$half - 2 * $dead}] $cycle \
+            sc_high 1 [expr {$start + $half + $dead}] [expr {$half - 2 * $dead}] $cycle \
+            ch1 1 [expr {$start + $dead}] [expr {64 * $period - 2 * $dead}] $chop \
+            ch2 1 [expr {$start + 64 * $period + $dead}] [expr {64 * $period - 2 * $dead}] $chop \
+            sel_hp 1 $start [expr {($code_hp / 4096) * $period}] $cycle \
+            sel_gp_b 0 $start [expr {($code_gp / 4096) * $period}] $cycle] {
+        set low [expr {$active ? 0 : $vdd}]
+        set high [expr {$active ? $vdd : 0}]
+        set outputs [list $name $low $high]
+        if {$name in {sc_low sc_high ch1 ch2}} { lappend outputs ${name}_b $high $low }
+        foreach {output from to} $outputs {
+            lappend lines [format "v%s %s_source 0 pulse(%g %g %.9g %g %g %.9g %.9g)" \
+                $output $output $from $to $delay $edge $edge $width $repeat] "r$output ${output}_source $output 2k"
+        }
+    }
+
+    # clk_sc for the measures only, with no load
+    lappend lines [format "vclk_sc clk_sc 0 pulse(0 %g %.9g %g %g %.9g %.9g)" $vdd [expr {$start + $half}] $edge $edge $half $cycle]
+    return $lines
 }
 
 # Lock frequency of one selection at one supply

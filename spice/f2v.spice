@@ -26,46 +26,32 @@ xrgp6 gp5 gp6 sky130_fd_pr__res_generic_po W=0.33 L=155
 xrgp7 gp6 gp7 sky130_fd_pr__res_generic_po W=0.33 L=155
 xrgp8 gp7 vf sky130_fd_pr__res_generic_po W=0.33 L=155
 
-* substrate capacitance of R_gp, an estimate until the block is drawn and extracted
-* The kit's res_generic_po has none. Each segment gets 0.106 fF/um2 of area and 0.054 fF/um of
-* edge, 22.2 fF, split between its ends.
-csub_gp1a gp_high vss 11.1f
-csub_gp1b gp1 vss 11.1f
-csub_gp2a gp1 vss 11.1f
-csub_gp2b gp2 vss 11.1f
-csub_gp3a gp2 vss 11.1f
-csub_gp3b gp3 vss 11.1f
-csub_gp4a gp3 vss 11.1f
-csub_gp4b gp4 vss 11.1f
-csub_gp5a gp4 vss 11.1f
-csub_gp5b gp5 vss 11.1f
-csub_gp6a gp5 vss 11.1f
-csub_gp6b gp6 vss 11.1f
-csub_gp7a gp6 vss 11.1f
-csub_gp7b gp7 vss 11.1f
-csub_gp8a gp7 vss 11.1f
-csub_gp8b vf vss 11.1f
-
 * switches at the rail ends, so vf sees no switch junction
 xswitch vdd vss sel_hp sel_gp_b hp_low gp_high rswitch
 
 * reference at vdd/2
-* 2 x 2 x 525 um of 0.69 um res_high_po: 500 kohm each arm, the same material as R_hp
-xref1 vdd ref1 vss sky130_fd_pr__res_high_po_0p69 L=525
-xref2 ref1 vref vss sky130_fd_pr__res_high_po_0p69 L=525
-xref3 vref ref2 vss sky130_fd_pr__res_high_po_0p69 L=525
-xref4 ref2 vss vss sky130_fd_pr__res_high_po_0p69 L=525
-* 70 um square MIM: 10 pF holds vref against chopper kicks
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
+* 2 x 8 x 131.25 um of 0.69 um res_high_po: 500 kohm each arm, the same material as R_hp,
+* drawn interdigitated in pairs between dummies
+xref1 vdd up1 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref2 up1 up2 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref3 up2 up3 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref4 up3 up4 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref5 up4 up5 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref6 up5 up6 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref7 up6 up7 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref8 up7 vref vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref9 vref low1 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref10 low1 low2 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref11 low2 low3 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref12 low3 low4 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref13 low4 low5 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref14 low5 low6 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref15 low6 low7 vss sky130_fd_pr__res_high_po_0p69 L=131.25
+xref16 low7 vss vss sky130_fd_pr__res_high_po_0p69 L=131.25
+* 6 MIM units of 30 um square: 11 pF holds vref against chopper kicks
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=6 m=6
 
-* filter capacitor: 10 x 70 um square MIM, 100 pF, ripple under 5 mV a packet
-xfilt vf vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=10 m=10
-
-* estimated wire loads, removed once the block is drawn
-Cwire_cs cs vss 3f
-Cwire_vf vf vss 20f
-Cwire_hp hp_low vss 5f
-Cwire_gp gp_high vss 8f
-Cwire_vref vref vss 10f
+* filter capacitor: 54 MIM units of 30 um square, 98 pF, ripple under 5 mV a packet
+xfilt vf vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=54 m=54
 
 .ends f2v
