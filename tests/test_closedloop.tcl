@@ -97,3 +97,43 @@ check "corner pair keeps to the code range" {[lindex $edge 0] <= 57344 && [linde
 check "runs either side bracket the lock" {[closedloop::brackets {31.9e6 0.8 1} {32.1e6 0.9 -1} 32e6] == 1}
 check "runs either side bracket the lock, reversed" {[closedloop::brackets {32.1e6 0.9 -1} {31.9e6 0.8 1} 32e6] == 1}
 check "runs on one side do not bracket the lock" {[closedloop::brackets {32.07e6 0.8 -1} {32.39e6 0.9 -2} 31.97e6] == 0}
+
+# Residue removal on a code that leaves one
+# Each window's frequency carries 3 MHz per unit of code_hp's residue in that window, up to 1/16,
+# and vctl at its end 5 mV per unit, so about 190 kHz and 300 uV, as large as the distance from
+# lock and its drift. The fit must take both out.
+proc residue_run {offset count shift} {
+    set lock 32e6
+    set gain 50e6
+    set tau 1e-3
+    set residue [measure::residue 46275 [expr {$count + 1}]]
+    set t 1e-6
+    set times [list $t]
+    set levels [list 0.9]
+    for {set k 1} {$k < $count} {incr k} {
+        set here [lindex $residue [expr {$k - 1 + $shift}]]
+        set middle [expr {$t + 8.0 / $lock}]
+        set distance [expr {$offset * exp(-$middle / $tau)}]
+        set frequency [expr {$lock + $distance + 3e6 * $here}]
+        set t [expr {$t + 16.0 / $frequency}]
+        lappend times $t
+        lappend levels [expr {0.9 + $offset * exp(-$t / $tau) / $gain + 5e-3 * $here}]
+    }
+    return [list $times $levels]
+}
+lassign [residue_run 160e3 120 0] times levels
+lassign [closedloop::drift $times $levels 10e-6 46275 20480] frequency level slope middle
+set truth [expr {-160e3 * exp(-$middle / 1e-3) / 50e6 / 1e-3}]
+check_near "drift takes out a known residue from the vctl slope" $slope $truth [expr {1e-3 * abs($truth)}]
+
+# Show that the check above has teeth: a fit that drops the residue, or one whose residue is a
+# window out of step, misses by far more than its tolerance.
+lassign [closedloop::drift $times $levels 10e-6 45056 20480] - - dropped
+check "a fit without the residue misses the slope by over 0.3%" {abs($dropped / $truth - 1) > 0.003} "(off by [expr {($dropped / $truth - 1) * 100}]%)"
+lassign [residue_run 160e3 120 1] times levels
+lassign [closedloop::drift $times $levels 10e-6 46275 20480] - - shifted
+check "a residue one window out of step misses the slope by over 0.3%" {abs($shifted / $truth - 1) > 0.003} "(off by [expr {($shifted / $truth - 1) * 100}]%)"
+
+# Garbled boundaries
+check_error "boundaries refuse a garbled edge" {closedloop::boundaries "edge = 1.0e-06\nlevel = 0.9\nedge = abc\nlevel = 0.9\n" test 2} "*not a number*"
+check_error "boundaries refuse a nan level" {closedloop::boundaries "edge = 1.0e-06\nlevel = nan\nedge = 1.5e-06\nlevel = 0.9\n" test 2} "*not a number*"

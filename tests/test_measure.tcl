@@ -126,3 +126,8 @@ set hp {}; set gp {}
 foreach t $temperatures { lappend hp [expr {2.0 * (1 + 1e-3 * ($t - 27))}]; lappend gp [expr {1.0 + 2e-3 * ($t - 27)}] }
 check_near "branches with matched drift cancel" [tempco::best_deviation $temperatures $hp $gp -40 85] 0.0 1.0
 check_near "one linear branch alone drifts 125000 ppm over 125 K" [tempco::best_deviation $temperatures $hp [lrepeat 3 0.0] -40 85] 125000 2000
+
+# Garbled temperature fits
+check_error "fit refuses a garbled value" {tempco::fit {-40 27 85} {1.0 x 1.1} 27} "*not a number*"
+check_error "fit refuses a nan temperature" {tempco::fit {-40 nan 85} {1.0 1.05 1.1} 27} "*not a number*"
+check_error "fit needs three temperatures" {tempco::fit {-40 85} {1.0 1.1} 27} "*at least 3*"

@@ -67,3 +67,32 @@ foreach error [lrange $guesses 1 end] { if {abs($error) > $worst} { set worst [e
 check "every guess after the first lies within the 0.5% bracket" {$worst < 0.005} "(worst [format %.4f $worst])"
 rename openloop::search ""
 rename openloop::simulated_search openloop::search
+
+# Known answer of the lock from net charge
+# Stand in for ngspice with a divider whose vf map over the window is end = 0.9 + 0.6 (start - 0.9)
+# + 2e-9 (f - 33 MHz), and whose net integral is 1e-10 (start - fixed point) plus a part linear in
+# the period that is zero at 33 MHz. The lock must come out at 33 MHz from brackets either side.
+set stub_dir [file join [pwd] build tests openloop]
+file mkdir $stub_dir
+rename spice::run_all spice::real_run_all
+proc spice::run_all {decks} {
+    set logs {}
+    foreach deck $decks {
+        set text [read [set channel [open $deck]]][close $channel]
+        regexp {vclock clock_source 0 pulse\(\S+ \S+ \S+ \S+ \S+ \S+ (\S+)\)} $text -> period
+        regexp {\.ic v\(vf\)=(\S+)} $text -> start
+        set frequency [expr {1.0 / $period}]
+        set fixed [expr {0.9 + 2e-9 * ($frequency - 33e6) / 0.4}]
+        set end [expr {0.9 + 0.6 * ($start - 0.9) + 2e-9 * ($frequency - 33e6)}]
+        set charge [expr {1e-10 * ($start - $fixed) + 3e-3 * ($period - 1 / 33e6)}]
+        lappend logs "vf_start = $start\nvf_end = $end\ncharge = $charge\n"
+    }
+    return $logs
+}
+set settings [dict create root [pwd] dir $stub_dir header h netlist n logic l vdd 1.8 label stub \
+    code_hp 32768 code_gp 20480]
+check_near "lock from net charge, bracket below" [openloop::lock $settings 32.5e6 0.01] 33e6 1
+check_near "lock from net charge, bracket above" [openloop::lock $settings 33.6e6 0.01] 33e6 1
+check_near "lock from net charge, wide bracket" [openloop::lock $settings 33e6 0.05] 33e6 1
+rename spice::run_all ""
+rename spice::real_run_all spice::run_all

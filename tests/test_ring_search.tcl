@@ -72,3 +72,8 @@ check_near "below doubles with twice the range" $below 50.0 1e-9
 lassign [ring_search::tuning 32e6 36e6 30e6] below above
 check "swapped ends give negative figures" {$below < 0 && $above < 0}
 check_error "tuning fails on a missing frequency" {ring_search::tuning 32e6 "" 40e6} "*positive frequencies*"
+
+# Prediction from a table in either order
+set reversed {}
+foreach {code frequency} $table { set reversed [linsert $reversed 0 $code $frequency] }
+check "predict gives the same code from a reversed table" {[ring_search::predict $reversed 32e6] == [ring_search::predict $table 32e6]}
