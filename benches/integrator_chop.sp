@@ -8,10 +8,11 @@ integrator offset before and after chopping
 
 vsupply vdd 0 {vdd}
 
-* Hold the chopper in phase one, then in phase two, then run it at 250 kHz with 200 ps edges
-* Each static phase lasts long enough for the OTA to slew in from its start, which takes
-* up to 4 us with the drawn cell's 5.5 pF Miller capacitor.
-vclock clock 0 pwl(0 {vdd} 6u {vdd} 6.0002u 0 10u 0 10.0002u {vdd} 12u {vdd} 12.0002u 0 14u 0) r=10u
+* Chop at 250 kHz from the start with 200 ps edges, phase one first
+* A held phase before chopping left the drawn OTA slewing out of its operating point for
+* up to 5 us and kicked vref, which then settled for over 10 us. Each chopper half-period
+* is itself a static phase once the OTA has settled, about 0.6 us after each edge.
+vclock clock 0 pulse({vdd} 0 2u 200p 200p 1.9998u 4u)
 
 xphases vdd 0 clock ch1 ch1_b ch2 ch2_b chopper_phases
 xbias vdd 0 ib_ring ib_ota bias_source
@@ -23,19 +24,29 @@ xring vdd 0 vctl ib_ring ring_load
 .ic v(vctl)={vdd/2} v(xintegrator.ninv)={vdd/2}
 
 .save v(clock) v(ch1) v(ch2) v(vf) v(vref) v(vctl) v(xintegrator.ninv)
-.tran 1n 18u
+.tran 1n 24.1u
 
-* Static offset in each phase, after the start and the phase change have settled
-.meas tran offset_straight avg par('v(xintegrator.ninv)-v(vref)') from=5u to=6u
-.meas tran offset_crossed avg par('v(xintegrator.ninv)-v(vref)') from=9u to=10u
+* Offset before chopping, in the second microsecond of each half-period
+.meas tran offset_straight avg par('v(xintegrator.ninv)-v(vref)') from=21u to=22u
+.meas tran offset_crossed avg par('v(xintegrator.ninv)-v(vref)') from=23u to=24u
 .meas tran offset_straight_uv param='1e6*offset_straight'
 .meas tran offset_crossed_uv param='1e6*offset_crossed'
 .meas tran unchopped_offset_uv param='offset_straight_uv'
 
-* Residual offset over the second chopper period
+* Residual offset over the fifth and sixth chopper periods
 * The virtual ground's average against vref is the offset, because vf settles to it at lock
-* and the OTA's inputs carry no net current.
-.meas tran offset avg par('v(xintegrator.ninv)-v(vref)') from=14u to=18u
+* as long as the input chopper puts no net current into the virtual ground.
+.meas tran offset_fifth avg par('v(xintegrator.ninv)-v(vref)') from=16u to=20u
+.meas tran offset_sixth avg par('v(xintegrator.ninv)-v(vref)') from=20u to=24u
+.meas tran offset param='(offset_fifth+offset_sixth)/2'
 .meas tran offset_uv param='1e6*offset'
 .meas tran offset_magnitude_uv param='1e6*abs(offset)'
+.meas tran offset_change_uv param='1e6*(offset_sixth-offset_fifth)'
+
+* Terms of the lock offset, which adds R_in C_int times the vctl slope to vf against vref
+.meas tran vf_offset avg par('v(vf)-v(vref)') from=16u to=24u
+.meas tran vf_offset_uv param='1e6*vf_offset'
+.meas tran ramp_start find par('v(vctl)-v(xintegrator.ninv)') at=16u
+.meas tran ramp_end find par('v(vctl)-v(xintegrator.ninv)') at=24u
+.meas tran vctl_slope_v_per_ms param='(ramp_end-ramp_start)/8e-3'
 .end

@@ -346,3 +346,47 @@ Fix
    ga and gb take the channel's first tracks, between the nbias and ncas bias lines, and a vss shield
    runs along the whole row between the bias lines and the clocks. The extracted offset without
    mismatch is then -1.1 uV.
+
+Residual offset read before the chopped average had settled (open)
+-------------------------------------------------------------------
+
+Seen
+   On the extracted integrator, the five samples of ``integrator_chop`` at tt gave -27.7 to +71.0 uV
+   after chopping, with sample 1 over the 50 uV row, and -1.1 uV without mismatch (a run outside CI,
+   made by ``signoff sim signoff/nosto.toml integrator_chop --corner tt_1v80_27 --samples 5``).
+   Sample 1 read 506 uV in its held phase one and 2482 uV in phase two, where the settled
+   half-periods of the chopped run give about -2240 and +2300 uV.
+Cause
+   The operating point leaves the OTA's second stage at a rail. In sample 1, vctl fell to 0.14 V and
+   the virtual ground swung 0.74 V below vref while the 5.5 pF Miller capacitor slewed for about
+   5 us. The swing kicked vref by about 10 mV and vf by 20 mV, and vref then settled with its 2.5 us
+   time constant. The OTA's tracking error on that ramp does not flip with the chopper, so it added
+   to the average. Sample 1's deck, extended to 42 us with the chopper started at 10 us (a run outside
+   CI, made by ``ngspice -b -r wave.raw run.sp`` in the run folder that ``signoff sim`` wrote), gave
+   period averages of 133, 71, 58, 56, 56, 56, 56 and 56 uV. Sample 2 gave 4.5 uV and then 5.4 to 5.5 uV in
+   every period.
+Fix
+   The chopper runs from the start, the offsets before chopping are read in the second microsecond
+   of a half-period, and the figure is the average of the fifth and sixth periods, with their
+   difference printed as ``offset_change_uv``. The run is 24 us, 3.8 to 4.9 CPU minutes a sample.
+   The extracted integrator then gives, in uV (a run outside CI, made by ``signoff sim
+   signoff/nosto.toml integrator_chop --corner tt_1v80_27 --samples 5``):
+
+   ======  ========  ========  ===============  ===========
+   sample  phase 1   phase 2   after chopping   sixth less
+                                                fifth
+   ======  ========  ========  ===============  ===========
+   1       -2247     +2300     50.7             5.4
+   2       -287.0    +294.8    5.5              0.1
+   3       -352.3    +368.7    14.6             2.2
+   4       +424.8    -451.8    -24.7            -2.9
+   5       -59.5     +80.7     15.8             -2.1
+   ======  ========  ========  ===============  ===========
+
+   Sample 1 converges to about 56 uV, so the row stays unmet on the extracted integrator.
+Still open
+   The average of the virtual ground against vref is the offset at lock only if the input chopper
+   puts no net current into the virtual ground. In the 42 us runs the current through R_in and C_int
+   did not balance in sample 1. Taking R_in 1.492 Mohm and C_int 200 pF, the net current into the
+   virtual ground is about 220 pA, which is about -270 uV at lock, against about 5 pA (8 uV) in
+   sample 2. The bench does not yet start vf near balance, so it can't resolve this to a few uV.

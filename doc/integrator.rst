@@ -72,12 +72,30 @@ closed through a large inductor, and the phase margin of the OTA's own loop thro
 loop broken at vctl. The OTA output carries a replica of the vctl load (C_int, R_in, the divider's
 vf and the ring).
 
-``integrator_chop`` holds the chopper in phase one for 3 us, in phase two for 3 us, and then runs it
-at 250 kHz. It prints the offset in phase one (``unchopped_offset_uv``) and the residual offset over
-the second chopper period (``offset_uv``), both as the average of the virtual ground against vref.
-vf settles to that average at lock, because the OTA's inputs carry no net current. The
-``integrator_offset`` row of ``signoff/nosto.toml`` holds its magnitude to 50 uV over five
-mismatch samples at tt. One sample takes about 2.3 minutes of CPU, most of it in the running ring.
+``integrator_chop`` runs the chopper at 250 kHz from the start for six periods (24 us). The
+operating point leaves the OTA's second stage at a rail, because the integrator has no DC operating
+point, and the recovery kicks vref and vf by up to 20 mV. The figures are therefore taken late in
+the run:
+
+=======================  =================================================================
+figure                   meaning
+=======================  =================================================================
+``offset_straight_uv``   offset before chopping, phase one, 21 to 22 us
+``offset_crossed_uv``    offset before chopping, phase two, 23 to 24 us
+``offset_uv``            residual offset after chopping, average of the fifth and sixth periods
+``offset_change_uv``     sixth period's average less the fifth's, which shows convergence
+``vf_offset_uv``         vf against vref over the last two periods
+``vctl_slope_v_per_ms``  slope of vctl against the virtual ground over the last two periods
+=======================  =================================================================
+
+Each half-period is a static phase once the OTA has settled, about 0.6 us after each edge, so the
+offset before chopping is read in the second microsecond of a half-period (``unchopped_offset_uv``
+repeats phase one). Both offsets are the average of the virtual ground against vref. This equals
+the offset at lock only while the input chopper puts no net current into the virtual ground. In
+general the lock offset is ``vf_offset`` plus R_in C_int times ``vctl_slope``, which needs tau to
+better than 0.1% as long as vf starts several mV away from balance. The ``integrator_offset`` row
+of ``signoff/nosto.toml`` holds the magnitude of ``offset_uv`` to 50 uV over five mismatch samples
+at tt. One sample takes 4 to 5 minutes of CPU, most of it in the running ring.
 
 ``make integrator-rc`` prints R_in, C_int and their product at the three corners.
 
