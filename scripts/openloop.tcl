@@ -29,15 +29,7 @@ proc openloop::deck {path settings} {
     if {[info exists f2v]} { lappend lines ".include \"$f2v\"" }
     lappend lines ".include \"$netlist\"" ".include \"$root/spice/f2v.spice\"" ".include \"$logic\""
     if {[info exists temperature]} { lappend lines ".temp $temperature" }
-    lappend lines ".param vdd=$vdd" \
-        "vsupply vdd 0 $vdd" \
-        "ibias vdd ibias 1u"
-
-    # bench clock with 100 ps edges through the output impedance of a small driver
-    set high [expr {$period / 2 - 100e-12}]
-    lappend lines "vclock clock_source 0 pulse(0 $vdd [expr {$period / 4}] 100p 100p $high $period)" \
-        "rclock clock_source clk32 2k" "cclock clk32 0 5f" \
-        "vreset rst_n 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] $vdd)"
+    lappend lines ".param vdd=$vdd" "vsupply vdd 0 $vdd"
 
     # With bench_clocks set, bench sources take the place of the logic, the phase cells and the
     # drivers, for the configuration of the drawn divider, which may simulate drawn cells only.
@@ -54,6 +46,13 @@ proc openloop::deck {path settings} {
         close $channel
         return
     }
+
+    # bench clock with 100 ps edges through the output impedance of a small driver
+    set high [expr {$period / 2 - 100e-12}]
+    lappend lines "ibias vdd ibias 1u" \
+        "vclock clock_source 0 pulse(0 $vdd [expr {$period / 4}] 100p 100p $high $period)" \
+        "rclock clock_source clk32 2k" "cclock clk32 0 5f" \
+        "vreset rst_n 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] $vdd)"
 
     # static codes
     foreach name {hp gp} code [list $code_hp $code_gp] {
