@@ -50,39 +50,39 @@ capacitance of R_gp, in a run outside CI made by the command named.
      - ff_1v98_85
    * - R_hp branch at 27 C, MHz
      - 72.0266
-     - SS_HP27
+     - 58.1422
      - FF_HP27
    * - R_hp first order, ppm/K
      - -514.2
-     - SS_HPTC1
+     - -806.8
      - FF_HPTC1
    * - R_hp second order, ppm/K\ :sup:`2`
      - -1.073
-     - SS_HPTC2
+     - +3.289
      - FF_HPTC2
    * - R_gp branch at 27 C, MHz
      - 40.9961
-     - SS_GP27
+     - 29.5141
      - FF_GP27
    * - R_gp first order, ppm/K
      - -896.7
-     - SS_GPTC1
+     - -949.3
      - FF_GPTC1
    * - R_gp second order, ppm/K\ :sup:`2`
      - -0.451
-     - SS_GPTC2
+     - +0.231
      - FF_GPTC2
    * - intercept at -40, 27 and 85 C, MHz
      - 0.155, 0.146, 0.134
-     - SS_INT
+     - -2.187, -0.032, 0.060
      - FF_INT
    * - best two-point trim, -40 to 85 C, ppm
      - 8292
-     - SS_BEST
+     - 8436
      - FF_BEST
    * - trim codes (code_hp, code_gp)
      - 33345, 20702
-     - SS_CODES
+     - refused: code_hp 67327
      - FF_CODES
 
 The tt column comes from the nine locks of ``make trim``, which measures the same planes and prints
@@ -94,6 +94,15 @@ Both branches now follow the kit's sheet resistance. The logarithm of R_hp's bra
 resistor alone in the kit's models. The first cut's branch run bent R_hp by -2.51 and predicted
 18423 ppm, because the R_gp switch leaked about 1% of the branch current into vf at 85 C. The typical trim lands at code_hp 33345, 0.51 of
 full scale.
+
+At ss the -40 C plane is not homogeneous in the codes. Its intercept is -2.19 MHz, against
+-0.03 and +0.06 MHz at 27 and 85 C, so something at -40 C that follows neither code, such as a
+packet that grows with the phase length, bends R_hp's fit to +3.29 ppm/K\ :sup:`2`. A likely
+cause is the charge switch (a least-width standard-Vt PMOS beside a low-Vt NMOS), which leaves the
+capacitor short of the supply at ss, 1.62 V, -40 C once the NMOS turns off near the top. It was not
+isolated. The trim solved through that plane needs code_hp 67327, outside 8192 to 57344, so the
+bench refuses it. At 27 C alone the ss locks are about 12% below tt, which would put code_hp near
+38000.
 
 Attempts against the bow
 ------------------------
@@ -114,7 +123,7 @@ product.
    * - plain pair after the leakage repair: R_hp 4 x 104 um of res_high_po_0p69, R_gp 8 x 155 um of
        res_generic_po
      - ``spice/f2v.spice``
-     - 8292 (tt), SS_BEST (ss), FF_BEST (ff)
+     - 8292 (tt), 8436 (ss), FF_BEST (ff)
      - yes
    * - head-rich R_hp: 97 x 3.22 um of res_high_po_0p69, so that a fifth of R_hp is in the
        segments' heads

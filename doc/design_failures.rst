@@ -173,6 +173,22 @@ Fix
    None yet. The divider's own part is held small rather than tuned to cancel an error that was not
    found.
 
+Trim codes out of range at the slow corner (open)
+-------------------------------------------------
+
+Seen
+   ``make branches CORNER=ss_1v62_m40`` solved the trim at code_hp 67327, outside 8192 to
+   57344, and refused it. The lock plane at -40 C had an intercept of -2.19 MHz, against -0.03 and
+   +0.06 MHz at 27 and 85 C and +0.13 to +0.16 MHz at tt.
+Cause
+   Not isolated. Something at ss, 1.62 V, -40 C does not scale with either code. The likely one
+   is the charge switch, whose least-width standard-Vt PMOS must finish charging the capacitor once
+   the low-Vt NMOS turns off near the supply, so the packet grows with the phase length.
+Fix
+   None yet. The F2V's own copy of the transmission gate, with a stronger PMOS for the charge
+   switch, is the next step. The gate is shared with the ring and the integrator, so it must not be
+   changed in place.
+
 Floating bank capacitors drift the ring
 ---------------------------------------
 
