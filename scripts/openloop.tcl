@@ -66,15 +66,8 @@ proc openloop::deck {path settings} {
     # blocks as in nosto_analog, with the bench clock in place of the ring
     # With flops set, the RTL's outputs are taken again by the kit's flip-flops on transistors, so
     # that the edges reaching the divider follow corner and supply, one clk32 cycle later. The
-    # flip-flops make a run about eight times slower, so only the supply benches set it. With
-    # bench_logic set as well, bench sources stand in for the RTL ahead of the flip-flops, which
-    # makes a run about twenty times faster than with the RTL in co-simulation.
-    if {[info exists flops] && $flops && [info exists bench_logic] && $bench_logic} {
-        lappend lines {*}[openloop::logic_sources $vdd $period $release $code_hp $code_gp]
-        foreach {flop input output} {sc logic_sc clk_sc chop logic_chop clk_chop hp logic_hp pwm_hp gp logic_gp pwm_gp} {
-            lappend lines "xflop_$flop clk32 $input vdd 0 0 vdd vdd $output sky130_fd_sc_hd__dfrtp_1"
-        }
-    } elseif {[info exists flops] && $flops} {
+    # flip-flops make a run about eight times slower, so only the supply benches set it.
+    if {[info exists flops] && $flops} {
         lappend lines "xlogic vdd 0 clk32 rst_n $codes logic_sc logic_chop logic_hp logic_gp logic_rtl"
         foreach {flop input output} {sc logic_sc clk_sc chop logic_chop clk_chop hp logic_hp pwm_hp gp logic_gp pwm_gp} {
             lappend lines "xflop_$flop clk32 $input vdd 0 0 vdd vdd $output sky130_fd_sc_hd__dfrtp_1"
@@ -113,28 +106,6 @@ proc openloop::measures {name vdd period stop} {
         "meas tran charge integ difference from=\$&window_start to=\$&window_end" \
         "meas tran vf_mean avg v(vf) from=\$&window_start to=\$&window_end" \
         "rusage time" ".endc" ".end"
-}
-
-# Bench sources in place of the logic's outputs, ahead of the kit's flip-flops
-# Each input changes half a clock period before the edge that takes it, with 100 ps edges through
-# 2 kohm. The counter's cycle starts at the first clock edge after reset release, with clk_sc
-# low, and each resistor's input is high for the first n periods of a cycle, n = code/4096.
-proc openloop::logic_sources {vdd period release code_hp code_gp} {
-    foreach code [list $code_hp $code_gp] {
-        if {$code % 4096} { error "openloop: bench logic needs codes that are multiples of 4096, not $code" }
-    }
-    set first [expr {$period / 4 + ceil(($release - $period / 4) / $period) * $period}]
-    set change [expr {$first - $period / 2}]
-    set lines {}
-    foreach {name delay width repeat} [list \
-            logic_sc [expr {$change + 8 * $period}] [expr {8 * $period}] [expr {16 * $period}] \
-            logic_chop [expr {$change + 64 * $period}] [expr {64 * $period}] [expr {128 * $period}] \
-            logic_hp $change [expr {($code_hp / 4096) * $period}] [expr {16 * $period}] \
-            logic_gp $change [expr {($code_gp / 4096) * $period}] [expr {16 * $period}]] {
-        lappend lines [format "v%s %s_source 0 pulse(0 %g %.9g 100p 100p %.9g %.9g)" \
-            $name $name $vdd $delay [expr {$width - 100e-12}] $repeat] "r$name ${name}_source $name 2k"
-    }
-    return $lines
 }
 
 # Bench sources for the SC phases, the chopper phases and the resistor switches
