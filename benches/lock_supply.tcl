@@ -6,7 +6,7 @@ source [file join $root scripts openloop.tcl]
 set dir [spice::env SIGNOFF_DIR]
 set settings [dict create root $root dir $dir \
     header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
-    logic [spice::logic_model $dir $root] code_hp 32768 code_gp 20480 flops 1]
+    logic [spice::logic_model $dir $root] code_hp 32768 code_gp 20480 flops 0]
 
 # Drive the divider from bench sources when asked, for the drawn divider's own configuration
 if {[lindex $argv 0] eq "bench"} {

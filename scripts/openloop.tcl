@@ -192,12 +192,12 @@ proc openloop::zero_in_period {frequency1 charge1 frequency2 charge2} {
 
 # Lock expected from the nominal design at a code pair and temperature
 # R_hp and R_gp follow the kit's sheet temperature coefficients about 30 C, and the packet includes
-# the switches' and R_gp's edge charge.
+# the switches' and R_gp's edge charge and the drawn divider's wiring.
 proc openloop::predict {code_hp code_gp {temperature 27}} {
     set dt [expr {$temperature - 30.0}]
     set r_hp [expr {198e3 * (1 + 5.14e-4 * $dt + 1.22e-6 * $dt * $dt)}]
     set r_gp [expr {218e3 * (1 + 8.92e-4 * $dt + 0.84e-6 * $dt * $dt)}]
-    set packet 0.556e-12
+    set packet 0.595e-12
     return [expr {16 * (($code_hp / 65536.0) / $r_hp - ($code_gp / 65536.0) / $r_gp) / $packet}]
 }
 

@@ -34,8 +34,8 @@ rename openloop::simulated_lock openloop::lock
 # Prediction of the nominal design
 check "predicted R_hp lock falls with temperature" {[openloop::predict 32768 0 85] < [openloop::predict 32768 0 -40]}
 check "predicted lock falls as code_gp rises" {[openloop::predict 32768 20480] < [openloop::predict 32768 16384]}
-# The trim search found 31.18 MHz for this pair at tt, 1.8 V, 27 C on the schematic
-check_near "predicted lock at the bench's pair" [openloop::predict 32768 20480 27] 31.18e6 0.4e6
+# The drawn divider locks at 29.14 MHz for this pair at tt, 1.8 V, 27 C, extracted
+check_near "predicted lock at the bench's pair" [openloop::predict 32768 20480 27] 29.14e6 0.4e6
 
 # Zero crossing in the period
 puts "  net charge linear in the period, bracket 10% below the lock"
