@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work began, by reading and hand calculation, against the
-specification alone. A second reading of the plan added the cases marked S1 to S3. Each finding is
+specification alone. A second reading of the plan added the cases marked S1 to S3, a review of the
+first cut the cases C1 to C8, and a review of the temperature and layout changes T1 to T6. Each finding is
 listed with the case that shows it, its severity, the fix that went into the design, and the test or
 run that covers it. A cover marked *not built yet* stands in ``signoff/pending``.
 
@@ -100,7 +101,105 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - A trim that centres the temperature bow on 32 MHz puts the typical die about 3900 ppm high at
        27 C and fails the lock row, while 32 MHz at 25 and 85 C puts -40 C 16000 ppm low.
      - serious
-     - The model's trim will set f(27 C) to 32 MHz and place f(85 C) below it by the known bow, so
-       that f(-40 C) equals f(85 C). The first-cut trim on transistors sets 32 MHz at 25 and 85 C.
-     - ``loop_typical`` with the first-cut trim. The model's trim and the deviation row: *not built
-       yet*.
+     - The trim sets f(27 C) to 32 MHz and f(-40 C) equal to f(85 C). On transistors (``make
+       trim``) it measures the lock planes at -40, 27 and 85 C at fixed pulse widths.
+     - ``loop_typical`` with that trim. The model's trim and the deviation row: *not built yet*.
+   * - C1
+     - The first cut's R_gp switch (30 um x 0.15 um pfet_01v8) leaks 17 nA at tt, 85 C and about 200
+       nA at ff, 85 C into vf through R_gp, which bends the 85 C lock and most of the first branch
+       run's 18423 ppm.
+     - serious
+     - The R_gp switch is a high-Vt PMOS at L 0.15 um, two copies of W 5 um, and every device on vf
+       or on a resistor's switched end is held to 0.2 nA of leakage at ff, 85 C, 1.98 V.
+     - ``f2v_leakage``, a row of the project's own at every corner (``benches/leakage.sp``), and the
+       branch runs at tt, ss and ff in ``doc/branches.rst``.
+   * - C2
+     - The switch drain junctions on hp_low and gp_high are not ratiometric, so the edge charge per
+       cycle over vdd moves by 1100 to 1400 ppm across supply against 150 ppm booked.
+     - serious
+     - Each switch sized by leakage, edge charge and Ron together (Ron about 0.1% of its branch).
+     - ``make edge-charge``, the edge charge alone across supply, recorded in ``doc/selections.rst``,
+       and ``lock_supply`` at tt, ss and ff and at the crossings (``doc/crossings.rst``).
+   * - C3
+     - res_generic_po has no substrate capacitance in the PDK's models, about 200 fF behind R_gp,
+       which moves the lock by about 12% at fixed codes.
+     - serious
+     - The estimate stood in the schematic until the divider was drawn. Magic's extraction gives
+       resistor bodies no capacitance either, so ``layout/body_capacitance.tcl`` adds each segment's
+       body to the extracted divider that every bench simulates.
+     - Every bench that holds the divider, on the extracted netlist (``doc/layout.rst``).
+   * - C4
+     - VREF lags the supply at start-up (2.6 us with 516 kohm and 10 pF), so vctl is near 0.34 V at
+       reset release and the ring starts slowly at ss.
+     - serious
+     - A precharge cell brings VREF and vf to mid-supply during reset.
+     - ``startup`` at every corner and at the crossings, which prints vref, vf and vctl at release.
+   * - C5
+     - The chopper's dead time and injection were taken to set the residual offset under mismatch
+       (-1588 to +381 uV).
+     - serious
+     - The figure was mostly the bench reading vref's settling as offset. The OTA's cascodes, which
+       sit outside the choppers, were brought into saturation, and the output and mirror choppers
+       are make-before-break. On the drawn cell, the chopper clock tracks were moved away from the
+       pair's gate tracks behind a vss shield.
+     - ``integrator_offset``, a row of the project's own over five fixed-seed samples on the
+       extracted integrator (``benches/integrator_chop.sp``), which prints the offset before and
+       after chopping.
+   * - C6
+     - Benches used ideal clocks, edges, loads and bias.
+     - serious
+     - One include per neighbour in ``benches/loads``: the bias block, the chopper's phase cell, the
+       divider in reset, the ring as vctl's load. The start-up and supply benches run the production
+       trim.
+     - ``integrator_ac``, ``integrator_chop``, ``startup``, ``supply_current``, ``lock_supply``. The
+       drawn cells' own configurations hold only drawn cells, so their benches use bench sources
+       with real edges and source impedances.
+   * - C7
+     - The ring's gain at the ss lock was 28.6 MHz/V, which gave 2.08 ms at ss.
+     - serious
+     - The ring's vctl branch was flattened and its gain raised, and each corner runs the code pair
+       that locks nearest 32 MHz there.
+     - ``ring_tuning`` prints K_vco at lock at every corner, and ``loop_corners`` holds tau.
+   * - C8
+     - The residue removal was never exercised, the open-loop lock had no known-answer test, and
+       some documents said more than was run.
+     - minor
+     - Tests with a residue code (dropping the residue or shifting it by one window fails them), a
+       known-answer lock from net charge, garbled and non-finite inputs, and both orders of the bank
+       prediction. The documents name the command of each run outside CI.
+     - ``make test``.
+   * - T1
+     - The curvature correction from head-rich segments rests on an older model set that signoff
+       does not simulate, so the drawn divider would lose it.
+     - serious
+     - The correction is dropped. The bow of about 8200 ppm is this pair's floor in these models,
+       and the deviation row goes the out-of-reach way.
+     - ``make branches`` at tt, ss and ff with three recorded attempts in ``doc/branches.rst``.
+   * - T2
+     - The typical trim sat at code_hp 0.71 of full scale, so the trim at ss would pass 7/8.
+     - serious
+     - R_hp and R_gp were scaled so that the typical trim lands near 1/2.
+     - ``make trim`` at tt and the trim solved by ``make branches`` at ss and ff
+       (``doc/branches.rst``).
+   * - T3
+     - A long-gate or high-Vt R_gp switch brings channel charge whose share of the packet moves with
+       vdd, 7300 to 12600 ppm across supply.
+     - serious
+     - The high-Vt switch is kept narrow (two copies of W 5 um), since its charge shrinks with W.
+     - ``make edge-charge`` and ``lock_supply``.
+   * - T4
+     - Other devices on vf must meet the leakage budget too.
+     - minor
+     - The capacitor switches are standard-Vt at L 0.3 um.
+     - ``f2v_leakage`` covers every device on vf.
+   * - T5
+     - A time constant of 2.08 ms at ss leaves about 900 ppm of a 1% step after 5 ms.
+     - serious
+     - R_in C_int and K_vco set so that tau lies between 0.5 and 1.2 ms at every corner.
+     - ``loop_corners``. The model's settling row: *not built yet*.
+   * - T6
+     - The divider had no row of its own.
+     - minor
+     - ``signoff/f2v.toml`` carries lock_point_supply on the drawn divider and integrator at tt, ss
+       and ff at 27 C.
+     - ``signoff run signoff/f2v.toml``.
