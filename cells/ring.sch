@@ -72,11 +72,11 @@ C {devices/lab_pin.sym} 2080 0 0 0 {name=lp6 lab=vmid}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=lp7 lab=pair_b}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=lp8 lab=vss}
 T {mid-supply half, matched to M5} 2150 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 -400 0 0 {name=R1 W=0.35 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 -400 0 0 {name=R1 W=0.35 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 -430 0 1 {name=lp9 lab=pair_a}
 C {devices/lab_pin.sym} 1680 -370 0 1 {name=lp10 lab=pair_b}
 C {devices/lab_pin.sym} 1660 -400 0 0 {name=lp11 lab=vss}
-T {about 186 kohm between the sources sets K_vco near 60 MHz/V at every corner} 1730 -360 0 0 0.2 0.2 {}
+T {about 110 kohm between the sources sets K_vco near 80 MHz/V at every corner} 1730 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=M41 L=2 W=1 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
