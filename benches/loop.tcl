@@ -14,35 +14,32 @@ set settings [dict create root $root dir $dir vdd $vdd \
     logic [spice::logic_model $dir $root] bank [dict get $trim bank]]
 
 # Measure the divider's lock at fixed pulse widths around the trim
-# Three code pairs that are multiples of 4096 carry no modulator residue, so their open-loop locks
-# are exact. The lock is linear in the two codes, and the plane through them gives the lock of any
-# pair, including the production codes, whose 16-cycle windows do not average to code/65536.
+# The four corners of the cell of multiples of 4096 around the production codes carry no
+# modulator residue, so their open-loop locks are exact. A surface through them gives the lock of
+# any pair near the cell, including the production codes, whose 16-cycle windows do not average
+# to code/65536.
 proc nominal {code_hp code_gp} {
     expr {16 * (($code_hp / 65536.0) / 225e3 - ($code_gp / 65536.0) / 245e3) / 0.5e-12}
 }
 set rows {}
 set scale 1.0
 set index 0
-foreach pair [closedloop::plane_points [dict get $trim code_hp] [dict get $trim code_gp]] {
+foreach pair [closedloop::cell_points [dict get $trim code_hp] [dict get $trim code_gp]] {
     lassign $pair hp gp
     incr index
     puts "open-loop lock at fixed widths $hp and $gp"
     set guess [expr {$scale * [nominal $hp $gp]}]
-    set pair_settings [dict merge $settings [dict create code_hp $hp code_gp $gp label plane$index]]
+    set pair_settings [dict merge $settings [dict create code_hp $hp code_gp $gp label cell$index]]
     set lock [openloop::lock $pair_settings $guess 0.01]
     if {abs($lock / $guess - 1) > 0.01} {
-        dict set pair_settings label plane${index}_fine
+        dict set pair_settings label cell${index}_fine
         set lock [openloop::lock $pair_settings $lock 0.004]
     }
-    if {$index == 1} {
-        set scale [expr {$lock / [nominal $hp $gp]}]
-        set vf_points $openloop::points
-        set vf_lock $lock
-    }
+    if {$index == 1} { set scale [expr {$lock / [nominal $hp $gp]}] }
     puts [format "  %.6f MHz" [expr {$lock / 1e6}]]
     lappend rows [list $hp $gp $lock]
 }
-set plane [measure::plane $rows]
+set surface [closedloop::surface $rows]
 
 # Choose the codes and the bank
 # The typical corner runs the production trim. Elsewhere the codes are the multiples of 4096 that
@@ -50,11 +47,11 @@ set plane [measure::plane $rows]
 if {$corner eq "tt_1v80_27"} {
     set code_hp [dict get $trim code_hp]
     set code_gp [dict get $trim code_gp]
-    set estimate [closedloop::plane_at $plane $code_hp $code_gp]
+    set estimate [closedloop::surface_at $surface $code_hp $code_gp]
     set bank [dict get $trim bank]
 } else {
-    lassign [closedloop::corner_pair $plane 32e6 [dict get $trim code_hp] [dict get $trim code_gp]] code_hp code_gp
-    set estimate [closedloop::plane_at $plane $code_hp $code_gp]
+    lassign [closedloop::corner_pair $surface 32e6 [dict get $trim code_hp] [dict get $trim code_gp]] code_hp code_gp
+    set estimate [closedloop::surface_at $surface $code_hp $code_gp]
     puts "centring bank"
     set bank [closedloop::centre_bank $settings $estimate [dict get $trim bank]]
 }
@@ -62,6 +59,19 @@ dict set settings code_hp $code_hp
 dict set settings code_gp $code_gp
 dict set settings bank $bank
 puts "codes $code_hp and $code_gp, bank $bank"
+puts [format "surface_mhz = %.6f" [expr {$estimate / 1e6}]]
+
+# Find vf's fixed point at the loop's own codes
+# vf at the start of a cycle depends on the pulse widths and, at tt, on the residue pattern from
+# reset, by a few millivolts, and a preset that far off leaves a transient of about 20 us that
+# the integrator adds to both runs' slopes. Two trial frequencies 0.4% either side of the estimate
+# give the fixed point against frequency. Their lock replaces the surface's estimate at the corners,
+# whose codes carry no residue, but not at tt.
+puts "vf fixed point at the loop's codes"
+set direct [openloop::lock [dict merge $settings [dict create label codes]] $estimate 0.004]
+set vf_points $openloop::points
+if {$corner ne "tt_1v80_27"} { set estimate $direct }
+puts [format "open_loop_codes_mhz = %.6f" [expr {$direct / 1e6}]]
 puts [format "open_loop_mhz = %.6f" [expr {$estimate / 1e6}]]
 
 # Preset vctl 0.5% either side of the estimate
@@ -81,10 +91,8 @@ foreach factor {0.995 1.005} {
 set fine_curve [closedloop::ring_curve $settings [lsort -real -unique $fine]]
 puts "  $fine_curve"
 
-# vf starts at its open-loop fixed point, moved along the first pair's slope to each preset
+# vf starts at its open-loop fixed point at each preset
 lassign $vf_points f1 vf1 f2 vf2
-set vf_slope [expr {($vf2 - $vf1) / ($f2 - $f1)}]
-set vf_at_lock [measure::at $f1 $vf1 $f2 $vf2 $vf_lock]
 
 set windows 100
 set settle 20e-6
@@ -92,7 +100,7 @@ set decks {}
 foreach side {low high} factor {0.995 1.005} {
     set preset [expr {$estimate * $factor}]
     set vctl [closedloop::vctl_for $fine_curve $preset]
-    set vf [expr {$vf_at_lock + $vf_slope * ($preset - $estimate)}]
+    set vf [measure::at $f1 $vf1 $f2 $vf2 $preset]
     puts [format "  %s: preset %.4f MHz, vctl %.4f V, vf %.5f V" $side [expr {$preset / 1e6}] $vctl $vf]
     lappend decks [closedloop::deck $settings loop_$side $vctl $vf $preset $windows]
 }

@@ -44,8 +44,12 @@ vdd/2.
 
 The presets lie 0.5% either side of the estimate. A ring curve of seven points from 0.2 V to
 vdd - 0.2 V finds the vctl of each preset roughly, and a second curve 30 mV either side of each
-rough value interpolates it. vf starts at the first pair's open-loop fixed point, moved along that
-pair's slope of vf against frequency. The bench prints ``presets_bracket`` (1 when the two runs end
+rough value interpolates it. vf starts at its open-loop fixed point at the preset frequency,
+measured at the loop's own codes with two trial frequencies 0.4% either side of the estimate. vf
+at the start of a cycle depends on the pulse widths and on the residue pattern from reset by a
+few millivolts, and a preset that far off leaves a transient of about 20 us, which the integrator
+adds to both runs' slopes and so moves the lock found from them. At the corners, whose codes carry
+no residue, the lock of those two trials also replaces the plane's estimate. The bench prints ``presets_bracket`` (1 when the two runs end
 on either side of the lock) and ``estimate_error_ppm``.
 
 Closed-loop lock point and time constant
@@ -53,7 +57,12 @@ Closed-loop lock point and time constant
 
 ``benches/loop.tcl`` runs the whole circuit (``nosto_analog`` with the RTL logic) twice, from the
 two presets. Reset is held for the first microsecond, through 1 kohm, and the precharge cell holds
-vf at vref during that time. The boundaries of the SC cycles are the ring's rising edges that start each cycle, found
+vf at vref during that time. The logic's outputs drive the analog blocks through the RTL's output
+bridges, whose edges follow the kit's ``dfxtp_1`` at tt. Registering them once more in transistor
+flip-flops, as the start-up bench does, made the first 3.5 us of a closed-loop run 2.5 times as
+slow (246 s of CPU against 98 s at tt on the schematic, runs outside CI of the bench's deck cut
+short), which would put a corner's two runs past the bench's hour, so the loop bench does without
+them. The boundaries of the SC cycles are the ring's rising edges that start each cycle, found
 from the falling edges of clk_sc and printed to 15 digits. Each window's frequency is 16 cycles over
 its length.
 

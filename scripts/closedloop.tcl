@@ -250,8 +250,8 @@ proc closedloop::centre_bank {settings target start} {
     error "closedloop: no bank code brackets [format %.3f [expr {$target / 1e6}]] MHz ($table)"
 }
 
-# Three pairs of fixed pulse widths (multiples of 4096) around a code pair
-proc closedloop::plane_points {code_hp code_gp} {
+# Four pairs of fixed pulse widths (multiples of 4096) at the corners of the cell around a code pair
+proc closedloop::cell_points {code_hp code_gp} {
     foreach code [list $code_hp $code_gp] {
         if {![string is integer -strict $code] || $code < 8192 || $code > 57344} {
             error "closedloop: code $code lies outside 8192 to 57344"
@@ -259,21 +259,37 @@ proc closedloop::plane_points {code_hp code_gp} {
     }
     set hp [expr {min(53248, ($code_hp / 4096) * 4096)}]
     set gp [expr {min(53248, ($code_gp / 4096) * 4096)}]
-    return [list [list $hp $gp] [list [expr {$hp + 4096}] $gp] [list $hp [expr {$gp + 4096}]]]
+    return [list [list $hp $gp] [list [expr {$hp + 4096}] $gp] [list $hp [expr {$gp + 4096}]] \
+        [list [expr {$hp + 4096}] [expr {$gp + 4096}]]]
 }
 
-# Lock frequency of a plane a + b code_hp + c code_gp at one code pair
-proc closedloop::plane_at {plane code_hp code_gp} {
-    lassign $plane a b c
-    measure::numbers "plane" [list $a $b $c $code_hp $code_gp] 5
-    return [expr {$a + $b * $code_hp + $c * $code_gp}]
+# Surface f = a + b code_hp + c code_gp + d code_hp code_gp through the four corners of a cell
+# The lock is not linear in the two codes, because vf's ripple changes with the pulse widths: at
+# ss a plane through three corners missed the fourth by 2.3%.
+proc closedloop::surface {rows} {
+    if {[llength $rows] != 4} { error "closedloop: a surface needs exactly four points, got [llength $rows]" }
+    set f {}; set ones {}; set hp {}; set gp {}; set cross {}
+    foreach row $rows {
+        lassign $row code_hp code_gp frequency
+        measure::numbers "surface point" [list $code_hp $code_gp $frequency] 3
+        lappend f $frequency; lappend ones 1.0; lappend hp $code_hp; lappend gp $code_gp
+        lappend cross [expr {double($code_hp) * $code_gp}]
+    }
+    return [measure::regress $f [list $ones $hp $gp $cross]]
+}
+
+# Lock frequency of a surface at one code pair
+proc closedloop::surface_at {surface code_hp code_gp} {
+    lassign $surface a b c d
+    measure::numbers "surface" [list $a $b $c $d $code_hp $code_gp] 6
+    return [expr {$a + $b * $code_hp + $c * $code_gp + $d * double($code_hp) * $code_gp}]
 }
 
 # Pair of fixed pulse widths near a reference pair whose lock lies nearest a target
 # Only multiples of 4096 within one step of the reference's own bracketing pairs are tried, so that
 # the ratio of the two branches, which sets the divider's gain and so the loop's time constant,
-# stays near the reference's, and the plane is not extrapolated far.
-proc closedloop::corner_pair {plane target code_hp code_gp} {
+# stays near the reference's, and the surface is not extrapolated far.
+proc closedloop::corner_pair {surface target code_hp code_gp} {
     set candidates {}
     set low_hp [expr {$code_hp / 4096}]
     set low_gp [expr {$code_gp / 4096}]
@@ -281,7 +297,7 @@ proc closedloop::corner_pair {plane target code_hp code_gp} {
         for {set n_gp [expr {max(2, $low_gp - 1)}]} {$n_gp <= min(14, $low_gp + 2)} {incr n_gp} {
             set hp [expr {$n_hp * 4096}]
             set gp [expr {$n_gp * 4096}]
-            set frequency [closedloop::plane_at $plane $hp $gp]
+            set frequency [closedloop::surface_at $surface $hp $gp]
             if {$frequency <= 0} continue
             lappend candidates [list $hp $gp [expr {abs($frequency / $target - 1)}]]
         }

@@ -61,36 +61,39 @@ check_near "vctl for 32 MHz" [closedloop::vctl_for $curve 32e6] 0.9 1e-9
 check_near "vctl between points" [closedloop::vctl_for $curve 46e6] 1.25 1e-9
 check_error "vctl outside the curve fails" {closedloop::vctl_for $curve 70e6} "*outside the ring curve*"
 
-# Fixed-width pairs around a code pair
-check "plane points floor both codes to 4096" {[closedloop::plane_points 46275 34328] eq {{45056 32768} {49152 32768} {45056 36864}}}
-check "plane points stay inside the range at the top" {[closedloop::plane_points 57344 57344] eq {{53248 53248} {57344 53248} {53248 57344}}}
-check_error "plane points refuse a code out of range" {closedloop::plane_points 4096 32768} "*outside 8192*"
-check_error "plane points refuse a garbled code" {closedloop::plane_points 4x96 32768} "*outside 8192*"
+# Fixed-width pairs at the corners of the cell around a code pair
+check "cell points floor both codes to 4096" {[closedloop::cell_points 46275 34328] eq {{45056 32768} {49152 32768} {45056 36864} {49152 36864}}}
+check "cell points stay inside the range at the top" {[closedloop::cell_points 57344 57344] eq {{53248 53248} {57344 53248} {53248 57344} {57344 57344}}}
+check_error "cell points refuse a code out of range" {closedloop::cell_points 4096 32768} "*outside 8192*"
+check_error "cell points refuse a garbled code" {closedloop::cell_points 4x96 32768} "*outside 8192*"
 
-# Plane through three fixed-width locks, read back at a pair with a residue
-# f = 2 MHz + 2170 Hz per code_hp - 1990 Hz per code_gp
-proc plane_lock {hp gp} { expr {2e6 + 2170.0 * $hp - 1990.0 * $gp} }
-set rows [lmap pair [closedloop::plane_points 46275 34328] { list {*}$pair [plane_lock {*}$pair] }]
-set plane [measure::plane $rows]
-check_near "plane gives the lock between its points" [closedloop::plane_at $plane 46275 34328] [plane_lock 46275 34328] 1e-3
-check_error "plane refuses a garbled code" {closedloop::plane_at $plane 46275 x} "*not a number*"
+# Surface through the four locks, read back at a pair with a residue
+# f = 2 MHz + 2170 Hz per code_hp - 1990 Hz per code_gp + 1.1e-3 Hz per code_hp code_gp
+proc surface_lock {hp gp} { expr {2e6 + 2170.0 * $hp - 1990.0 * $gp + 1.1e-3 * $hp * $gp} }
+set rows [lmap pair [closedloop::cell_points 46275 34328] { list {*}$pair [surface_lock {*}$pair] }]
+set surface [closedloop::surface $rows]
+check_near "surface gives the lock inside its cell" [closedloop::surface_at $surface 46275 34328] [surface_lock 46275 34328] 1e-2
+check_near "surface gives the lock outside its cell" [closedloop::surface_at $surface 53248 40960] [surface_lock 53248 40960] 1e-2
+check_error "surface refuses three points" {closedloop::surface [lrange $rows 0 2]} "*exactly four*"
+check_error "surface refuses a garbled point" {closedloop::surface [lreplace $rows 0 0 {45056 32768 x}]} "*not a number*"
+check_error "surface refuses a garbled code" {closedloop::surface_at $surface 46275 x} "*not a number*"
 
 # Pair nearest the target among the neighbours of the reference pair
-set pair [closedloop::corner_pair $plane 32e6 46275 34328]
+set pair [closedloop::corner_pair $surface 32e6 46275 34328]
 set best 1.0
 foreach hp {40960 45056 49152 53248} {
     foreach gp {28672 32768 36864 40960} {
-        set best [expr {min($best, abs([plane_lock $hp $gp] / 32e6 - 1))}]
+        set best [expr {min($best, abs([surface_lock $hp $gp] / 32e6 - 1))}]
     }
 }
-check_near "corner pair locks as near 32 MHz as any neighbour" [expr {abs([plane_lock {*}$pair] / 32e6 - 1)}] $best 1e-9
+check_near "corner pair locks as near 32 MHz as any neighbour" [expr {abs([surface_lock {*}$pair] / 32e6 - 1)}] $best 1e-9
 check "corner pair is a pair of multiples of 4096" {[lindex $pair 0] % 4096 == 0 && [lindex $pair 1] % 4096 == 0}
 check "corner pair stays within a step of the reference" {abs([lindex $pair 0] - 46275) < 8192 && abs([lindex $pair 1] - 34328) < 8192}
-proc plane_through {hp gp} { list [expr {32e6 - 2170.0 * $hp + 1990.0 * $gp}] 2170.0 -1990.0 }
-check "corner pair finds the top neighbour" {[closedloop::corner_pair [plane_through 53248 32768] 32e6 46275 34328] eq {53248 32768}}
-check "corner pair finds the bottom neighbour" {[closedloop::corner_pair [plane_through 40960 28672] 32e6 46275 34328] eq {40960 28672}}
-check "corner pair ignores a better pair two steps away" {[closedloop::corner_pair [plane_through 36864 24576] 32e6 46275 34328] ne {36864 24576}}
-set edge [closedloop::corner_pair [plane_through 57344 8192] 32e6 57344 8192]
+proc surface_through {hp gp} { list [expr {32e6 - 2170.0 * $hp + 1990.0 * $gp}] 2170.0 -1990.0 0.0 }
+check "corner pair finds the top neighbour" {[closedloop::corner_pair [surface_through 53248 32768] 32e6 46275 34328] eq {53248 32768}}
+check "corner pair finds the bottom neighbour" {[closedloop::corner_pair [surface_through 40960 28672] 32e6 46275 34328] eq {40960 28672}}
+check "corner pair ignores a better pair two steps away" {[closedloop::corner_pair [surface_through 36864 24576] 32e6 46275 34328] ne {36864 24576}}
+set edge [closedloop::corner_pair [surface_through 57344 8192] 32e6 57344 8192]
 check "corner pair keeps to the code range" {[lindex $edge 0] <= 57344 && [lindex $edge 1] >= 8192 && $edge eq {57344 8192}}
 
 # Bracketing of the lock by two runs, in both orders
