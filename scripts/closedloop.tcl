@@ -8,6 +8,7 @@ namespace eval closedloop {
     variable vctl_node xanalog.vctl
     variable vg_node xanalog.xintegrator.ninv
     variable vf_node xanalog.vf
+    variable vref_node xanalog.vref
 }
 
 # Common lines of a deck: models, cells, supplies, codes and bank
@@ -71,10 +72,14 @@ proc closedloop::vctl_for {curve frequency} {
 }
 
 # Write one closed-loop deck from a preset vctl and vf
+# Only the logic is reset, to clear the RTL's unknown registers. The presets stand for a loop that is
+# already running, and the precharge cell would pull vf and vref to its own tap during a reset,
+# leaving a transient that the integrator turns into a slope common to both runs.
 proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
     variable vf_node
     variable vctl_node
     variable vg_node
+    variable vref_node
     dict with settings {}
     set path [file join $dir $name.sp]
     set stop [expr {($windows + 4) * 16 / (0.97 * $frequency) + 1.5e-6}]
@@ -82,10 +87,11 @@ proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
     set vref [expr {$vdd / 2}]
     set lines [list "* closed loop from vctl $vctl_start" {*}[closedloop::preamble $settings] \
         "vreset reset_source 0 pwl(0 0 1u 0 1.001u $vdd)" "rreset reset_source rst_n 1k" \
+        "ranalog_reset vdd analog_rst_n 1k" \
         "xlogic vdd 0 clk_out rst_n [closedloop::code_nodes] clk_sc clk_chop pwm_hp pwm_gp logic_rtl" \
-        "xanalog vdd 0 ibias rst_n bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
+        "xanalog vdd 0 ibias analog_rst_n bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
         "cload clk_out 0 50f" \
-        ".ic v($vctl_node)=$vctl_start v($vf_node)=$vf_start v($vg_node)=$vref" \
+        ".ic v($vctl_node)=$vctl_start v($vf_node)=$vf_start v($vg_node)=$vref v($vref_node)=$vref" \
         ".control" "set numdgt=15" "save v(clk_out) v(clk_sc) v($vf_node) v($vctl_node)" "tran 1n $stop" \
         "let count = 1" \
         "dowhile count <= $windows" \
@@ -244,8 +250,8 @@ proc closedloop::centre_bank {settings target start} {
     error "closedloop: no bank code brackets [format %.3f [expr {$target / 1e6}]] MHz ($table)"
 }
 
-# Three pairs of fixed pulse widths (multiples of 4096) around a code pair
-proc closedloop::plane_points {code_hp code_gp} {
+# Four pairs of fixed pulse widths (multiples of 4096) at the corners of the cell around a code pair
+proc closedloop::cell_points {code_hp code_gp} {
     foreach code [list $code_hp $code_gp] {
         if {![string is integer -strict $code] || $code < 8192 || $code > 57344} {
             error "closedloop: code $code lies outside 8192 to 57344"
@@ -253,21 +259,37 @@ proc closedloop::plane_points {code_hp code_gp} {
     }
     set hp [expr {min(53248, ($code_hp / 4096) * 4096)}]
     set gp [expr {min(53248, ($code_gp / 4096) * 4096)}]
-    return [list [list $hp $gp] [list [expr {$hp + 4096}] $gp] [list $hp [expr {$gp + 4096}]]]
+    return [list [list $hp $gp] [list [expr {$hp + 4096}] $gp] [list $hp [expr {$gp + 4096}]] \
+        [list [expr {$hp + 4096}] [expr {$gp + 4096}]]]
 }
 
-# Lock frequency of a plane a + b code_hp + c code_gp at one code pair
-proc closedloop::plane_at {plane code_hp code_gp} {
-    lassign $plane a b c
-    measure::numbers "plane" [list $a $b $c $code_hp $code_gp] 5
-    return [expr {$a + $b * $code_hp + $c * $code_gp}]
+# Surface f = a + b code_hp + c code_gp + d code_hp code_gp through the four corners of a cell
+# The lock is not linear in the two codes, because vf's ripple changes with the pulse widths: at
+# ss a plane through three corners missed the fourth by 2.3%.
+proc closedloop::surface {rows} {
+    if {[llength $rows] != 4} { error "closedloop: a surface needs exactly four points, got [llength $rows]" }
+    set f {}; set ones {}; set hp {}; set gp {}; set cross {}
+    foreach row $rows {
+        lassign $row code_hp code_gp frequency
+        measure::numbers "surface point" [list $code_hp $code_gp $frequency] 3
+        lappend f $frequency; lappend ones 1.0; lappend hp $code_hp; lappend gp $code_gp
+        lappend cross [expr {double($code_hp) * $code_gp}]
+    }
+    return [measure::regress $f [list $ones $hp $gp $cross]]
+}
+
+# Lock frequency of a surface at one code pair
+proc closedloop::surface_at {surface code_hp code_gp} {
+    lassign $surface a b c d
+    measure::numbers "surface" [list $a $b $c $d $code_hp $code_gp] 6
+    return [expr {$a + $b * $code_hp + $c * $code_gp + $d * double($code_hp) * $code_gp}]
 }
 
 # Pair of fixed pulse widths near a reference pair whose lock lies nearest a target
 # Only multiples of 4096 within one step of the reference's own bracketing pairs are tried, so that
 # the ratio of the two branches, which sets the divider's gain and so the loop's time constant,
-# stays near the reference's, and the plane is not extrapolated far.
-proc closedloop::corner_pair {plane target code_hp code_gp} {
+# stays near the reference's, and the surface is not extrapolated far.
+proc closedloop::corner_pair {surface target code_hp code_gp} {
     set candidates {}
     set low_hp [expr {$code_hp / 4096}]
     set low_gp [expr {$code_gp / 4096}]
@@ -275,7 +297,7 @@ proc closedloop::corner_pair {plane target code_hp code_gp} {
         for {set n_gp [expr {max(2, $low_gp - 1)}]} {$n_gp <= min(14, $low_gp + 2)} {incr n_gp} {
             set hp [expr {$n_hp * 4096}]
             set gp [expr {$n_gp * 4096}]
-            set frequency [closedloop::plane_at $plane $hp $gp]
+            set frequency [closedloop::surface_at $surface $hp $gp]
             if {$frequency <= 0} continue
             lappend candidates [list $hp $gp [expr {abs($frequency / $target - 1)}]]
         }
