@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test trim trim-corners branches selections edge-charge clean
+.PHONY: all netlists rtl test trim branches selections edge-charge clean
 
 all: netlists rtl logic-spice
 
@@ -34,12 +34,7 @@ trim: all
 	cp $$(find $(BUILD)/trim -name production.txt) trim/production.txt
 	@cat trim/production.txt
 
-# The same trim search at the slow and fast corners, to check the code range
-trim-corners: all
-	signoff sim signoff/nosto.toml trim --corner ss_1v62_m40 --out $(BUILD)/trim-ss
-	signoff sim signoff/nosto.toml trim --corner ff_1v98_85 --out $(BUILD)/trim-ff
-
-# Open-loop lock of each resistor branch at -40, 27 and 85 C
+# Open-loop lock of each resistor branch at -40, 27 and 85 C, with the trim solved at the corner
 # F2V names another divider netlist, such as an attempt under spice/attempts.
 CORNER ?= tt_1v80_27
 F2V ?=

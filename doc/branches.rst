@@ -109,31 +109,37 @@ Attempts against the bow
 
 Each attempt uses only res_high_po and res_generic_po. res_xhigh_po and res_generic_pd show no
 temperature coefficient in ngspice, which is a fault of the simulation, so they are never used to
-flatten the curve. Each figure is the best two-point trim from -40 to 85 C at tt, from
-``make branches CORNER=tt_1v80_27 F2V=PATH`` with the netlist named, except the first, which is the
-product.
+flatten the curve. The transistor figures are the best two-point trim from -40 to 85 C from
+``make branches CORNER=NAME F2V=PATH`` with the netlist named. The paper figures put the kit's
+resistor coefficients alone through the same fit (res_high_po body tc1 5.14e-4 and tc2 1.22e-6
+about 30 C with a flat head of 409 ohm per 0.69 um segment, res_generic_po tc1 8.916e-4 and tc2
+8.443e-7), with no switch, edge or integrator.
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
      - netlist
-     - best two-point trim, ppm
+     - best two-point trim on transistors, ppm
+     - on paper, ppm
      - kept
    * - plain pair after the leakage repair: R_hp 4 x 104 um of res_high_po_0p69, R_gp 8 x 155 um of
        res_generic_po
      - ``spice/f2v.spice``
      - 8292 (tt), 8436 (ss), FF_BEST (ff)
+     - 8208
      - yes
    * - head-rich R_hp: 97 x 3.22 um of res_high_po_0p69, so that a fifth of R_hp is in the
        segments' heads
      - ``spice/attempts/f2v_head_rich.spice``
-     - HEAD_BEST
+     - HEAD_BEST (tt)
+     - 5606
      - no
    * - R_gp with 30% of its resistance in res_high_po (2 x 68.2 um of res_high_po_0p69 after
        8 x 108.5 um of res_generic_po)
      - ``spice/attempts/f2v_mixed_gp.spice``
-     - MIXED_BEST
+     - not run
+     - 7947
      - no
 
 The head of res_high_po carries no temperature coefficient in the model set that signoff
@@ -143,8 +149,9 @@ the bow worse. The attempt therefore leans on a part of the model that the kit c
 stays out of the product. HEAD_NOTE
 
 Putting res_high_po in series with R_gp lowers R_gp's first order, so the pair needs more
-subtraction, while R_gp's curvature grows. On paper the two nearly cancel and leave about 3% off
-the bow, at the cost of about 20% more amplification of every other branch error. MIXED_NOTE
+subtraction, while R_gp's curvature grows. On paper the two nearly cancel and take 3% off the bow,
+at the cost of about 20% more amplification of every other branch error, so the attempt stays out.
+Its netlist has not been run on transistors.
 
 The plain pair stays. The deviation row of the specification (at most 4000 ppm) is out of reach
 with this pair in these models, and it stays in ``signoff/pending`` with the figures above.
