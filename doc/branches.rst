@@ -110,10 +110,11 @@ Attempts against the bow
 Each attempt uses only res_high_po and res_generic_po. res_xhigh_po and res_generic_pd show no
 temperature coefficient in ngspice, which is a fault of the simulation, so they are never used to
 flatten the curve. The transistor figures are the best two-point trim from -40 to 85 C from
-``make branches CORNER=NAME F2V=PATH`` with the netlist named. The paper figures put the kit's
-resistor coefficients alone through the same fit (res_high_po body tc1 5.14e-4 and tc2 1.22e-6
-about 30 C with a flat head of 409 ohm per 0.69 um segment, res_generic_po tc1 8.916e-4 and tc2
-8.443e-7), with no switch, edge or integrator.
+``make branches CORNER=NAME F2V=PATH`` with the netlist named. The paper figures come from
+``tclsh scripts/bow_paper.tcl``, which puts the kit's resistor coefficients alone through the same
+fit (res_high_po body tc1 5.14e-4 and tc2 1.22e-6 about 30 C with a flat head of 409 ohm per
+0.69 um segment, res_generic_po tc1 8.916e-4 and tc2 8.443e-7), with no switch, edge or
+integrator.
 
 .. list-table::
    :header-rows: 1
@@ -127,26 +128,27 @@ about 30 C with a flat head of 409 ohm per 0.69 um segment, res_generic_po tc1 8
        res_generic_po
      - ``spice/f2v.spice``
      - 8292 (tt), 8436 (ss), FF_BEST (ff)
-     - 8208
+     - 8200
      - yes
    * - head-rich R_hp: 97 x 3.22 um of res_high_po_0p69, so that a fifth of R_hp is in the
        segments' heads
      - ``spice/attempts/f2v_head_rich.spice``
-     - HEAD_BEST (tt)
-     - 5606
+     - 5637 (tt)
+     - 5603
      - no
    * - R_gp with 30% of its resistance in res_high_po (2 x 68.2 um of res_high_po_0p69 after
        8 x 108.5 um of res_generic_po)
      - ``spice/attempts/f2v_mixed_gp.spice``
      - not run
-     - 7947
+     - 7988
      - no
 
 The head of res_high_po carries no temperature coefficient in the model set that signoff
 simulates, so a head-rich R_hp is flatter and the pair needs less subtraction. The kit's older model
 set gives the same head tc1 -4.3e-4 and tc2 1.2e-5, which would bend R_hp the other way and make
 the bow worse. The attempt therefore leans on a part of the model that the kit contradicts, and it
-stays out of the product. HEAD_NOTE
+stays out of the product. On transistors at tt it gives 5637 ppm, against 5603 on paper, and its
+trim lands at code_hp 26789 and code_gp 13545.
 
 Putting res_high_po in series with R_gp lowers R_gp's first order, so the pair needs more
 subtraction, while R_gp's curvature grows. On paper the two nearly cancel and take 3% off the bow,
