@@ -18,3 +18,11 @@ check_near "matched branches report no deviation" [tempco::report [planes_with {
 puts "  an intercept bowed by 20 Hz/K2 about 22.5 C"
 check_near "an intercept's bow reaches the deviation" [tempco::report [planes_with {t {expr {20.0 * ($t - 22.5) ** 2}}}] {-40 27 85}] 3906 60
 check_error "a garbled plane stops the report" {tempco::report [dict create -40 {0 x 1} 27 {0 1 1} 85 {0 1 1}] {-40 27 85}} "*"
+
+# Paper estimate of each pair
+puts "  paper bow of the three pairs"
+set paper [exec tclsh [file join $root scripts bow_paper.tcl]]
+regexp {plain_best_trim_deviation_ppm = (\d+)} $paper -> plain
+regexp {head_rich_best_trim_deviation_ppm = (\d+)} $paper -> head_rich
+check_near "the plain pair's paper bow is the known floor" $plain 8200 300
+check "a head-rich R_hp is flatter on paper" {$head_rich < $plain}
