@@ -51,39 +51,39 @@ capacitance of R_gp, in a run outside CI made by the command named.
    * - R_hp branch at 27 C, MHz
      - 72.0266
      - 58.1422
-     - FF_HP27
+     - 94.3961
    * - R_hp first order, ppm/K
      - -514.2
      - -806.8
-     - FF_HPTC1
+     - -598.8
    * - R_hp second order, ppm/K\ :sup:`2`
      - -1.073
      - +3.289
-     - FF_HPTC2
+     - -1.062
    * - R_gp branch at 27 C, MHz
      - 40.9961
      - 29.5141
-     - FF_GP27
+     - 56.3049
    * - R_gp first order, ppm/K
      - -896.7
      - -949.3
-     - FF_GPTC1
+     - -914.3
    * - R_gp second order, ppm/K\ :sup:`2`
      - -0.451
      - +0.231
-     - FF_GPTC2
+     - -0.297
    * - intercept at -40, 27 and 85 C, MHz
      - 0.155, 0.146, 0.134
      - -2.187, -0.032, 0.060
-     - FF_INT
+     - -2.171, -1.700, -1.253
    * - best two-point trim, -40 to 85 C, ppm
      - 8292
      - 8436
-     - FF_BEST
+     - 8296
    * - trim codes (code_hp, code_gp)
      - 33345, 20702
      - refused: code_hp 67327
-     - FF_CODES
+     - 24990, 13927
 
 The tt column comes from the nine locks of ``make trim``, which measures the same planes and prints
 the same fit. The ss and ff columns come from ``make branches CORNER=ss_1v62_m40`` and
@@ -95,14 +95,17 @@ resistor alone in the kit's models. The first cut's branch run bent R_hp by -2.5
 18423 ppm, because the R_gp switch leaked about 1% of the branch current into vf at 85 C. The typical trim lands at code_hp 33345, 0.51 of
 full scale.
 
-At ss the -40 C plane is not homogeneous in the codes. Its intercept is -2.19 MHz, against
--0.03 and +0.06 MHz at 27 and 85 C, so something at -40 C that follows neither code, such as a
-packet that grows with the phase length, bends R_hp's fit to +3.29 ppm/K\ :sup:`2`. A likely
-cause is the charge switch (a least-width standard-Vt PMOS beside a low-Vt NMOS), which leaves the
-capacitor short of the supply at ss, 1.62 V, -40 C once the NMOS turns off near the top. It was not
-isolated. The trim solved through that plane needs code_hp 67327, outside 8192 to 57344, so the
-bench refuses it. At 27 C alone the ss locks are about 12% below tt, which would put code_hp near
-38000.
+At every corner the best two-point trim lies within 3% of the 8200 ppm floor. At ss the -40 C
+plane is not homogeneous in the codes. Its intercept is -2.19 MHz, against -0.03 and +0.06 MHz at
+27 and 85 C, and it bends R_hp's fit to +3.29 ppm/K\ :sup:`2`. At ff the intercept is -1.25 to
+-2.17 MHz at every temperature, so the effect is not a cold one alone. Something that follows
+neither code, or a lock that is not linear in the codes, grows at the fast and slow corners. One
+candidate is the charge switch (a least-width standard-Vt PMOS beside a low-Vt NMOS), which must
+finish charging the capacitor once the NMOS turns off near the supply, so the packet follows the
+phase length. It was not isolated. The trim solved through the ss planes needs code_hp 67327,
+outside 8192 to 57344, so the bench refuses it. At 27 C alone the ss locks are about 12% below tt,
+which would put code_hp near 38000. At ff the trim lands at code_hp 24990 and code_gp 13927, inside
+the range.
 
 Attempts against the bow
 ------------------------
@@ -127,7 +130,7 @@ integrator.
    * - plain pair after the leakage repair: R_hp 4 x 104 um of res_high_po_0p69, R_gp 8 x 155 um of
        res_generic_po
      - ``spice/f2v.spice``
-     - 8292 (tt), 8436 (ss), FF_BEST (ff)
+     - 8292 (tt), 8436 (ss), 8296 (ff)
      - 8200
      - yes
    * - head-rich R_hp: 97 x 3.22 um of res_high_po_0p69, so that a fifth of R_hp is in the

@@ -179,10 +179,11 @@ Trim codes out of range at the slow corner (open)
 Seen
    ``make branches CORNER=ss_1v62_m40`` solved the trim at code_hp 67327, outside 8192 to
    57344, and refused it. The lock plane at -40 C had an intercept of -2.19 MHz, against -0.03 and
-   +0.06 MHz at 27 and 85 C and +0.13 to +0.16 MHz at tt.
+   +0.06 MHz at 27 and 85 C and +0.13 to +0.16 MHz at tt. At ff the intercept is -1.25 to -2.17 MHz
+   at every temperature, although the ff trim stays inside the range.
 Cause
-   Not isolated. Something at ss, 1.62 V, -40 C does not scale with either code. The likely one
-   is the charge switch, whose least-width standard-Vt PMOS must finish charging the capacitor once
+   Not isolated. Something at the slow and fast corners does not scale with either code. One
+   candidate is the charge switch, whose least-width standard-Vt PMOS must finish charging the capacitor once
    the low-Vt NMOS turns off near the supply, so the packet grows with the phase length.
 Fix
    None yet. The F2V's own copy of the transmission gate, with a stronger PMOS for the charge
