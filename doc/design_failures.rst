@@ -159,13 +159,13 @@ Capacitor switch injection across supply
 
 Seen
    With the capacitor switches at W 1 um (low-Vt NMOS, L 0.5 um) and W 2 um (PMOS, L 0.3 um), the
-   open-loop lock moved by 603 ppm from 1.62 to 1.98 V at tt without mismatch (a hand run of
+   open-loop lock moved by 603 ppm from 1.62 to 1.98 V at tt without mismatch (a run outside CI of
    ``benches/lock_supply.tcl``).
 Cause
    The PMOS of the charging switch leaves part of its channel charge on the capacitor when it opens,
    and that charge grows with the overdrive, faster than the packet grows with the supply.
 Fix
-   Both devices at the least useful size, the NMOS W 0.5 um and the PMOS W 0.42 um. The same hand run
+   Both devices at the least useful size, the NMOS W 0.5 um and the PMOS W 0.42 um. The same run outside CI
    gives 244 ppm.
 
 Switch leakage into vf at ff, 85 C

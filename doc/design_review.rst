@@ -23,8 +23,9 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - R_gp sources into vf while R_hp sinks, so the drifts subtract. First order cancels at
        D_gp/R_gp = 0.55 D_hp/R_hp. A bow of about 8000 ppm remains after a linear trim.
      - ``make branches``: each branch's open-loop lock point at -40, 27 and 85 C, with the fitted
-       coefficients and the predicted best-trim deviation, recorded in ``doc/branches.rst`` (18423
-       ppm predicted, so the deviation rows are far from met).
+       coefficients and the predicted best-trim deviation, recorded in ``doc/branches.rst`` (8292 ppm
+       predicted at tt on the schematic, 8465 ppm on the extracted divider, so the deviation rows
+       are out of reach with this pair).
    * - R2
      - A 1-bit first-order modulator near 1/2, 1/3 or 2/5 of full scale leaves a slow residue of up
        to half a packet, about 1000 ppm in 32 us windows.

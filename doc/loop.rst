@@ -81,7 +81,7 @@ is common to both runs, so it drops out of the gain and does not bias the slopes
 hold.
 
 The window frequencies carry about 400 ppm of numerical scatter each at reltol 1e-4 and a 1 ns
-step ceiling (a hand run of the ring alone at tt, schematic, fixed vctl), so a frequency slope over
+step ceiling (a run outside CI of the ring alone at tt, schematic, fixed vctl), so a frequency slope over
 30 us would be too noisy to use. Their mean over about 60
 windows is good to about 50 ppm.
 
@@ -91,6 +91,6 @@ Simulator accuracy
 Both methods need the simulator's tolerance at reltol 1e-4. A closed-loop run of eight windows at
 reltol 1e-3 gave window frequencies 3000 ppm off and scattered by as much again. The same run at
 reltol 1e-5 gave window frequencies 64 to 116 ppm below those at 1e-4, so the closed-loop figures
-carry a numerical uncertainty of about 100 ppm. Those three runs were made by hand on the schematic
+carry a numerical uncertainty of about 100 ppm. Those three runs were made outside CI on the schematic
 at tt, from vctl 0.88 V with codes 32768 and 20480 and bank 16, before the bank fix in
 ``doc/design_failures.rst``, and are not part of CI.

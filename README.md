@@ -68,9 +68,14 @@ reason. That list is printed at the end of every CI run.
 ## Sign-off
 
 The project needs the machine's `signoff` command, which is the project's sign-off. CI runs
-`signoff run signoff/nosto.toml`, which simulates every bench at each corner and holds each figure to
-the specification's limits, copied unchanged into `signoff/nosto.limits.toml`. Only a last line of
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`signoff run` on each configuration in `signoff/`: `nosto.toml` holds every row of the
+specification, with the drawn divider and integrator simulated from their extracted netlists and
+the other blocks from their schematics, and `f2v.toml` and `integrator.toml` hold the drawn cells
+alone, with DRC, LVS and one row each. The limits are copied unchanged into the `*.limits.toml`
+files. A row runs only when a bench of it exists, so benches that no row reads (`trim`,
+`branches`, `selections`, `edge_charge`, `integrator_rc`) are make targets outside CI. Only a last
+line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 ## Using the macro
 
@@ -98,10 +103,13 @@ You need ngspice, xschem, Icarus Verilog, Yosys, tclsh with tcllib, the SKY130 k
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, compiles the RTL for co-simulation, synthesises the logic onto the kit's cells |
+| `make` | netlists the xschem leaves, draws the divider and the integrator in Magic, compiles the RTL for co-simulation, synthesises the logic onto the kit's cells |
 | `make test` | runs the project's own tests; the last line is `N passed, N failed` |
 | `make trim` | searches the production trim on transistors and writes `trim/production.txt` |
-| `make branches` | the open-loop lock of each resistor branch at -40, 27 and 85 C |
+| `make branches CORNER=NAME` | the open-loop lock of each resistor branch at -40, 27 and 85 C, and the trim solved at that corner |
+| `make edge-charge` | the charge of each pulse edge at both supply ends, at every corner |
+| `make crossings` | each block's shortest bench at the four crossing corners of `benches/crossings.toml` |
+| `make plots` | pictures of the two layouts in `doc/` |
 | `make selections` | the open-loop lock across supply at two more pulse-width pairs and fully on |
 | `make integrator-rc` | R_in, C_int and R_in C_int of the integrator at the three corners |
 | `signoff run signoff/nosto.toml` | the sign-off, as CI runs it |
@@ -113,11 +121,13 @@ The test command is `make test`.
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: ring, nonoverlap, ota, bias, tgate, rswitch, driver |
+| `cells/` | xschem leaf cells: ring, nonoverlap, ota, bias, precharge, tgate, rswitch, driver |
+| `layout/` | Magic Tcl scripts that draw the divider and the integrator (`doc/layout.rst`) |
 | `spice/` | hand-written SPICE above the leaves: f2v, integrator, nosto_analog |
 | `rtl/` | the logic in SystemVerilog, its testbenches and synthesis script |
 | `benches/` | ngspice decks and Tcl command benches; `benches/loads/` holds the neighbours that every integrator bench includes |
 | `scripts/` | measurement code used by the benches, tested in `tests/`, and the CPU time report |
 | `trim/` | the production trim, generated |
-| `doc/` | design review, design failures, integrator, loop measurement notes, CPU time |
+| `doc/` | design review, design failures, layout, branches, crossings, integrator, ring, start-up, loop measurement notes, CPU time |
+| `tests/` | the project's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
