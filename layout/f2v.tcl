@@ -180,30 +180,12 @@ set columns 6
 set unit_pitch 32.0
 set array_x 20.0
 set array_y [expr {$band_top + 24.0}]
-set rows [expr {1 + $filter_units / $columns}]
-for {set r 0} {$r < $rows} {incr r} {
-    for {set c 0} {$c < $columns} {incr c} {
-        set name [expr {$r == 0 ? "XCREF$c" : "XCFILT[expr {($r - 1) * $columns + $c}]"}]
-        place::device $name sky130_fd_pr__cap_mim_m3_1 [expr {$array_x + $c * $unit_pitch}] \
-            [expr {$array_y + $r * $unit_pitch}] origin w 30 l 30 bconnect 0
-    }
+set array [place::mim_array C $array_x $array_y $columns [expr {1 + $filter_units / $columns}] 1]
+dict with array {
+    set array_left $left; set array_right $right; set array_bottom $bottom
+    set bar_low $low; set bar_high $high
 }
-set array_left [expr {$array_x - 15.5}]
-set array_right [expr {$array_x + ($columns - 1) * $unit_pitch + 15.5}]
-set array_bottom [expr {$array_y - 15.5}]
-set array_top [expr {$array_y + ($rows - 1) * $unit_pitch + 15.5}]
-place::rect metal3 $array_left $array_bottom $array_right $array_top
-set bar_low [expr {$array_bottom - 2.0}]
-set bar_high [expr {$array_top + 2.0}]
-for {set c 0} {$c < $columns} {incr c} {
-    set x [expr {$array_x + $c * $unit_pitch - 0.7}]
-    place::wire metal4 4.0 $x $bar_low $x $array_y
-    place::wire metal4 4.0 $x [expr {$array_y + $unit_pitch}] $x $bar_high
-}
-set first [expr {$array_x - 0.7}]
-set last [expr {$array_x + ($columns - 1) * $unit_pitch - 0.7}]
-place::wire metal4 2.0 $first $bar_low $last $bar_low
-place::wire metal4 2.0 $first $bar_high $last $bar_high
+set first [dict get $array first]
 
 # Bottom plate down to vss, vref bar down to its line, vf bar round the left side
 proc down {net x from} {

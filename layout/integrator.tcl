@@ -126,37 +126,13 @@ for {set i 1} {$i < 10} {incr i} {
     place::wire metal1 0.3 $x1 $y $x2 $y
 }
 
-# Integrating capacitor, an array of 30 um units on one bottom plate
-# The bottom plates are merged on metal 3 and the top plates strapped on metal 4.
-set columns 10
-set rows 11
+# Integrating capacitor, an array of 110 units on one bottom plate
 set unit_pitch 32.0
 set array_x 16.0
 set array_y [expr {$cc_top + 36.0}]
-for {set r 0} {$r < $rows} {incr r} {
-    for {set c 0} {$c < $columns} {incr c} {
-        place::device XCINT_${r}_$c sky130_fd_pr__cap_mim_m3_1 \
-            [expr {$array_x + $c * $unit_pitch}] [expr {$array_y + $r * $unit_pitch}] origin w 30 l 30 bconnect 0
-    }
-}
-set array_left [expr {$array_x - 15.5}]
-set array_right [expr {$array_x + ($columns - 1) * $unit_pitch + 15.5}]
-set array_bottom [expr {$array_y - 15.5}]
-set array_top [expr {$array_y + ($rows - 1) * $unit_pitch + 15.5}]
-place::rect metal3 $array_left $array_bottom $array_right $array_top
-
-# Strap the top plates by columns, joined by bars above and below the array
-# Each unit carries its bottom-plate via at its right edge, so no strap may run
-# along a row.
-set bar_low [expr {$array_bottom - 2.0}]
-set bar_high [expr {$array_top + 2.0}]
-for {set c 0} {$c < $columns} {incr c} {
-    set x [expr {$array_x + $c * $unit_pitch - 0.7}]
-    place::wire metal4 4.0 $x $bar_low $x $bar_high
-}
-foreach y [list $bar_low $bar_high] {
-    place::wire metal4 2.0 [expr {$array_x - 0.7}] $y [expr {$array_x + ($columns - 1) * $unit_pitch - 0.7}] $y
-}
+set array [place::mim_array CINT $array_x $array_y 10 11]
+set array_bottom [dict get $array bottom]
+set bar_low [dict get $array low]
 
 # Run ninv up to the bottom plate, from the OTA and from the input resistor
 place::wire metal3 0.6 [dict get $jumper ninv] $ota_top [dict get $jumper ninv] [expr {$array_bottom + 1.0}]

@@ -393,6 +393,42 @@ proc place::transistors {nmos pmos leaving {first {}}} {
     return [dict create columns $columns top $block_top right $x vss $track(bottom,vss)]
 }
 
+# Array of 30 um MIM units on one metal 3 bottom plate, with its lower left unit centred at x y
+# The top plates are strapped by columns on metal 4 and joined by bars below and above the
+# array, because each unit carries its bottom-plate via along its right edge, so no strap may
+# run along a row. With split set, the rows below it strap down to the lower bar and the rows
+# from it up to the upper bar, which makes two capacitors on one bottom plate.
+proc place::mim_array {name x y columns rows {split 0}} {
+    set pitch 32.0
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            place::device X${name}_${r}_$c sky130_fd_pr__cap_mim_m3_1 [expr {$x + $c * $pitch}] \
+                [expr {$y + $r * $pitch}] origin w 30 l 30 bconnect 0
+        }
+    }
+    set left [expr {$x - 15.5}]
+    set right [expr {$x + ($columns - 1) * $pitch + 15.5}]
+    set bottom [expr {$y - 15.5}]
+    set top [expr {$y + ($rows - 1) * $pitch + 15.5}]
+    place::rect metal3 $left $bottom $right $top
+    set low [expr {$bottom - 2.0}]
+    set high [expr {$top + 2.0}]
+    set first [expr {$x - 0.7}]
+    set last [expr {$x + ($columns - 1) * $pitch - 0.7}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set strap [expr {$x + $c * $pitch - 0.7}]
+        if {$split > 0} {
+            place::wire metal4 4.0 $strap $low $strap [expr {$y + ($split - 1) * $pitch}]
+            place::wire metal4 4.0 $strap [expr {$y + $split * $pitch}] $strap $high
+        } else {
+            place::wire metal4 4.0 $strap $low $strap $high
+        }
+    }
+    place::wire metal4 2.0 $first $low $last $low
+    place::wire metal4 2.0 $first $high $last $high
+    return [dict create left $left right $right bottom $bottom top $top low $low high $high first $first]
+}
+
 # Write the cell as GDS, and count Magic's DRC errors when asked to
 proc place::finish {cell out} {
     select top cell
