@@ -37,3 +37,10 @@ The spec check took 1516 s of wall time in that run, and the whole of ``.ci/run`
 The plan's first estimate of about 160 CPU minutes is close: the benches above add up to about 150
 CPU minutes. The closed loop costs about 10 s of CPU per simulated microsecond at reltol 1e-4, so one
 loop bench takes 25 to 30 minutes of CPU.
+
+The figures above are from the first cut's CI run. The run on the drawn divider and integrator
+(commit 3302d40) had not finished when this was written, so its CPU time per bench is not
+recorded yet. Two figures from runs outside CI bear on it: an open-loop run of ``lock_supply``
+takes about 27 s of CPU with the RTL driving the divider and about 220 s with the outputs taken
+through the PDK's flip-flops on transistors, and the drawn-cell configuration's bench-clocked run
+takes about 10 s.

@@ -31,39 +31,39 @@ in every 2 MHz cycle.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because no block is drawn
-yet. The corners are those of `signoff/nosto.limits.toml`: tt at 1.80 V and 27 C, ss at 1.62 V and
--40 C with passives high, ff at 1.98 V and 85 C with passives low.
+The divider (f2v) and the integrator are drawn, and every figure on them below comes from their
+extracted netlists. The other blocks are schematics with estimated wire loads. The corners are those
+of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives high, ff at 1.98 V
+and 85 C with passives low.
 
-| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | status |
-|---|---|---|---|---|---|
-| integrator DC gain | at least 80 dB | 109.5 | 107.5 | 110.2 | met, schematic |
-| integrator phase margin in its loop | at least 55 deg | 79.0 | 87.7 | 71.1 | met, schematic |
-| open-loop lock shift, 1.62 to 1.98 V, 27 C, five mismatch samples | at most 1000 ppm | 275 to 1754 | | | unmet, schematic |
-| ring tuning below 32 MHz, bank centred | at least 25% | 70.5 | 58.1 | 77.0 | met, schematic |
-| ring tuning above 32 MHz, bank centred | at least 25% | 101.2 | 91.8 | 109.0 | met, schematic |
-| closed-loop lock against 32 MHz, production trim | at most 1000 ppm | 895 | | | met, schematic |
-| closed-loop time constant | 0.4 to 1.6 ms | 1.57 | 2.08 | 0.94 | unmet at ss, schematic |
-| supply ramp to a running SC clock | at most 5 us | 3.60 | 5.01 | 2.97 | unmet at ss, schematic |
-| supply current with logic and bias | at most 100 uA | 30.9 | | | met, schematic |
-| outputs unknown after reset | 0 | 0 | | | met, RTL in Icarus |
-| deviation after trim, -40 to 85 C | at most 4000 ppm | | | | model not built |
-| settling from 1% | at most 500 ppm | | | | model not built |
-| model against transistors | at most 500 ppm | | | | model not built |
-| logic bench, setup and hold slack, routing | | | | | not built |
+The last whole `.ci/run` on a clean clone ran at commit 3302d40. Its `signoff run
+signoff/integrator.toml` ended **SIGNOFF PASS integrator**, and its `signoff run signoff/f2v.toml`
+ended **SIGNOFF FAIL f2v**, because the layout fault's build remade the extraction that the fault
+breaks; the fault now builds the GDS alone, and `signoff run signoff/f2v.toml --only faults` passes
+with it. Its `signoff run signoff/nosto.toml` had not finished when these figures were written, so
+the rows of that configuration below come from runs outside CI, each made by `signoff sim
+signoff/nosto.toml BENCH --corner NAME` on the same circuit unless said otherwise.
 
-All figures are from the `signoff run signoff/nosto.toml` inside `.ci/run`, on a clean clone of
-this release, and come from schematics with estimated wire loads. The lock shift row runs at tt only,
-over five fixed-seed mismatch samples. The closed-loop lock is measured from two runs preset 0.5%
-either side of lock (`doc/loop.rst`), and carries a numerical uncertainty of about 100 ppm.
+| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
+|---|---|---|---|---|---|---|
+| integrator DC gain | at least 80 dB | 134.2 | 132.7 | 134.9 | CI, `integrator.toml` | met, extracted |
+| integrator phase margin in its loop | at least 55 deg | 69.2 | 78.7 | 62.0 | `integrator_ac`, outside CI | met, extracted |
+| open-loop lock shift, 1.62 to 1.98 V, 27 C, drawn cells alone | at most 1000 ppm | 395 | 485 | 3078 | CI, `f2v.toml` | unmet at ff, extracted |
+| open-loop lock shift with the real drive path | at most 1000 ppm | 1079 | | | `lock_supply --samples 0`, outside CI | unmet, extracted |
+| integrator offset after chopping, five samples | at most 50 uV | -24.7 to 50.7 | | | `integrator_chop --samples 5`, outside CI | unmet, extracted |
+| leakage into vf, switches off | at most 0.2 nA | 0.0021 | 0.0016 | 0.0599 | `leakage`, outside CI | met, schematic |
+| start-up to a running SC clock | at most 5 us | 2.82 | | | `startup`, outside CI | met at tt |
+| production trim: code_hp, code_gp, bank | 8192 to 57344 | 36094, 22799, 15 | | | `make trim`, extracted divider | in range at tt |
+| best two-point trim, -40 to 85 C, transistors | model row at most 4000 ppm | 8465 | 8436 | 8296 | `make trim` (tt, extracted), `make branches` (ss, ff, schematic) | out of reach with this pair, model not built |
+| ring tuning, loop, supply current, logic reset | | | | | CI run not finished | |
+| deviation, settling, model agreement, logic flow | | | | | | not built |
 
-Runs made by hand outside CI, on the same schematics, are recorded in `doc/branches.rst` (each
-resistor branch against temperature, which predicts 18423 ppm after the best two-point trim) and
-`doc/selections.rst` (the lock across supply at other pulse widths). `doc/cpu_time.rst` gives the
-CPU time of each bench in the CI run.
-
-Rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its
-reason. That list is printed at the end of every CI run.
+The lock shift of the drawn cells alone is 594 ppm at tt in a run outside CI and 395 ppm in the CI
+run, which differ in the trial frequencies of the search. Every open row stands in
+`signoff/pending` with its cause. `doc/branches.rst` records the branch runs and the three attempts
+against the bow, `doc/crossings.rst` the crossing runs, `doc/layout.rst` the drawn cells (area
+0.099 mm2 for the divider and 0.207 mm2 for the integrator, from signoff's LVS), and
+`doc/cpu_time.rst` the CPU time of the last complete CI run, which is the first cut's.
 
 ## Sign-off
 
