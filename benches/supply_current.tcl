@@ -15,6 +15,22 @@ if {![file exists $logic]} {
     exit 1
 }
 
+# Every kit cell that synthesis used must come with the netlist that signoff gives the bench
+proc subckt_names {file pattern} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return [lsort -unique [regexp -all -inline $pattern $text]]
+}
+set used [subckt_names $logic {sky130_fd_sc_hd__[a-z0-9_]+}]
+set given [subckt_names [spice::env SIGNOFF_NETLIST] {(?i)\.subckt\s+sky130_fd_sc_hd__[a-z0-9_]+}]
+set given [lmap line $given {string tolower [lindex $line 1]}]
+set missing [lmap name $used {expr {$name in $given ? [continue] : $name}}]
+if {[llength $missing] > 0} {
+    puts stderr "supply_current: add these kit cells to the bench's cell list: [join $missing]"
+    exit 1
+}
+
 # Tie the production trim
 set ties [file join $dir ties.spice]
 set channel [open $ties w]

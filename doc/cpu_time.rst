@@ -38,6 +38,31 @@ The plan's first estimate of about 160 CPU minutes is close: the benches above a
 CPU minutes. The closed loop costs about 10 s of CPU per simulated microsecond at reltol 1e-4, so one
 loop bench takes 25 to 30 minutes of CPU.
 
+A later run on the drawn divider and integrator
+----------------------------------------------
+
+``signoff run signoff/nosto.toml --only spec`` on a clone of commit 47c5550, with the kit cells
+added to the supply-current bench, took 2397 s of wall time and about 238 CPU minutes on this
+8-core machine, while a second loop run and a supply-current run shared the cores, so the figures
+below are high by the contention. They were made by ``tclsh scripts/cpu_time.tcl
+build/signoff/nosto`` in that clone.
+
+::
+
+   bench            runs                               CPU s, each
+   integrator_ac    3 corners                           1.3 to 1.5
+   integrator_chop  5 samples at tt                     240 to 294
+   lock_supply      5 samples at tt                     889 to 1162
+   loop             3 corners                           3550 to 3626
+   ring_tuning      3 corners                           315 to 399
+   startup          3 corners                           290 to 320
+   supply_current   tt                                  1905
+
+The CI run of the same commit, with the three configurations at once, took 4977 s, against a budget
+of 35 minutes, so the time row stands unmet in ``signoff/pending`` (``ci_time``). In the loop bench,
+the two closed-loop runs take about 980 CPU s each and the twenty open-loop runs of the plane and
+the codes about 80 s each under that load (35 s alone).
+
 The figures above are from the first cut's CI run. The run on the drawn divider and integrator
 (commit 3302d40) had not finished when this was written, so its CPU time per bench is not
 recorded yet. Two figures from runs outside CI bear on it: an open-loop run of ``lock_supply``

@@ -476,3 +476,26 @@ Still open
    did not balance in sample 1. Taking R_in 1.492 Mohm and C_int 200 pF, the net current into the
    virtual ground is about 220 pA, which is about -270 uV at lock, against about 5 pA (8 uV) in
    sample 2. The bench does not yet start vf near balance, so it can't resolve this to a few uV.
+
+Closed-loop presets start vf a packet high (open)
+-------------------------------------------------
+Seen
+   ``loop_typical`` read 19325.2 ppm at tt_1v80_27, both in CI and in ``signoff sim
+   signoff/nosto.toml loop --corner tt_1v80_27`` (a run outside CI, extracted divider and
+   integrator). The two presets, 31.90 and 32.22 MHz, ended at 31.85 and 32.17 MHz with vctl
+   falling at 6.9 and 11.4 mV/ms, so neither run bracketed the lock and the lock found from their
+   slopes was 31.38 MHz, against 32.06 MHz from the open-loop plane.
+Cause
+   The deck of the low run, rerun for 30 us with vf, vctl, vref, the virtual ground and the OTA's
+   bias nodes written out (``ngspice -b`` on a copy of ``loop_low.sp``, outside CI), shows vf's
+   mean over 4 us at 906.0 mV at the start, falling to 902.8 mV by 24 us, while vref, the virtual
+   ground and the bias nodes stay within 0.1 mV of their first values. The preset is the open-loop
+   fixed point at a cycle's start, which follows a dump. After reset, though, the capacitor's first
+   act is to dump the packet that it took while reset held clk_sc low: vf jumps 4.56 mV at 1.3 us.
+   vf therefore starts one packet above its periodic state and settles with the divider's time
+   constant of about 18 us, and its excess over the virtual ground drives vctl down in both runs.
+Fix, not run yet
+   The open-loop bench also measures vf just before the window's next dump, interpolated to the
+   fixed point like the net charge, and the closed-loop runs start vf there. With no transient left,
+   the settling allowance of 20 us and the 100 windows can shrink, which the CI time needs. Until
+   that runs, the row stays in ``signoff/pending`` with its figure.
