@@ -18,9 +18,8 @@ set settings [dict create root $root dir $dir vdd $vdd \
 # modulator residue, so their open-loop locks are exact. A surface through them gives the lock of
 # any pair near the cell, including the production codes, whose 16-cycle windows do not average
 # to code/65536.
-proc nominal {code_hp code_gp} {
-    expr {16 * (($code_hp / 65536.0) / 225e3 - ($code_gp / 65536.0) / 245e3) / 0.5e-12}
-}
+# Each guess is the design's prediction, scaled by the ratio of the last lock found to its own.
+set temperature [spice::env SIGNOFF_TEMP]
 set rows {}
 set scale 1.0
 set index 0
@@ -28,14 +27,15 @@ foreach pair [closedloop::cell_points [dict get $trim code_hp] [dict get $trim c
     lassign $pair hp gp
     incr index
     puts "open-loop lock at fixed widths $hp and $gp"
-    set guess [expr {$scale * [nominal $hp $gp]}]
+    set predicted [openloop::predict $hp $gp $temperature]
+    set guess [expr {$scale * $predicted}]
     set pair_settings [dict merge $settings [dict create code_hp $hp code_gp $gp label cell$index]]
     set lock [openloop::lock $pair_settings $guess 0.01]
     if {abs($lock / $guess - 1) > 0.01} {
         dict set pair_settings label cell${index}_fine
         set lock [openloop::lock $pair_settings $lock 0.004]
     }
-    if {$index == 1} { set scale [expr {$lock / [nominal $hp $gp]}] }
+    set scale [expr {$lock / $predicted}]
     puts [format "  %.6f MHz" [expr {$lock / 1e6}]]
     lappend rows [list $hp $gp $lock]
 }
@@ -63,8 +63,8 @@ puts [format "surface_mhz = %.6f" [expr {$estimate / 1e6}]]
 
 # Find vf's fixed point at the loop's own codes
 # vf at the start of a cycle depends on the pulse widths and, at tt, on the residue pattern from
-# reset, by a few millivolts, and a preset that far off leaves a transient of about 20 us that
-# the integrator adds to both runs' slopes. Two trial frequencies 0.4% either side of the estimate
+# reset, by a few millivolts, and a preset that far off leaves a transient with vf's time constant
+# of about 18 us that the integrator adds to both runs' slopes. Two trial frequencies 0.4% either side of the estimate
 # give the fixed point against frequency. Their lock replaces the surface's estimate at the corners,
 # whose codes carry no residue, but not at tt.
 puts "vf fixed point at the loop's codes"
@@ -91,11 +91,13 @@ foreach factor {0.995 1.005} {
 set fine_curve [closedloop::ring_curve $settings [lsort -real -unique $fine]]
 puts "  $fine_curve"
 
-# vf starts at its open-loop fixed point at each preset
-lassign $vf_points f1 vf1 f2 vf2
+# vf starts where the open-loop runs reach their fixed point at each preset
+# The fixed point holds at a cycle's start; the first cycle after reset dumps a packet with no
+# resistor pulse, so the starting value lies about one packet below it (doc/design_failures.rst).
+lassign $vf_points f1 - vf1 f2 - vf2
 
-set windows 100
-set settle 20e-6
+set windows 72
+set settle 6e-6
 set decks {}
 foreach side {low high} factor {0.995 1.005} {
     set preset [expr {$estimate * $factor}]

@@ -38,8 +38,9 @@ are kept in ``spice/attempts`` and run that way.
 Results
 -------
 
-Each figure is from the schematic with estimated wire loads and the estimated substrate
-capacitance of R_gp, in a run outside CI made by the command named.
+Each figure is from the extracted divider and integrator, in a run outside CI made by the command
+named, with the open-loop bench that starts the integrator at its own offset (see
+``doc/design_failures.rst``, *Open-loop bench measured the integrator's start*).
 
 .. list-table::
    :header-rows: 1
@@ -49,63 +50,61 @@ capacitance of R_gp, in a run outside CI made by the command named.
      - ss_1v62_m40
      - ff_1v98_85
    * - R_hp branch at 27 C, MHz
-     - 72.0266
-     - 58.1422
-     - 94.3961
+     - 65.5601
+     - 53.3889
+     - 83.4100
    * - R_hp first order, ppm/K
-     - -514.2
-     - -806.8
-     - -598.8
+     - -532.8
+     - -790.2
+     - -527.1
    * - R_hp second order, ppm/K\ :sup:`2`
-     - -1.073
-     - +3.289
-     - -1.062
+     - -1.025
+     - +2.733
+     - -1.065
    * - R_gp branch at 27 C, MHz
-     - 40.9961
-     - 29.5141
-     - 56.3049
+     - 38.4343
+     - 27.8236
+     - 52.3889
    * - R_gp first order, ppm/K
-     - -896.7
-     - -949.3
-     - -914.3
+     - -901.2
+     - -946.6
+     - -895.2
    * - R_gp second order, ppm/K\ :sup:`2`
-     - -0.451
-     - +0.231
-     - -0.297
+     - -0.427
+     - +0.209
+     - -0.443
    * - intercept at -40, 27 and 85 C, MHz
-     - 0.155, 0.146, 0.134
-     - -2.187, -0.032, 0.060
-     - -2.171, -1.700, -1.253
+     - 2.115, 2.122, 2.092
+     - -0.301, 1.427, 1.507
+     - 2.971, 2.917, 2.850
    * - best two-point trim, -40 to 85 C, ppm
-     - 8292
-     - 8436
-     - 8296
+     - 8326
+     - 8486
+     - 8298
    * - trim codes (code_hp, code_gp)
-     - 33345, 20702
-     - refused: code_hp 67327
-     - 24990, 13927
+     - 35870, 22321
+     - refused: code_hp 71024
+     - 28090, 16583
 
 The tt column comes from the nine locks of ``make trim``, which measures the same planes and prints
 the same fit. The ss and ff columns come from ``make branches CORNER=ss_1v62_m40`` and
 ``make branches CORNER=ff_1v98_85``.
 
-Both branches now follow the kit's sheet resistance. The logarithm of R_hp's branch bends by
--1.07 ppm/K\ :sup:`2` and R_gp's by -0.45, against +1.09 and +0.45 for the logarithm of each
-resistor alone in the kit's models. The first cut's branch run bent R_hp by -2.51 and predicted
-18423 ppm, because the R_gp switch leaked about 1% of the branch current into vf at 85 C. The typical trim lands at code_hp 33345, 0.51 of
-full scale.
+The branches follow the kit's sheet resistance. The logarithm of R_hp's branch bends by
+-1.03 ppm/K\ :sup:`2` at tt and R_gp's by -0.43, against +1.09 and +0.45 for the logarithm of each
+resistor alone in the kit's models. The typical trim lands at code_hp 35870, 0.55 of full scale.
+At every corner the best two-point trim lies within 4% of the 8200 ppm floor.
 
-At every corner the best two-point trim lies within 3% of the 8200 ppm floor. At ss the -40 C
-plane is not homogeneous in the codes. Its intercept is -2.19 MHz, against -0.03 and +0.06 MHz at
-27 and 85 C, and it bends R_hp's fit to +3.29 ppm/K\ :sup:`2`. At ff the intercept is -1.25 to
--2.17 MHz at every temperature, so the effect is not a cold one alone. Something that follows
-neither code, or a lock that is not linear in the codes, grows at the fast and slow corners. One
-candidate is the charge switch (a least-width standard-Vt PMOS beside a low-Vt NMOS), which must
-finish charging the capacitor once the NMOS turns off near the supply, so the packet follows the
-phase length. It was not isolated. The trim solved through the ss planes needs code_hp 67327,
-outside 8192 to 57344, so the bench refuses it. At 27 C alone the ss locks are about 12% below tt,
-which would put code_hp near 38000. At ff the trim lands at code_hp 24990 and code_gp 13927, inside
-the range.
+The earlier branch runs, made with the bench that measured the integrator's start, gave 8292 (tt,
+schematic), 8436 (ss) and 8296 ppm (ff) and put the intercept at -1.25 to -2.17 MHz at ff. That ff
+intercept was the bench's: it is now +2.85 to +2.97 MHz, flat with temperature like tt's. At ss the
+-40 C plane still stands apart. Its intercept is -0.30 MHz, against +1.43 and +1.51 MHz at 27 and
+85 C, and it bends R_hp's fit to +2.73 ppm/K\ :sup:`2`. Something that follows neither code grows
+in the cold at the slow corner. One candidate is the charge switch (a least-width standard-Vt PMOS
+beside a low-Vt NMOS), which must finish charging the capacitor once the NMOS turns off near the
+supply, so the packet follows the phase length. It was not isolated. The trim solved through the ss
+planes needs code_hp 71024, outside 8192 to 57344, so the bench refuses it. At ff the trim lands at
+code_hp 28090 and code_gp 16583, inside the range.
 
 Attempts against the bow
 ------------------------
@@ -130,13 +129,13 @@ integrator.
    * - plain pair after the leakage repair: R_hp 4 x 104 um of res_high_po_0p69, R_gp 8 x 155 um of
        res_generic_po
      - ``spice/f2v.spice``
-     - 8292 (tt), 8436 (ss), 8296 (ff)
+     - 8326 (tt), 8486 (ss), 8298 (ff)
      - 8200
      - yes
    * - head-rich R_hp: 97 x 3.22 um of res_high_po_0p69, so that a fifth of R_hp is in the
        segments' heads
      - ``spice/attempts/f2v_head_rich.spice``
-     - 5637 (tt)
+     - 5637 (tt, with the earlier bench)
      - 5603
      - no
    * - R_gp with 30% of its resistance in res_high_po (2 x 68.2 um of res_high_po_0p69 after
@@ -150,8 +149,8 @@ The head of res_high_po carries no temperature coefficient in the model set that
 simulates, so a head-rich R_hp is flatter and the pair needs less subtraction. The kit's older model
 set gives the same head tc1 -4.3e-4 and tc2 1.2e-5, which would bend R_hp the other way and make
 the bow worse. The attempt therefore leans on a part of the model that the kit contradicts, and it
-stays out of the product. On transistors at tt it gives 5637 ppm, against 5603 on paper, and its
-trim lands at code_hp 26789 and code_gp 13545.
+stays out of the product. On transistors at tt, with the bench that measured the integrator's start, it gave 5637 ppm, against 5603 on paper, and its
+trim landed at code_hp 26789 and code_gp 13545.
 
 Putting res_high_po in series with R_gp lowers R_gp's first order, so the pair needs more
 subtraction, while R_gp's curvature grows. On paper the two nearly cancel and take 3% off the bow,

@@ -477,25 +477,80 @@ Still open
    virtual ground is about 220 pA, which is about -270 uV at lock, against about 5 pA (8 uV) in
    sample 2. The bench does not yet start vf near balance, so it can't resolve this to a few uV.
 
-Closed-loop presets start vf a packet high (open)
--------------------------------------------------
+Open-loop bench measured the integrator's start
+-----------------------------------------------
+
 Seen
    ``loop_typical`` read 19325.2 ppm at tt_1v80_27, both in CI and in ``signoff sim
    signoff/nosto.toml loop --corner tt_1v80_27`` (a run outside CI, extracted divider and
-   integrator). The two presets, 31.90 and 32.22 MHz, ended at 31.85 and 32.17 MHz with vctl
-   falling at 6.9 and 11.4 mV/ms, so neither run bracketed the lock and the lock found from their
-   slopes was 31.38 MHz, against 32.06 MHz from the open-loop plane.
+   integrator). Both closed-loop presets, 31.90 and 32.22 MHz, saw vctl fall, so neither bracketed
+   the lock, and the lock found from their slopes, 31.38 MHz, lay 2.1% below the open-loop estimate
+   of 32.06 MHz.
+First cause found, and fixed
+   The closed-loop runs started vf at the open-loop fixed point at a cycle's start. After reset,
+   though, the first cycle carries a packet and no resistor pulse, because the modulators' levels
+   load only at its end, so vf started about one packet (4.6 mV) high and settled with the divider's
+   time constant of about 18 us. The open-loop bench now also gives, for each trial frequency, the
+   starting value that reaches the fixed point at the window's start, interpolated between its two
+   runs, and the closed-loop runs start there. With that alone the same bench still read 12698 ppm
+   (100 windows after 20 us) and 13280 ppm (72 windows after 6 us), with both slopes negative.
+Second cause found, and fixed
+   The open-loop decks preset vf and vctl with ``.ic`` and left the virtual ground to the operating
+   point, which put it at vf's starting value, 4 mV from vref. The OTA then drove vctl towards a
+   rail, and the virtual ground took about 5 us to come back, most of the 8 us window, so the net
+   charge measured the integrator's start rather than the divider. Written out (``ngspice -b`` on
+   copies of the loop bench's decks, outside CI), the virtual ground swung to 0.08 V or 1.36 V in the
+   first microsecond. Presetting the virtual ground and vref with ``.ic`` too cured the nominal run,
+   but under mismatch the operating point then left the OTA's first stage at a rail whenever its
+   offset differed from zero: in lock_supply's sample 2 the virtual ground swung to 1.19 V and took
+   3 us to come back, and the five samples read 30462 to 209381 ppm. The decks now hold the
+   integrator in unity feedback through a switch for the operating point, with a source in series
+   that sets C_int's voltage, and open it after 1 ns; the OTA starts at its own offset, and vref
+   starts at its divider's value. The same deck of sample 2 then holds the virtual ground within
+   0.5 mV of vref from the first nanosecond, flipping with the chopper. The closed-loop decks start
+   the same way, with C_int holding vctl's preset. With bench sources, both chopper phases were off
+   until the first edge, so the operating point found the OTA's inputs open and put the virtual
+   ground at 0.26 V; ch1 now conducts from the start, as the phase cell holds it during reset.
+Consequence
+   Every open-loop figure made before this fix carries the start transient: the trim, the branch
+   runs, the attempts against the bow, ``lock_supply`` in both configurations, ``make selections``
+   and ``make edge-charge``. ``make trim`` was run again and gave code_hp 35870 and code_gp 22321
+   (was 36094 and 22799) before the refinement of the next note, ``doc/branches.rst`` gives the
+   branch runs again, and the other figures say
+   which bench made them. Because the lock moves by about 0.7% for each millivolt of vf's mean
+   against the virtual ground, a bench that starts away from balance shows up as a lock error at
+   once, which is why the preset matters so much here.
+
+Trim solved on a straight plane
+-------------------------------
+
+Seen
+   With the open-loop bench mended, ``make trim`` solved code_hp 35870 and code_gp 22321 for
+   32.000 MHz on the plane through three fixed-width pairs at 27 C, but the four-corner surface of
+   the loop bench put the same codes at 32.045 MHz, and the closed loop locked at 32.060 MHz, 1876
+   ppm high (``signoff sim signoff/nosto.toml loop --corner tt_1v80_27``, outside CI). Both
+   presets bracketed the lock, and the lock lay 464 ppm above the surface's estimate.
 Cause
-   The deck of the low run, rerun for 30 us with vf, vctl, vref, the virtual ground and the OTA's
-   bias nodes written out (``ngspice -b`` on a copy of ``loop_low.sp``, outside CI), shows vf's
-   mean over 4 us at 906.0 mV at the start, falling to 902.8 mV by 24 us, while vref, the virtual
-   ground and the bias nodes stay within 0.1 mV of their first values. The preset is the open-loop
-   fixed point at a cycle's start, which follows a dump. After reset, though, the capacitor's first
-   act is to dump the packet that it took while reset held clk_sc low: vf jumps 4.56 mV at 1.3 us.
-   vf therefore starts one packet above its periodic state and settles with the divider's time
-   constant of about 18 us, and its excess over the virtual ground drives vctl down in both runs.
-Fix, not run yet
-   The open-loop bench also measures vf just before the window's next dump, interpolated to the
-   fixed point like the net charge, and the closed-loop runs start vf there. With no transient left,
-   the settling allowance of 20 us and the 100 windows can shrink, which the CI time needs. Until
-   that runs, the row stays in ``signoff/pending`` with its figure.
+   The lock is not quite linear in the codes, because vf's ripple changes with the pulse widths, so
+   a plane through (32768, 16384), (36864, 16384) and (32768, 20480) misses the production codes'
+   cell by about 0.14%.
+Fix
+   ``make trim`` now measures the four corners of the cell around the solved codes at 27 C and
+   scales both codes by one factor until that surface gives 32 MHz; a common factor keeps the ratio
+   of the branches and so their balance in temperature. It gives code_hp 35818 and code_gp 22288,
+   at 32.0014 MHz on the surface, the rest being the codes' rounding.
+Still open
+   ``loop_typical`` now reads 1803.7 ppm (same run). Three attempts against it are on record, each
+   with ``signoff sim signoff/nosto.toml loop --corner tt_1v80_27`` outside CI: vf's preset one
+   packet below the fixed point (12698 ppm, and 13280 ppm with 72 windows after 6 us), the
+   integrator started at its own offset in every deck with the trim run again (1876 ppm), and the
+   trim refined on the cell's surface (1803.7 ppm). The closed loop barely followed the refined
+   codes: the surface moved 43 kHz down and the closed-loop lock 2.3 kHz, while two runs of one
+   configuration with different fit spans differed by about 600 ppm, so the closed-loop figure
+   carries a few hundred ppm of fitting scatter besides the 0.17% offset. The likely cause of the
+   offset is the open-loop definition of lock: the bench zeroes the charge through R_in, while the
+   design review's S1 asks for zero net charge into C_int. In the written-out open-loop runs at
+   32.19 MHz (tt, extracted, outside CI) the step on C_int over the window fell 0.4 and 7.4 uV short
+   of R_in's charge, equal to 15 to 270 uV of vf and so 0.01 to 0.2% of lock. Measuring the step on
+   C_int in the open-loop bench is the next change; it moves every open-loop figure, so the row
+   stays in ``signoff/pending`` with its best figure until then.

@@ -14,50 +14,57 @@ drivers and the RTL logic (in d_cosim) from a bench clock at a trial frequency. 
 for fixed pulse widths, because the codes are multiples of 4096. One run covers a window of 16 SC
 cycles, two whole chopper periods, that starts at the second fall of clk_sc after reset.
 
-vf settles with a time constant of about 10 us, longer than the 8 us window, so the bench never
+vf settles with a time constant of about 18 us, longer than the 8 us window, so the bench never
 waits for it. Each trial frequency runs twice, from starting values of vf 4 mV either side of vdd/2.
 The value of vf at the end of the window is an affine function of its value at the start, so the two
 runs give the fixed point of vf over the window, where vf repeats, and the integral of
 vf minus the integrator's virtual ground at that fixed point. That integral is the net charge into
-C_int times R_in. The lock is the frequency at which it is zero, interpolated between two trial
-frequencies. A first pair of trial frequencies 0.5% either side of an estimate is followed by a
-second pair 0.15% either side of the first result.
+C_int times R_in. The lock is the frequency at which it is zero, interpolated in the period between
+two trial frequencies. The four runs of a pair of trial frequencies run at once.
+
+The integrator starts in unity feedback through a switch that opens 1 ns into the run, so that the
+OTA starts at its own offset and vref at its divider's value. The lock moves by about 0.7% for each
+millivolt of vf's mean against the virtual ground, so a start away from that balance shows at once
+as a lock error; the earlier decks, which preset vctl alone, measured the integrator's start
+(``doc/design_failures.rst``). The bench also gives, for each trial frequency, the starting vf
+that reaches the fixed point at the window's start, for the closed loop's presets.
 
 Codes, bank and presets
 -----------------------
 
 The closed loop needs a preset near its lock, and an open-loop run at the production codes does
 not give one. Those codes carry a modulator residue, so the 16 cycles of an open-loop window do not
-average to code/65536, and at tt the estimate came out 0.8% high. Both presets then ended above the
-lock. ``benches/loop.tcl`` therefore measures the open-loop lock at three pairs of fixed pulse
-widths (multiples of 4096) that bracket the production codes: the pair below both codes and the
-pairs one step above in each code. The lock is linear in the two codes, so the plane through the
-three locks gives the lock of any pair.
+average to code/65536. ``benches/loop.tcl`` therefore measures the open-loop lock at the four pairs
+of fixed pulse widths (multiples of 4096) at the corners of the cell that holds the production
+codes. The lock is not quite linear in the two codes, because vf's ripple changes with the pulse
+widths, so a surface f = a + b code_hp + c code_gp + d code_hp code_gp through the four locks gives
+the lock of any pair in the cell.
 
-At tt the loop runs the production trim, with the plane's lock at the production codes as its
+At tt the loop runs the production trim, with the surface's lock at the production codes as its
 estimate and the production bank. At the other corners it runs the pair of multiples of 4096,
-within one step of the production codes' own bracketing pairs, whose lock on the plane lies
-nearest 32 MHz. Staying near the production codes keeps the ratio of the two branches, which sets
-the divider's gain and so the time constant, near that of the production trim. The bank is then
-searched, as in the ring bench, for the code that puts the ring nearest the estimate at vctl =
-vdd/2.
+within one step of the production codes' cell, whose lock on the surface lies nearest 32 MHz.
+Staying near the production codes keeps the ratio of the two branches, which sets the divider's
+gain and so the time constant, near that of the production trim. The bank is then searched, as in
+the ring bench, for the code that puts the ring nearest the estimate at vctl = vdd/2.
 
 The presets lie 0.5% either side of the estimate. A ring curve of seven points from 0.2 V to
 vdd - 0.2 V finds the vctl of each preset roughly, and a second curve 30 mV either side of each
-rough value interpolates it. vf starts at its open-loop fixed point at the preset frequency,
-measured at the loop's own codes with two trial frequencies 0.4% either side of the estimate. vf
-at the start of a cycle depends on the pulse widths and on the residue pattern from reset by a
-few millivolts, and a preset that far off leaves a transient of about 20 us, which the integrator
-adds to both runs' slopes and so moves the lock found from them. At the corners, whose codes carry
-no residue, the lock of those two trials also replaces the plane's estimate. The bench prints ``presets_bracket`` (1 when the two runs end
-on either side of the lock) and ``estimate_error_ppm``.
+rough value interpolates it. vf starts where the open-loop runs at the loop's own codes, two trial
+frequencies 0.4% either side of the estimate, reach their fixed point at the preset frequency. The
+first cycle after reset carries a packet and no resistor pulse, because the modulators' levels load
+only at its end, so that start lies about one packet below the fixed point; a preset one packet off
+leaves a transient with vf's time constant that the integrator adds to both runs' slopes. At the
+corners, whose codes carry no residue, the lock of those two trials also replaces the surface's
+estimate. The bench prints ``presets_bracket`` (1 when the two runs end on either side of the lock)
+and ``estimate_error_ppm``.
 
 Closed-loop lock point and time constant
 ----------------------------------------
 
 ``benches/loop.tcl`` runs the whole circuit (``nosto_analog`` with the RTL logic) twice, from the
-two presets. Reset is held for the first microsecond, through 1 kohm, and the precharge cell holds
-vf at vref during that time. The logic's outputs drive the analog blocks through the RTL's output
+two presets, each 72 SC cycles long. Only the logic is reset, for the first microsecond, through
+1 kohm, and the integrator starts in unity feedback with C_int holding vctl's preset against vdd/2,
+released after 1 ns. The logic's outputs drive the analog blocks through the RTL's output
 bridges, whose edges follow the kit's ``dfxtp_1`` at tt. Registering them once more in transistor
 flip-flops, as the start-up bench does, made the first 3.5 us of a closed-loop run 2.5 times as
 slow (246 s of CPU against 98 s at tt on the schematic, runs outside CI of the bench's deck cut
@@ -66,7 +73,7 @@ them. The boundaries of the SC cycles are the ring's rising edges that start eac
 from the falling edges of clk_sc and printed to 15 digits. Each window's frequency is 16 cycles over
 its length.
 
-The windows after the first 20 us are fitted to a straight line in time, with seven more terms for
+The windows after the first 6 us are fitted to a straight line in time, with seven more terms for
 the chopper's phase (a chopper period spans eight windows) and one for each modulator's running
 residue, computed from the code by the same first-order accumulator as the RTL. vctl, sampled at the
 end of each window, is fitted the same way. Each run gives its frequency, its vctl and the slope of

@@ -3,12 +3,12 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] ring_search.tcl]
+source [file join [file dirname [info script]] openloop.tcl]
 
 namespace eval closedloop {
     variable vctl_node xanalog.vctl
     variable vg_node xanalog.xintegrator.ninv
     variable vf_node xanalog.vf
-    variable vref_node xanalog.vref
 }
 
 # Common lines of a deck: models, cells, supplies, codes and bank
@@ -74,12 +74,13 @@ proc closedloop::vctl_for {curve frequency} {
 # Write one closed-loop deck from a preset vctl and vf
 # Only the logic is reset, to clear the RTL's unknown registers. The presets stand for a loop that is
 # already running, and the precharge cell would pull vf and vref to its own tap during a reset,
-# leaving a transient that the integrator turns into a slope common to both runs.
+# leaving a transient that the integrator turns into a slope common to both runs. vref starts at
+# its divider's own value, and the integrator starts in unity feedback with C_int holding vctl's
+# preset against vdd/2, so that vctl starts at the preset plus the OTA's offset.
 proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
     variable vf_node
     variable vctl_node
     variable vg_node
-    variable vref_node
     dict with settings {}
     set path [file join $dir $name.sp]
     set stop [expr {($windows + 4) * 16 / (0.97 * $frequency) + 1.5e-6}]
@@ -91,7 +92,8 @@ proc closedloop::deck {settings name vctl_start vf_start frequency windows} {
         "xlogic vdd 0 clk_out rst_n [closedloop::code_nodes] clk_sc clk_chop pwm_hp pwm_gp logic_rtl" \
         "xanalog vdd 0 ibias analog_rst_n bank0 bank1 bank2 bank3 bank4 clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
         "cload clk_out 0 50f" \
-        ".ic v($vctl_node)=$vctl_start v($vf_node)=$vf_start v($vg_node)=$vref v($vref_node)=$vref" \
+        ".ic v($vf_node)=$vf_start" \
+        {*}[openloop::integrator_start $vctl_node $vg_node [expr {$vctl_start - $vref}]] \
         ".control" "set numdgt=15" "save v(clk_out) v(clk_sc) v($vf_node) v($vctl_node)" "tran 1n $stop" \
         "let count = 1" \
         "dowhile count <= $windows" \

@@ -9,8 +9,22 @@ namespace eval openloop {
     # clk32 cycles from reset release to past the window's start, the second fall of clk_sc
     variable lead 40
     variable vg_node xintegrator.ninv
-    # trial frequencies and vf fixed points of the last lock search
+    # trial frequencies, vf fixed points and the starting vf that reaches each, of the last lock search
     variable points {}
+}
+
+# Hold the integrator in unity feedback for the operating point and release it after 1 ns
+# With the switch closed the OTA settles at its own offset, so that every node inside it is where
+# it will be when the run starts, and C_int holds the given voltage from vctl to the virtual
+# ground. Presetting vctl and the virtual ground with .ic instead puts the OTA's first stage at a
+# rail whenever its offset differs from zero, and the virtual ground then takes about 3 us to come
+# back, a third of a window (doc/design_failures.rst). The nodes may sit inside subcircuits.
+proc openloop::integrator_start {vctl_node vg_node across} {
+    return [list \
+        "sinitial $vctl_node initial_across initial_control 0 initial_feedback" \
+        "vinitial_across initial_across $vg_node $across" \
+        "vinitial_control initial_control 0 pwl(0 1 1n 0)" \
+        ".model initial_feedback sw vt=0.5 vh=0 ron=1k roff=1e15"]
 }
 
 # Write the bench circuit for one trial frequency and one starting vf
@@ -39,7 +53,7 @@ proc openloop::deck {path settings} {
             "ibias_ota ib_ota 0 1u" \
             "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
             "cring vctl 0 20f" \
-            ".ic v(vf)=$vf_start v(vctl)=[expr {$vdd / 2}]"
+            ".ic v(vf)=$vf_start" {*}[openloop::integrator_start vctl $vg_node 0]
         openloop::measures lines $vdd $period $stop
         set channel [open $path w]
         puts $channel [join $lines \n]
@@ -82,7 +96,7 @@ proc openloop::deck {path settings} {
         "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
         "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
         "cring vctl 0 20f" \
-        ".ic v(vf)=$vf_start v(vctl)=[expr {$vdd / 2}]"
+        ".ic v(vf)=$vf_start" {*}[openloop::integrator_start vctl $vg_node 0]
 
     openloop::measures lines $vdd $period $stop
     set channel [open $path w]
@@ -111,7 +125,10 @@ proc openloop::measures {name vdd period stop} {
 # Bench sources for the SC phases, the chopper phases and the resistor switches
 # Each cycle of 16 clock periods starts with clk_sc low, the capacitor charging, and each
 # resistor conducts for the first n periods, n = code/4096, as the logic drives them. Phases
-# keep 3 ns of dead time, edges take 100 ps, and every source drives through 2 kohm.
+# keep 3 ns of dead time, edges take 100 ps, and every source drives through 2 kohm. ch1 conducts
+# from the start, as the chopper's phase cell holds it while reset holds clk_chop low, so that the
+# operating point finds the OTA with its inputs connected; its source is written as the pulse of
+# its off time.
 proc openloop::bench_sources {vdd period release code_hp code_gp} {
     foreach code [list $code_hp $code_gp] {
         if {$code % 4096} { error "openloop: bench clocks need codes that are multiples of 4096, not $code" }
@@ -126,7 +143,7 @@ proc openloop::bench_sources {vdd period release code_hp code_gp} {
     foreach {name active delay width repeat} [list \
             sc_low 1 [expr {$start + $dead}] [expr {$half - 2 * $dead}] $cycle \
             sc_high 1 [expr {$start + $half + $dead}] [expr {$half - 2 * $dead}] $cycle \
-            ch1 1 [expr {$start + $dead}] [expr {64 * $period - 2 * $dead}] $chop \
+            ch1 0 [expr {$start + 64 * $period - $dead}] [expr {64 * $period + 2 * $dead}] $chop \
             ch2 1 [expr {$start + 64 * $period + $dead}] [expr {64 * $period - 2 * $dead}] $chop \
             sel_hp 1 $start [expr {($code_hp / 4096) * $period}] $cycle \
             sel_gp_b 0 $start [expr {($code_gp / 4096) * $period}] $cycle] {
@@ -153,28 +170,38 @@ proc openloop::lock {settings guess spread} {
     variable points
     set points {}
     set results {}
-    foreach frequency [list [expr {$guess * (1 - $spread)}] [expr {$guess * (1 + $spread)}]] {
-        set decks {}
-        foreach offset {-0.004 0.004} {
-            set vdd [dict get $settings vdd]
-            set name [format "%s_%.4f_%s" [dict get $settings label] [expr {$frequency / 1e6}] [expr {$offset > 0 ? "up" : "down"}]]
+    set vdd [dict get $settings vdd]
+    set starts [list [expr {$vdd / 2 - 0.004}] [expr {$vdd / 2 + 0.004}]]
+    set frequencies [list [expr {$guess * (1 - $spread)}] [expr {$guess * (1 + $spread)}]]
+
+    # Both trial frequencies from both starting values at once, four ngspice processes
+    set decks {}
+    foreach frequency $frequencies {
+        foreach start $starts side {down up} {
+            set name [format "%s_%.4f_%s" [dict get $settings label] [expr {$frequency / 1e6}] $side]
             set path [file join [dict get $settings dir] $name.sp]
             puts "  run $name"
-            openloop::deck $path [dict merge $settings [dict create frequency $frequency vf_start [expr {$vdd / 2 + $offset}]]]
+            openloop::deck $path [dict merge $settings [dict create frequency $frequency vf_start $start]]
             lappend decks $path
         }
+    }
+    set runs {}
+    foreach log [spice::run_all $decks] {
+        lappend runs [measure::values $log {vf_start vf_end charge}]
+    }
 
-        # Run both starting values at once, two ngspice processes
-        set runs {}
-        foreach log [spice::run_all $decks] {
-            lappend runs [measure::values $log {vf_start vf_end charge}]
-        }
-        lassign $runs first second
+    foreach frequency $frequencies pair [list [lrange $runs 0 1] [lrange $runs 2 3]] {
+        lassign $pair first second
         set fixed [measure::fixed_point [dict get $first vf_start] [dict get $first vf_end] [dict get $second vf_start] [dict get $second vf_end]]
         set charge [measure::at [dict get $first vf_start] [dict get $first charge] [dict get $second vf_start] [dict get $second charge] $fixed]
-        puts [format "    %.4f MHz: vf fixed point %.6f V, net integral %.4e V s" [expr {$frequency / 1e6}] $fixed $charge]
+        # The starting value that reaches the fixed point at the window's start. The first cycle
+        # after reset carries a packet and no resistor pulse, because the modulators' levels
+        # load only at its end, so vf must start below the fixed point by about one packet.
+        set vf_preset [measure::at [dict get $first vf_start] [lindex $starts 0] [dict get $second vf_start] [lindex $starts 1] $fixed]
+        puts [format "    %.4f MHz: vf fixed point %.6f V from a start of %.6f V, net integral %.4e V s" \
+            [expr {$frequency / 1e6}] $fixed $vf_preset $charge]
         lappend results $frequency $charge
-        lappend points $frequency $fixed
+        lappend points $frequency $fixed $vf_preset
     }
     return [openloop::zero_in_period {*}$results]
 }

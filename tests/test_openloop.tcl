@@ -80,7 +80,9 @@ proc spice::run_all {decks} {
     foreach deck $decks {
         set text [read [set channel [open $deck]]][close $channel]
         regexp {vclock clock_source 0 pulse\(\S+ \S+ \S+ \S+ \S+ \S+ (\S+)\)} $text -> period
-        regexp {\.ic v\(vf\)=(\S+)} $text -> start
+        regexp {\.ic v\(vf\)=(\S+)} $text -> preset
+        # the first cycle after reset dumps a packet of 5 mV with no resistor pulse
+        set start [expr {$preset + 0.005}]
         set frequency [expr {1.0 / $period}]
         set fixed [expr {0.9 + 2e-9 * ($frequency - 33e6) / 0.4}]
         set end [expr {0.9 + 0.6 * ($start - 0.9) + 2e-9 * ($frequency - 33e6)}]
@@ -94,5 +96,8 @@ set settings [dict create root [pwd] dir $stub_dir header h netlist n logic l vd
 check_near "lock from net charge, bracket below" [openloop::lock $settings 32.5e6 0.01] 33e6 1
 check_near "lock from net charge, bracket above" [openloop::lock $settings 33.6e6 0.01] 33e6 1
 check_near "lock from net charge, wide bracket" [openloop::lock $settings 33e6 0.05] 33e6 1
+lassign $openloop::points f1 fixed1 preset1 f2 fixed2 preset2
+check_near "fixed point at the lower trial frequency" $fixed1 [expr {0.9 + 2e-9 * ($f1 - 33e6) / 0.4}] 1e-9
+check_near "starting vf lies one first-cycle packet below the fixed point" $preset2 [expr {$fixed2 - 0.005}] 1e-9
 rename spice::run_all ""
 rename spice::real_run_all spice::run_all

@@ -98,8 +98,10 @@ Reset holds both resistor branches off and keeps the switched capacitor off the 
 during operation has not been simulated yet.
 
 The production trim is in `trim/production.txt`, written by `make trim`. It measures the open-loop
-lock point on transistors at tt at 25 and 85 C for three code pairs each and solves for 32 MHz at
-both temperatures, then picks the bank code that centres the ring on the lock.
+lock point on transistors at tt at -40, 27 and 85 C for three code pairs each, solves for 32 MHz at
+27 C with equal frequencies at -40 and 85 C, refines the 27 C point on the four pairs of multiples
+of 4096 around the codes, and then picks the bank code that centres the ring on the lock. The
+real-number model's trim, which is to replace this transistor stand-in, is not written yet.
 
 ## Building and testing
 
