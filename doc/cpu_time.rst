@@ -1,8 +1,61 @@
 CPU time of the benches
 =======================
 
-The table gives ngspice's own analysis time, summed over every simulation of each bench and
-corner, in the ``signoff run`` of ``.ci/run`` on a clean clone of this release on an 8-core machine.
+Each table gives ngspice's own analysis time, summed over every simulation of each bench and
+corner, as ngspice prints it, made by ``tclsh scripts/cpu_time.tcl build/signoff/NAME`` after the
+run named. The figures grow with the load: an open-loop run that reads about 30 s alone read about
+140 s in ``lock_supply``'s five samples run beside the loop bench, about three simulations to a
+core (outside CI), so they measure the
+machine's load as much as each bench's work. They leave out netlist loading and the time of the Tcl
+scripts and of Icarus. ``logic_reset`` runs Icarus alone, and ``leakage`` is a
+deck whose log carries no time line, so neither has a record.
+
+The run of commit 5729441
+-------------------------
+
+``.ci/run`` on a clean clone of commit 5729441, with a copy of the shared lock beside it and an
+empty HOME, took 2554 s of wall time on this 8-core machine, against the budget of 35 minutes
+(2100 s), so ``ci_time`` stays in ``signoff/pending``. ``signoff run signoff/nosto.toml`` reports
+its spec check at 2519 s; the three configurations ran at once.
+
+::
+
+   bench            run                                      CPU s
+   integrator_ac    tt, ss, ff                                3.3, 4.4, 3.9
+   integrator_chop  5 samples at tt                           214.6 to 327.5
+   lock_supply      5 samples at tt                           1844.9 to 1872.5
+   loop             tt, ss, ff                                3065.3, 4148.2, 4176.6
+   ring_tuning      tt, ss, ff                                617.4, 590.3, 640.9
+   startup          tt, ss, ff                                468.5, 445.7, 447.3
+   supply_current   tt                                        1863.9
+   lock_supply      f2v.toml, tt, ss, ff                      437.9, 591.5, 661.0
+
+The longest single path is ``supply_current``: its one run started about 11 minutes into the check
+and ended about 37 minutes after that, most of it alone on the machine once the loop runs had
+finished, so it sets the wall time. The loop bench's per-corner time fell from 3550 to 3626 s (the
+run of 47c5550 below) to 3065 to 4177 s, with four open-loop runs at once and the closed
+loop cut from 100 windows after 20 us to 72 windows after 6 us.
+
+Two changes were tried for time and one was kept:
+
+- The closed-loop runs were shortened to 72 windows after 6 us once vf's preset was mended: the
+  same bench at tt gave 31.575 MHz against 31.594 MHz with 100 windows after 20 us, 600 ppm apart,
+  both outside CI, before the integrator's start was mended. Kept.
+- ``lock_supply`` with a single 1% bracket about each lock in place of a 1% and a 0.15% bracket:
+  on the drawn cells alone at tt (``signoff sim signoff/f2v.toml lock_supply``, outside CI) the
+  1.62 V lock came out 214 ppm high and the shift read 601.9 ppm against 479.5 ppm, because the
+  net charge bends by about 7% across a 2% bracket. Not kept.
+
+A change not yet run in CI starts ``supply_current``'s integrator at its own offset, so that the
+ring runs near 32 MHz rather than from a preset that leaves the OTA at a rail, and stops its run
+0.2 us after the second rise of clk_chop rather than 1 us.
+
+Earlier runs
+------------
+
+The first cut's table gives ngspice's own analysis time, summed over every simulation of each bench
+and corner, in the ``signoff run`` of ``.ci/run`` on a clean clone of the first cut on an 8-core
+machine.
 It was made by ``tclsh scripts/cpu_time.tcl build/signoff/nosto`` after that run. It leaves out
 ngspice's netlist loading and the time of the Tcl scripts and of Icarus, so the true CPU time is
 somewhat higher. The ``loop`` bench runs its two closed-loop simulations at once, so its wall time

@@ -547,10 +547,13 @@ Still open
    trim refined on the cell's surface (1803.7 ppm). The closed loop barely followed the refined
    codes: the surface moved 43 kHz down and the closed-loop lock 2.3 kHz, while two runs of one
    configuration with different fit spans differed by about 600 ppm, so the closed-loop figure
-   carries a few hundred ppm of fitting scatter besides the 0.17% offset. The likely cause of the
-   offset is the open-loop definition of lock: the bench zeroes the charge through R_in, while the
-   design review's S1 asks for zero net charge into C_int. In the written-out open-loop runs at
-   32.19 MHz (tt, extracted, outside CI) the step on C_int over the window fell 0.4 and 7.4 uV short
-   of R_in's charge, equal to 15 to 270 uV of vf and so 0.01 to 0.2% of lock. Measuring the step on
-   C_int in the open-loop bench is the next change; it moves every open-loop figure, so the row
-   stays in ``signoff/pending`` with its best figure until then.
+   carries a few hundred ppm of fitting scatter besides the 0.17% offset. The cause of the offset
+   is not isolated. In ``.ci/run`` on a clean clone of commit 5729441 the closed loop agreed with the open-loop
+   estimate to 32 ppm at ff and 985 ppm at ss, where the codes are multiples of 4096, against
+   1738 ppm at tt with the production codes, so the production codes' modulated pulse widths, which
+   the four-corner surface only interpolates, are one candidate. The other is the open-loop
+   definition of lock: the bench zeroes the charge through R_in, while the design review's S1 asks
+   for zero net charge into C_int. In the written-out open-loop runs at 32.19 MHz (tt, extracted,
+   outside CI) the step on C_int over the window fell 0.4 and 7.4 uV short of R_in's charge, equal
+   to 15 to 270 uV of vf and so 0.01 to 0.2% of lock. The row stays in ``signoff/pending`` with its
+   best figure.

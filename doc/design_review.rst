@@ -23,8 +23,8 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - R_gp sources into vf while R_hp sinks, so the drifts subtract. First order cancels at
        D_gp/R_gp = 0.55 D_hp/R_hp. A bow of about 8000 ppm remains after a linear trim.
      - ``make branches``: each branch's open-loop lock point at -40, 27 and 85 C, with the fitted
-       coefficients and the predicted best-trim deviation, recorded in ``doc/branches.rst`` (8292 ppm
-       predicted at tt on the schematic, 8465 ppm on the extracted divider, so the deviation rows
+       coefficients and the predicted best-trim deviation, recorded in ``doc/branches.rst`` (8326 ppm
+       predicted at tt, 8486 at ss and 8298 at ff on the extracted divider, so the deviation rows
        are out of reach with this pair).
    * - R2
      - A 1-bit first-order modulator near 1/2, 1/3 or 2/5 of full scale leaves a slow residue of up
@@ -88,7 +88,11 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - serious
      - Lock is the frequency at which vf repeats over two chopper periods and the net charge into
        C_int is zero. Each trial frequency runs from two starting values of vf, and the fixed point
-       of vf and the charge there are solved from the pair.
+       of vf and the charge there are solved from the pair. The bench takes that charge as the
+       integral of the current through R_in, which leaves out any other charge into the virtual
+       ground; one of two candidate causes of the open ``loop_typical``
+       (``doc/design_failures.rst``), not changed yet. The integrator starts at its own offset, since a preset start left its virtual
+       ground away from vref for most of the window.
      - ``lock_supply`` (``scripts/openloop.tcl``, tested in ``tests/test_measure.tcl``). The model's
        use of the same definition: *not built yet*.
    * - S2

@@ -36,39 +36,39 @@ extracted netlists. The other blocks are schematics with estimated wire loads. T
 of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives high, ff at 1.98 V
 and 85 C with passives low.
 
-The last whole `.ci/run` on a clean clone ran at commit 47c5550 and failed (exit 1, after 4977 s,
-against the 35-minute budget): `signoff run signoff/integrator.toml` ended **SIGNOFF PASS
-integrator**, and `signoff run signoff/nosto.toml` ended **SIGNOFF FAIL nosto**, because
-`loop_typical` read 19325.2 ppm, the supply-current bench lacked the kit cells of the synthesised
-logic, and the rows of `integrator_offset` and `loop_corners` were met under pending rows. The
-supply-current bench now names those cells, the two met rows have left `signoff/pending`, and
-`loop_typical` stands there with its cause. The nosto rows below come from `signoff run
-signoff/nosto.toml --only spec` on a clone of 47c5550 with the supply-current fix (outside CI),
-unless said otherwise.
+The last whole `.ci/run` on a clean clone, with a copy of the shared lock beside it and an empty
+HOME, ran at commit 5729441 on this 8-core machine. It exited 0 after 2554 s, over the 35-minute
+budget (`ci_time` in `signoff/pending`). `signoff run signoff/integrator.toml` ended **SIGNOFF PASS
+integrator**, while `signoff run signoff/f2v.toml` ended **SIGNOFF OPEN f2v (not signed off)** and
+`signoff run signoff/nosto.toml` **SIGNOFF OPEN nosto (not signed off)**: every row that failed
+stands in `signoff/pending`, so neither of those two is signed off. The figures below come from
+that run unless said otherwise.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
 |---|---|---|---|---|---|---|
-| integrator DC gain | at least 80 dB | 134.2 | 132.7 | 134.9 | CI, `integrator.toml` | met, extracted |
-| integrator phase margin in its loop | at least 55 deg | 69.2 | 78.8 | 59.3 | `integrator_ac`, spec run | met, extracted |
-| open-loop lock shift, 1.62 to 1.98 V, 27 C, drawn cells alone | at most 1000 ppm | 395 | 485 | 3078 | CI of 3302d40, `f2v.toml` | unmet at ff, extracted |
-| open-loop lock shift with the real drive path, five samples | at most 1000 ppm | 208.9 to 2493.6 | | | `lock_supply`, spec run | unmet, extracted |
-| integrator offset after chopping, five samples | at most 50 uV | 1.9 to 38.9 | | | `integrator_chop`, spec run | met, extracted |
-| leakage into vf, switches off | at most 0.2 nA | 0.0021 | 0.0016 | 0.0599 | `leakage`, spec run | met, schematic |
-| start-up to a running SC clock | at most 5 us | | 3.20 (worst) | | `startup`, spec run, 2.89 to 3.20 | met |
-| ring tuning below / above 32 MHz | at least 25 % | | 51.8 / 61.0 (worst) | | `ring_tuning`, spec run | met |
-| closed-loop lock with the production trim | at most 1000 ppm | 19325.2 | | | `loop`, spec run and CI | unmet, cause found |
-| closed-loop time constant | 0.4 to 1.6 ms | 0.80 | 1.00 | 0.52 | `loop`, spec run | met |
-| supply current | at most 100 uA | 36.83 | | | `supply_current`, spec run | met |
-| production trim: code_hp, code_gp, bank | 8192 to 57344 | 36094, 22799, 15 | | | `make trim`, extracted divider | in range at tt |
-| best two-point trim, -40 to 85 C, transistors | model row at most 4000 ppm | 8465 | 8436 | 8296 | `make trim` (tt, extracted), `make branches` (ss, ff, schematic) | out of reach with this pair, model not built |
+| integrator DC gain | at least 80 dB | 134.1 | 132.6 | 134.8 | `integrator_ac` | met, extracted |
+| integrator phase margin in its loop | at least 55 deg | 69.2 | 78.8 | 59.3 | `integrator_ac` | met, extracted |
+| open-loop lock shift, 1.62 to 1.98 V, 27 C, drawn cells alone | at most 1000 ppm | 479.5 | 465.8 | 3100.3 | `f2v.toml` | unmet at ff, extracted |
+| open-loop lock shift with the real drive path, five samples | at most 1000 ppm | 734.8 to 1034.9 | | | `lock_supply` | unmet in one sample, extracted divider and integrator |
+| integrator offset after chopping, five samples | at most 50 uV | 1.9 to 38.9 | | | `integrator_chop` | met, extracted |
+| leakage into vf, switches off | at most 0.2 nA | 0.0021 | 0.0016 | 0.0599 | `leakage` | met, schematic |
+| start-up to a running SC clock | at most 5 us | 2.89 | 3.20 | 2.90 | `startup` | met |
+| ring tuning below / above 32 MHz | at least 25 % | 57.9 / 69.6 | 51.8 / 61.0 | 60.2 / 74.2 | `ring_tuning` | met, schematic |
+| closed-loop lock with the production trim | at most 1000 ppm | 1803.7 | | | `loop` | unmet, cause not isolated |
+| closed-loop time constant | 0.4 to 1.6 ms | 0.67 | 0.80 | 0.49 | `loop` | met |
+| supply current | at most 100 uA | 37.05 | | | `supply_current` | met |
+| production trim: code_hp, code_gp, bank | 8192 to 57344 | 35818, 22288, 15 | refused (code_hp 71024) | 28090, 16583 | `make trim` (tt), `make branches` (ss, ff), outside CI | out of range at ss |
+| best two-point trim, -40 to 85 C, transistors | model row at most 4000 ppm | 8326 | 8486 | 8298 | `make trim` (tt), `make branches` (ss, ff), extracted, outside CI | out of reach with this pair, model not built |
 | deviation, settling, model agreement, logic flow | | | | | | not built |
 
-The lock shift of the drawn cells alone is 594 ppm at tt in a run outside CI and 395 ppm in the CI
-run, which differ in the trial frequencies of the search. Every open row stands in
-`signoff/pending` with its cause. `doc/branches.rst` records the branch runs and the three attempts
-against the bow, `doc/crossings.rst` the crossing runs, `doc/layout.rst` the drawn cells (area
-0.099 mm2 for the divider and 0.207 mm2 for the integrator, from signoff's LVS), and
-`doc/cpu_time.rst` the CPU time of the first cut's CI run and of the spec run above.
+The rows on the schematic are judged with the divider and the integrator extracted and the other
+blocks on the schematic. The time constant at ff, 0.49 ms, meets the row but lies just under the
+0.5 ms that the design aims for. Every open row stands in `signoff/pending` with its cause.
+`doc/design_failures.rst` tells how the open-loop bench was found to measure the integrator's
+start and how that was mended, which moved every open-loop figure; `doc/branches.rst` records the
+branch runs and the three attempts against the bow, `doc/crossings.rst` the crossing runs,
+`doc/layout.rst` the drawn cells (area 0.099 mm2 for the divider and 0.207 mm2 for the
+integrator, from signoff's LVS), and `doc/cpu_time.rst` the time of each bench in that run.
 
 ## Sign-off
 
