@@ -46,9 +46,12 @@ Two changes were tried for time and one was kept:
   1.62 V lock came out 214 ppm high and the shift read 601.9 ppm against 479.5 ppm, because the
   net charge bends by about 7% across a 2% bracket. Not kept.
 
-A change not yet run in CI starts ``supply_current``'s integrator at its own offset, so that the
-ring runs near 32 MHz rather than from a preset that leaves the OTA at a rail, and stops its run
-0.2 us after the second rise of clk_chop rather than 1 us.
+A third change was tried on ``supply_current`` and not kept: its integrator started at its own
+offset, as in the open-loop decks, and its run stopped 0.2 us after the second rise of clk_chop
+even with the ring 10% slow, rather than 1 us after. The ring did not reach that second rise in
+time (``signoff sim signoff/nosto.toml supply_current --corner tt_1v80_27``, outside CI, ended with
+chop_end out of the run), so the ring runs more than 10% slow in that bench for a reason not found
+yet; the kept bench measured 23.97 MHz over its clk_chop period.
 
 Earlier runs
 ------------
