@@ -45,12 +45,7 @@ foreach pair [closedloop::cell_points $code_hp $code_gp] {
 }
 set surface [closedloop::surface $rows]
 puts [format "f_27_surface_mhz = %.6f" [expr {[closedloop::surface_at $surface $code_hp $code_gp] / 1e6}]]
-set factor 1.0
-for {set step 0} {$step < 20} {incr step} {
-    set factor [expr {$factor * 32e6 / [closedloop::surface_at $surface [expr {$factor * $code_hp}] [expr {$factor * $code_gp}]]}]
-}
-set refined_hp [expr {round($factor * $code_hp)}]
-set refined_gp [expr {round($factor * $code_gp)}]
+lassign [closedloop::scale_to $surface $code_hp $code_gp 32e6] refined_hp refined_gp
 lassign [lindex [closedloop::cell_points $code_hp $code_gp] 0] cell_hp cell_gp
 foreach code [list $refined_hp $refined_gp] low [list $cell_hp $cell_gp] {
     if {$code < $low - 1024 || $code > $low + 4096 + 1024} {

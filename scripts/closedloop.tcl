@@ -287,6 +287,27 @@ proc closedloop::surface_at {surface code_hp code_gp} {
     return [expr {$a + $b * $code_hp + $c * $code_gp + $d * double($code_hp) * $code_gp}]
 }
 
+# Codes scaled by one common factor until the surface gives the target
+# A common factor keeps the ratio of the two codes. Fails when the scaling does not settle, or when
+# the rounded codes miss the target by more than 300 ppm, about five steps of code_hp.
+proc closedloop::scale_to {surface code_hp code_gp target} {
+    set factor 1.0
+    for {set step 0} {$step < 50} {incr step} {
+        set reached [closedloop::surface_at $surface [expr {$factor * $code_hp}] [expr {$factor * $code_gp}]]
+        if {$reached <= 0} { error "closedloop: the surface gives no positive lock near codes $code_hp and $code_gp" }
+        set next [expr {$factor * $target / $reached}]
+        if {abs($next / $factor - 1) < 1e-9} { break }
+        set factor $next
+    }
+    set hp [expr {round($factor * $code_hp)}]
+    set gp [expr {round($factor * $code_gp)}]
+    set error [expr {abs([closedloop::surface_at $surface $hp $gp] / $target - 1)}]
+    if {$error > 300e-6} {
+        error "closedloop: scaling codes $code_hp and $code_gp reaches the target only to [format %.0f [expr {$error * 1e6}]] ppm"
+    }
+    return [list $hp $gp]
+}
+
 # Pair of fixed pulse widths near a reference pair whose lock lies nearest a target
 # Only multiples of 4096 within one step of the reference's own bracketing pairs are tried, so that
 # the ratio of the two branches, which sets the divider's gain and so the loop's time constant,

@@ -194,9 +194,9 @@ proc openloop::lock {settings guess spread} {
         lassign $pair first second
         set fixed [measure::fixed_point [dict get $first vf_start] [dict get $first vf_end] [dict get $second vf_start] [dict get $second vf_end]]
         set charge [measure::at [dict get $first vf_start] [dict get $first charge] [dict get $second vf_start] [dict get $second charge] $fixed]
-        # The starting value that reaches the fixed point at the window's start. The first cycle
-        # after reset carries a packet and no resistor pulse, because the modulators' levels
-        # load only at its end, so vf must start below the fixed point by about one packet.
+        # The starting value that reaches the fixed point at the window's start. With the logic in
+        # place, the first cycle after reset carries a packet and no resistor pulse, because the
+        # modulators' levels load only at its end, so vf must start about one packet below it.
         set vf_preset [measure::at [dict get $first vf_start] [lindex $starts 0] [dict get $second vf_start] [lindex $starts 1] $fixed]
         puts [format "    %.4f MHz: vf fixed point %.6f V from a start of %.6f V, net integral %.4e V s" \
             [expr {$frequency / 1e6}] $fixed $vf_preset $charge]

@@ -78,6 +78,15 @@ check_error "surface refuses three points" {closedloop::surface [lrange $rows 0 
 check_error "surface refuses a garbled point" {closedloop::surface [lreplace $rows 0 0 {45056 32768 x}]} "*not a number*"
 check_error "surface refuses a garbled code" {closedloop::surface_at $surface 46275 x} "*not a number*"
 
+# Codes scaled by one factor to the target on the surface
+set lock_before [closedloop::surface_at $surface 46275 34328]
+lassign [closedloop::scale_to $surface 46275 34328 [expr {$lock_before * 0.998}]] hp gp
+check_near "scaled codes reach the target to within rounding" [surface_lock $hp $gp] [expr {$lock_before * 0.998}] [expr {$lock_before * 1e-4}]
+check_near "scaling keeps the ratio of the codes" [expr {double($hp) / $gp}] [expr {46275.0 / 34328}] 1e-4
+check "scaling down lowers both codes" {$hp < 46275 && $gp < 34328}
+check_error "scaling refuses a surface with no positive lock" {closedloop::scale_to {-1e6 0 0 0} 46275 34328 32e6} "*no positive lock*"
+check_error "scaling refuses a target that rounding cannot reach" {closedloop::scale_to {0 1e9 0 0} 46275 34328 32e6} "*ppm*"
+
 # Pair nearest the target among the neighbours of the reference pair
 set pair [closedloop::corner_pair $surface 32e6 46275 34328]
 set best 1.0
