@@ -557,3 +557,19 @@ Still open
    outside CI) the step on C_int over the window fell 0.4 and 7.4 uV short of R_in's charge, equal
    to 15 to 270 uV of vf and so 0.01 to 0.2% of lock. The row stays in ``signoff/pending`` with its
    best figure.
+
+Supply-current bench's ring runs slow (open)
+--------------------------------------------
+
+Seen
+   ``supply_current`` measures one clk_chop period of 5.34 us, a ring at 23.97 MHz, about 25% below
+   32 MHz (``.ci/run`` on a clean clone of 5729441). Started with the integrator at its own offset
+   and stopped 0.2 us after the second rise of clk_chop with the ring allowed 10% slow, the same
+   bench ended with chop_end outside the run (``signoff sim signoff/nosto.toml supply_current
+   --corner tt_1v80_27``, outside CI), so the slow ring is not the integrator's preset.
+Cause
+   Not found yet. The bench is the longest single path of CI, so a ring near 32 MHz would also
+   shorten it.
+Fix
+   None yet; the bench stays as it was, with its 1 us tail, and the current it reads (37.05 uA)
+   is at the slow ring's frequency.
