@@ -13,65 +13,59 @@ set settings [dict create root $root dir $dir vdd $vdd \
     header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
     logic [spice::logic_model $dir $root] bank [dict get $trim bank]]
 
-# Measure the divider's lock at fixed pulse widths around the trim
-# The four corners of the cell of multiples of 4096 around the production codes carry no
-# modulator residue, so their open-loop locks are exact. A surface through them gives the lock of
-# any pair near the cell, including the production codes, whose 16-cycle windows do not average
-# to code/65536.
-# Each guess is the design's prediction, scaled by the ratio of the last lock found to its own.
-set temperature [spice::env SIGNOFF_TEMP]
-set rows {}
-set scale 1.0
-set index 0
-foreach pair [closedloop::cell_points [dict get $trim code_hp] [dict get $trim code_gp]] {
-    lassign $pair hp gp
-    incr index
-    puts "open-loop lock at fixed widths $hp and $gp"
-    set predicted [openloop::predict $hp $gp $temperature]
-    set guess [expr {$scale * $predicted}]
-    set pair_settings [dict merge $settings [dict create code_hp $hp code_gp $gp label cell$index]]
-    set lock [openloop::lock $pair_settings $guess 0.01]
-    if {abs($lock / $guess - 1) > 0.01} {
-        dict set pair_settings label cell${index}_fine
-        set lock [openloop::lock $pair_settings $lock 0.004]
-    }
-    set scale [expr {$lock / $predicted}]
-    puts [format "  %.6f MHz" [expr {$lock / 1e6}]]
-    lappend rows [list $hp $gp $lock]
-}
-set surface [closedloop::surface $rows]
-
 # Choose the codes and the bank
-# The typical corner runs the production trim. Elsewhere the codes are the multiples of 4096 that
-# lock nearest 32 MHz, and the bank is the one that centres the ring on that lock.
+# The typical corner runs the production trim and its bank. Elsewhere the codes are the multiples
+# of 4096 that lock nearest 32 MHz, and the bank is the one that centres the ring on that lock.
+set temperature [spice::env SIGNOFF_TEMP]
 if {$corner eq "tt_1v80_27"} {
     set code_hp [dict get $trim code_hp]
     set code_gp [dict get $trim code_gp]
-    set estimate [closedloop::surface_at $surface $code_hp $code_gp]
     set bank [dict get $trim bank]
+    set guess 32e6
 } else {
+    # The open-loop locks at the four corners of the cell of multiples of 4096 around the
+    # production codes give a surface that chooses the pair. Each lock comes from one 1% bracket:
+    # in the loop runs of the CI of 5729441 at ss and ff, its secant in the period fell within 0.5%
+    # of the lock of a second, finer bracket, even with the lock 16% outside the first, which is
+    # close enough to choose between pairs some 10% apart; the chosen pair's own lock is measured
+    # below. Each guess is the design's prediction, scaled by the ratio of the last lock found to
+    # its own.
+    set rows {}
+    set scale 1.0
+    set index 0
+    foreach pair [closedloop::cell_points [dict get $trim code_hp] [dict get $trim code_gp]] {
+        lassign $pair hp gp
+        incr index
+        puts "open-loop lock at fixed widths $hp and $gp"
+        set predicted [openloop::predict $hp $gp $temperature]
+        set lock [openloop::lock [dict merge $settings [dict create code_hp $hp code_gp $gp label cell$index]] \
+            [expr {$scale * $predicted}] 0.01]
+        set scale [expr {$lock / $predicted}]
+        puts [format "  %.6f MHz" [expr {$lock / 1e6}]]
+        lappend rows [list $hp $gp $lock]
+    }
+    set surface [closedloop::surface $rows]
     lassign [closedloop::corner_pair $surface 32e6 [dict get $trim code_hp] [dict get $trim code_gp]] code_hp code_gp
-    set estimate [closedloop::surface_at $surface $code_hp $code_gp]
+    set guess [closedloop::surface_at $surface $code_hp $code_gp]
+    puts [format "surface_mhz = %.6f" [expr {$guess / 1e6}]]
     puts "centring bank"
-    set bank [closedloop::centre_bank $settings $estimate [dict get $trim bank]]
+    set bank [closedloop::centre_bank $settings $guess [dict get $trim bank]]
 }
 dict set settings code_hp $code_hp
 dict set settings code_gp $code_gp
 dict set settings bank $bank
 puts "codes $code_hp and $code_gp, bank $bank"
-puts [format "surface_mhz = %.6f" [expr {$estimate / 1e6}]]
 
-# Find vf's fixed point at the loop's own codes
+# Open-loop lock and vf's fixed point at the loop's own codes
 # vf at the start of a cycle depends on the pulse widths and, at tt, on the residue pattern from
 # reset, by a few millivolts, and a preset that far off leaves a transient with vf's time constant
-# of about 18 us that the integrator adds to both runs' slopes. Two trial frequencies 0.4% either side of the estimate
-# give the fixed point against frequency. Their lock replaces the surface's estimate at the corners,
-# whose codes carry no residue, but not at tt.
-puts "vf fixed point at the loop's codes"
-set direct [openloop::lock [dict merge $settings [dict create label codes]] $estimate 0.004]
+# of about 18 us that the integrator adds to both runs' slopes. Two trial frequencies 0.4% either
+# side of the guess give the fixed point against frequency and the open-loop lock, which centres
+# the closed-loop presets. At tt the production codes leave a residue, so that lock is an estimate
+# of the closed loop's, not a figure of it.
+puts "open-loop lock and vf fixed point at the loop's codes"
+set estimate [openloop::lock [dict merge $settings [dict create label codes]] $guess 0.004]
 set vf_points $openloop::points
-if {$corner ne "tt_1v80_27"} { set estimate $direct }
-puts [format "open_loop_codes_mhz = %.6f" [expr {$direct / 1e6}]]
 puts [format "open_loop_mhz = %.6f" [expr {$estimate / 1e6}]]
 
 # Preset vctl 0.5% either side of the estimate

@@ -5,6 +5,7 @@ source [file join $root scripts spice.tcl]
 source [file join $root scripts trimfile.tcl]
 source [file join $root scripts ties.tcl]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts closedloop.tcl]
 
 set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
@@ -38,11 +39,22 @@ puts $channel [ties::subckt [dict get $trim code_hp] [dict get $trim code_gp] [d
 close $channel
 puts "codes [dict get $trim code_hp] and [dict get $trim code_gp], bank [dict get $trim bank]"
 
-# Start the loop near mid-range and release reset early
-# clk_chop first rises 64 clk32 cycles after reset and again 128 cycles later. The run stops
-# 1 us after that second rise even with the ring 10% slow.
+# Start the ring at 32 MHz and release reset early
+# A ring curve with the production bank gives the vctl of 32 MHz. The integrator starts in unity
+# feedback with C_int holding that vctl against vdd/2, as in the closed-loop decks, so that the ring
+# runs near 32 MHz from the start and the run is no longer than it needs to be. clk_chop first rises
+# 64 clk32 cycles after reset and again 128 cycles later; the run stops 0.2 us after that second
+# rise even with the ring 5% slow.
+set settings [dict create root $root dir $dir vdd $vdd \
+    header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] logic $logic \
+    code_hp [dict get $trim code_hp] code_gp [dict get $trim code_gp] bank [dict get $trim bank]]
+set points {}
+for {set k 0} {$k <= 6} {incr k} { lappend points [format %.4f [expr {0.2 + ($vdd - 0.4) * $k / 6.0}]] }
+set curve [closedloop::ring_curve $settings $points]
+set vctl [closedloop::vctl_for $curve 32e6]
+puts [format "vctl for 32 MHz: %.4f V" $vctl]
 set release 0.3e-6
-set stop [expr {$release + 1e-6 + 200 / (0.9 * 32e6)}]
+set stop [expr {$release + 0.2e-6 + 192 / (0.95 * 32e6)}]
 set middle [expr {$vdd / 2}]
 set lines [list "* supply current with the logic as kit cells" \
     ".include \"[spice::env SIGNOFF_HEADER]\"" ".include \"[spice::env SIGNOFF_NETLIST]\"" \
@@ -57,7 +69,8 @@ set lines [list "* supply current with the logic as kit cells" \
     "xlogic vdd 0 clk_out rst_n [ties::code_nodes] clk_sc clk_chop pwm_hp pwm_gp logic_cells" \
     "xanalog vdd 0 ibias rst_n [ties::bank_nodes] clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
     "cload clk_out 0 50f" \
-    ".ic v(xanalog.vctl)=$middle v(xanalog.vf)=$middle v(xanalog.xintegrator.ninv)=$middle" \
+    ".ic v(xanalog.vf)=$middle" \
+    {*}[openloop::integrator_start xanalog.vctl xanalog.xintegrator.ninv [expr {$vctl - $middle}]] \
     ".option klu" \
     ".control" \
     "save i(vsupply) v(clk_chop)" \
