@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl test trim branches selections edge-charge crossings integrator-rc clean
+.PHONY: all netlists layout plots rtl test trim corner-codes branches selections edge-charge crossings integrator-rc clean
 
 all: netlists layout rtl logic-spice
 
@@ -63,6 +63,15 @@ trim: all
 	@mkdir -p trim
 	cp $$(find $(BUILD)/trim -name production.txt) trim/production.txt
 	@cat trim/production.txt
+
+# Codes and bank of the loop bench at ss and ff: the multiples of 4096 that lock nearest 32 MHz
+corner-codes: all
+	signoff sim signoff/nosto.toml corner_codes --corner ss_1v62_m40,ff_1v98_85 --out $(BUILD)/corner-codes
+	@mkdir -p trim
+	for corner in ss_1v62_m40 ff_1v98_85; do \
+	  cp $$(find $(BUILD)/corner-codes -name corner_$$corner.txt) trim/corner_$$corner.txt || exit 1; \
+	  cat trim/corner_$$corner.txt; \
+	done
 
 # Each block's shortest bench once at the crossings of process, supply, temperature and passives
 CROSSINGS := ss_1v62_85,ff_1v62_85,ff_1v98_85_passives_high,ss_1v62_m40_passives_low

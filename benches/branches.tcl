@@ -5,10 +5,7 @@ source [file join $root scripts openloop.tcl]
 source [file join $root scripts tempco.tcl]
 source [file join $root scripts trimfile.tcl]
 
-set dir [spice::env SIGNOFF_DIR]
-set base [dict create root $root dir $dir vdd [spice::env SIGNOFF_VDD] \
-    header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
-    logic [spice::logic_model $dir $root]]
+set base [spice::bench_settings $root]
 
 # Take another divider netlist when one is named, for attempts kept out of the product
 if {[info exists env(F2V_NETLIST)] && $env(F2V_NETLIST) ne ""} {

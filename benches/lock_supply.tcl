@@ -3,10 +3,11 @@
 set root [pwd]
 source [file join $root scripts openloop.tcl]
 
-set dir [spice::env SIGNOFF_DIR]
-set settings [dict create root $root dir $dir \
-    header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
-    logic [spice::logic_model $dir $root] code_hp 32768 code_gp 20480 flops 0]
+# The five mismatch samples' runs, twenty at a time, only fill the cores; at a lower priority they
+# leave the supply-current run and the loop bench's chain of runs to go first when all run at once
+set spice::niceness 10
+
+set settings [spice::bench_settings $root code_hp 32768 code_gp 20480 flops 0]
 
 # Drive the divider from bench sources when asked, for the drawn divider's own configuration
 if {[lindex $argv 0] eq "bench"} {

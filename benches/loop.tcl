@@ -5,52 +5,31 @@ source [file join $root scripts closedloop.tcl]
 source [file join $root scripts trimfile.tcl]
 source [file join $root scripts openloop.tcl]
 
-set dir [spice::env SIGNOFF_DIR]
+# When all benches run at once, the supply-current run, the longest single simulation, goes first,
+# then this bench's chain of runs, then the benches whose runs only fill the cores
+set spice::niceness 5
+
 set corner [spice::env SIGNOFF_CORNER]
 set vdd [spice::env SIGNOFF_VDD]
 set trim [trimfile::read [file join $root trim production.txt]]
-set settings [dict create root $root dir $dir vdd $vdd \
-    header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
-    logic [spice::logic_model $dir $root] bank [dict get $trim bank]]
+set settings [spice::bench_settings $root bank [dict get $trim bank]]
 
 # Choose the codes and the bank
-# The typical corner runs the production trim and its bank. Elsewhere the codes are the multiples
-# of 4096 that lock nearest 32 MHz, and the bank is the one that centres the ring on that lock.
-set temperature [spice::env SIGNOFF_TEMP]
+# The typical corner runs the production trim and its bank. Elsewhere the loop runs the pair of
+# multiples of 4096 that locks nearest 32 MHz there, with the bank that centres the ring on it, as
+# make corner-codes found them (benches/corner_codes.tcl), outside CI, with their open-loop lock
+# as the guess below.
 if {$corner eq "tt_1v80_27"} {
-    set code_hp [dict get $trim code_hp]
-    set code_gp [dict get $trim code_gp]
-    set bank [dict get $trim bank]
+    set codes $trim
     set guess 32e6
 } else {
-    # The open-loop locks at the four corners of the cell of multiples of 4096 around the
-    # production codes give a surface that chooses the pair. Each lock comes from one 1% bracket:
-    # in the loop runs of the CI of 5729441 at ss and ff, its secant in the period fell within 0.5%
-    # of the lock of a second, finer bracket, even with the lock 16% outside the first, which is
-    # close enough to choose between pairs some 10% apart; the chosen pair's own lock is measured
-    # below. Each guess is the design's prediction, scaled by the ratio of the last lock found to
-    # its own.
-    set rows {}
-    set scale 1.0
-    set index 0
-    foreach pair [closedloop::cell_points [dict get $trim code_hp] [dict get $trim code_gp]] {
-        lassign $pair hp gp
-        incr index
-        puts "open-loop lock at fixed widths $hp and $gp"
-        set predicted [openloop::predict $hp $gp $temperature]
-        set lock [openloop::lock [dict merge $settings [dict create code_hp $hp code_gp $gp label cell$index]] \
-            [expr {$scale * $predicted}] 0.01]
-        set scale [expr {$lock / $predicted}]
-        puts [format "  %.6f MHz" [expr {$lock / 1e6}]]
-        lappend rows [list $hp $gp $lock]
-    }
-    set surface [closedloop::surface $rows]
-    lassign [closedloop::corner_pair $surface 32e6 [dict get $trim code_hp] [dict get $trim code_gp]] code_hp code_gp
-    set guess [closedloop::surface_at $surface $code_hp $code_gp]
-    puts [format "surface_mhz = %.6f" [expr {$guess / 1e6}]]
-    puts "centring bank"
-    set bank [closedloop::centre_bank $settings $guess [dict get $trim bank]]
+    set codes [trimfile::read [file join $root trim corner_$corner.txt]]
+    if {![dict exists $codes lock_khz]} { error "loop: trim/corner_$corner.txt has no lock_khz; run make corner-codes" }
+    set guess [expr {[dict get $codes lock_khz] * 1e3}]
 }
+set code_hp [dict get $codes code_hp]
+set code_gp [dict get $codes code_gp]
+set bank [dict get $codes bank]
 dict set settings code_hp $code_hp
 dict set settings code_gp $code_gp
 dict set settings bank $bank
@@ -67,6 +46,14 @@ puts "open-loop lock and vf fixed point at the loop's codes"
 set estimate [openloop::lock [dict merge $settings [dict create label codes]] $guess 0.004]
 set vf_points $openloop::points
 puts [format "open_loop_mhz = %.6f" [expr {$estimate / 1e6}]]
+
+# Codes chosen for another circuit lock far from 32 MHz; a neighbouring pair lies about a quarter
+# away in code_hp or code_gp and within a few percent on the diagonal
+if {abs($estimate / 32e6 - 1) > 0.1} {
+    puts stderr [format "loop: codes %d and %d lock at %.3f MHz, more than 10%% from 32 MHz; run make corner-codes (or make trim at tt)" \
+        $code_hp $code_gp [expr {$estimate / 1e6}]]
+    exit 1
+}
 
 # Preset vctl 0.5% either side of the estimate
 # A coarse ring curve finds the segment, and a fine one 30 mV either side of each preset's vctl

@@ -3,10 +3,7 @@
 set root [pwd]
 source [file join $root scripts openloop.tcl]
 
-set dir [spice::env SIGNOFF_DIR]
-set settings [dict create root $root dir $dir \
-    header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
-    logic [spice::logic_model $dir $root] flops 1]
+set settings [spice::bench_settings $root flops 1]
 
 # Lock at each selection and supply
 # 65535 keeps a resistor on in all but one cycle of 4096, so no edge falls inside a window.

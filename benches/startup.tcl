@@ -7,6 +7,10 @@ source [file join $root scripts ties.tcl]
 source [file join $root scripts measure.tcl]
 
 set dir [spice::env SIGNOFF_DIR]
+
+# One run a corner, off the longest path when all benches run at once: at a lower priority it
+# leaves the supply-current run and the loop bench's chain of runs to go first
+set spice::niceness 10
 set vdd [spice::env SIGNOFF_VDD]
 set trim [trimfile::read [file join $root trim production.txt]]
 

@@ -42,9 +42,11 @@ puts "codes [dict get $trim code_hp] and [dict get $trim code_gp], bank [dict ge
 # Start the ring at 32 MHz and release reset early
 # A ring curve with the production bank gives the vctl of 32 MHz. The integrator starts in unity
 # feedback with C_int holding that vctl against vdd/2, as in the closed-loop decks, so that the ring
-# runs near 32 MHz from the start and the run is no longer than it needs to be. clk_chop first rises
-# 64 clk32 cycles after reset and again 128 cycles later; the run stops 0.2 us after that second
-# rise even with the ring 5% slow.
+# runs near 32 MHz from the start. The current is averaged over one chopper period, 128 clk32
+# cycles, from the 16th rising edge of clk32 after reset, once the first SC cycle (a packet and no
+# resistor pulse) is over; every pattern of the logic and the analog blocks, the SC cycle of 16 and
+# the chopper period of 128, repeats within it. The run stops 0.2 us after the window even with the
+# ring 5% slow. clk_chop's first rise, 64 cycles after reset, shows that the logic runs.
 set settings [dict create root $root dir $dir vdd $vdd \
     header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] logic $logic \
     code_hp [dict get $trim code_hp] code_gp [dict get $trim code_gp] bank [dict get $trim bank]]
@@ -54,7 +56,7 @@ set curve [closedloop::ring_curve $settings $points]
 set vctl [closedloop::vctl_for $curve 32e6]
 puts [format "vctl for 32 MHz: %.4f V" $vctl]
 set release 0.3e-6
-set stop [expr {$release + 0.2e-6 + 192 / (0.95 * 32e6)}]
+set stop [expr {$release + 0.2e-6 + 144 / (0.95 * 32e6)}]
 set middle [expr {$vdd / 2}]
 set lines [list "* supply current with the logic as kit cells" \
     ".include \"[spice::env SIGNOFF_HEADER]\"" ".include \"[spice::env SIGNOFF_NETLIST]\"" \
@@ -73,15 +75,17 @@ set lines [list "* supply current with the logic as kit cells" \
     {*}[openloop::integrator_start xanalog.vctl xanalog.xintegrator.ninv [expr {$vctl - $middle}]] \
     ".option klu" \
     ".control" \
-    "save i(vsupply) v(clk_chop)" \
+    "save i(vsupply) v(clk_chop) v(clk_out)" \
     "tran 1n $stop" \
-    "meas tran chop_start when v(clk_chop)=$middle rise=1" \
-    "meas tran chop_end when v(clk_chop)=$middle rise=2" \
-    "meas tran idd avg i(vsupply) from=chop_start to=chop_end" \
+    "meas tran window_start when v(clk_out)=$middle rise=16 td=$release" \
+    "meas tran window_end when v(clk_out)=$middle rise=144 td=$release" \
+    "meas tran chop_rise when v(clk_chop)=$middle rise=1" \
+    "meas tran idd avg i(vsupply) from=window_start to=window_end" \
     "let idd_ua = -idd * 1e6" \
-    "let chop_us = (chop_end - chop_start) * 1e6" \
-    "let ring_mhz = 128 / (chop_end - chop_start) / 1e6" \
-    "print idd_ua chop_us ring_mhz" \
+    "let window_us = (window_end - window_start) * 1e6" \
+    "let ring_mhz = 128 / (window_end - window_start) / 1e6" \
+    "let chop_rise_us = (chop_rise - $release) * 1e6" \
+    "print idd_ua window_us ring_mhz chop_rise_us" \
     "rusage time" ".endc" ".end"]
 set deck [file join $dir supply_current.sp]
 set channel [open $deck w]
@@ -91,11 +95,12 @@ close $channel
 # Run and report
 puts "supply current run"
 if {[catch {
-    set figures [measure::values [spice::run $deck] {idd_ua chop_us ring_mhz}]
+    set figures [measure::values [spice::run $deck] {idd_ua window_us ring_mhz chop_rise_us}]
 } message]} {
     puts stderr "supply_current: $message"
     exit 1
 }
-puts [format "chop_us = %.4f" [dict get $figures chop_us]]
+puts [format "window_us = %.4f" [dict get $figures window_us]]
+puts [format "chop_rise_us = %.4f" [dict get $figures chop_rise_us]]
 puts [format "ring_mhz = %.3f" [dict get $figures ring_mhz]]
 puts [format "idd_ua = %.3f" [dict get $figures idd_ua]]

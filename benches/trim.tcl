@@ -9,9 +9,7 @@ source [file join $root scripts tempco.tcl]
 set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
 set corner [spice::env SIGNOFF_CORNER]
-set base [dict create root $root dir $dir vdd $vdd \
-    header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
-    logic [spice::logic_model $dir $root]]
+set base [spice::bench_settings $root]
 
 # Measure the lock plane at each temperature
 set planes [openloop::planes $base {27 -40 85} {{32768 16384} {36864 16384} {32768 20480}}]

@@ -3,12 +3,51 @@ CPU time of the benches
 
 Each table gives ngspice's own analysis time, summed over every simulation of each bench and
 corner, as ngspice prints it, made by ``tclsh scripts/cpu_time.tcl build/signoff/NAME`` after the
-run named. The figures grow with the load: an open-loop run that reads about 30 s alone read about
-140 s in ``lock_supply``'s five samples run beside the loop bench, about three simulations to a
-core (outside CI), so they measure the
-machine's load as much as each bench's work. They leave out netlist loading and the time of the Tcl
-scripts and of Icarus. ``logic_reset`` runs Icarus alone, and ``leakage`` is a
-deck whose log carries no time line, so neither has a record.
+run named. That figure is the time the analysis took, not the processor time it used: an open-loop
+run of ``lock_supply`` that reads 45 s alone (``OMP_NUM_THREADS=1`` and ``set num_threads=1``, as
+signoff runs it; 45.4 s of user time, outside CI, on a copy of a run folder of the CI of 5729441)
+read 153 s in that CI, beside dozens of other ngspice processes on the 8 cores. The tables therefore
+show where the wall time went, and the processor time of a whole run comes from ``/usr/bin/time``
+around ``.ci/run``. They leave out netlist loading and the time of the Tcl scripts and of Icarus.
+``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
+neither has a record.
+
+The run of commit 3f1be5d
+-------------------------
+
+``.ci/run`` on a clean clone of commit 3f1be5d, with a copy of the shared lock beside it and an
+empty HOME, under ``/usr/bin/time -v``, exited 0 after 2460 s of wall time, against the budget of
+35 minutes (2100 s), and used 14524 s of user and 234 s of system time, so the 8 cores could not
+have finished it in less than about 1845 s. integrator.toml gave SIGNOFF PASS, f2v.toml and
+nosto.toml SIGNOFF OPEN with every failure in ``signoff/pending``.
+
+That commit dropped the loop bench's four-corner surface at tt and the second, finer bracket of
+each corner lock at ss and ff (48 open-loop runs fewer, about 2200 s of processor time at 45 s a
+run), started the supply-current run at the ring's 32 MHz point, and ran nosto with ``-j 18`` so
+that the supply-current run, the 18th in the order of the rows, started at once. It did start at
+once, but it shared the cores with some 50 other ngspice processes for the first 20 minutes and
+was the last run to end: 2382.5 s of analysis time.
+
+::
+
+   bench            run                                      analysis s
+   integrator_ac    tt, ss, ff                                5.6, 5.9, 5.0
+   integrator_chop  5 samples at tt                           256.0 to 1009.3
+   lock_supply      5 samples at tt                           3503.3 to 3555.5
+   loop             tt, ss, ff                                2818.8, 5717.3, 5790.3
+   ring_tuning      tt, ss, ff                                1029.9, 975.9, 1046.0
+   startup          tt, ss, ff                                1076.2, 1045.5, 1082.5
+   supply_current   tt                                        2382.5
+   lock_supply      f2v.toml, tt, ss, ff                      614.1, 845.0, 1000.4
+
+Two changes were tried on ``supply_current`` and not kept:
+
+- ``.option reltol=1e-3`` in its deck, to cut its time: the run (``signoff sim signoff/nosto.toml
+  supply_current --corner tt_1v80_27``, outside CI, on a copy of the bench) took 501 s, but its time
+  steps grew to 6 or 7 ns, a fifth of a clock period, and clk_chop's first two rises came 0.93 us
+  apart, where 128 cycles of 32 MHz take 4 us. The bench stays at the configuration's reltol of 1e-4.
+- The same deck at reltol 1e-4, run beside that one, was stopped by mistake after 17 minutes of
+  processor time and gave no figure.
 
 The run of commit 5729441
 -------------------------

@@ -558,18 +558,24 @@ Still open
    to 15 to 270 uV of vf and so 0.01 to 0.2% of lock. The row stays in ``signoff/pending`` with its
    best figure.
 
-Supply-current bench's ring runs slow (open)
---------------------------------------------
+Supply-current bench's ring runs slow (mended)
+----------------------------------------------
 
 Seen
    ``supply_current`` measures one clk_chop period of 5.34 us, a ring at 23.97 MHz, about 25% below
    32 MHz (``.ci/run`` on a clean clone of 5729441). Started with the integrator at its own offset
    and stopped 0.2 us after the second rise of clk_chop with the ring allowed 10% slow, the same
    bench ended with chop_end outside the run (``signoff sim signoff/nosto.toml supply_current
-   --corner tt_1v80_27``, outside CI), so the slow ring is not the integrator's preset.
+   --corner tt_1v80_27``, outside CI).
 Cause
-   Not found yet. The bench is the longest single path of CI, so a ring near 32 MHz would also
-   shorten it.
+   The kept deck preset vctl and the integrator's virtual ground to vdd/2 with ``.ic``, which puts
+   the OTA's first stage at a rail, as in the open-loop decks above, so vctl left its preset at
+   once. Why the try with the integrator's own start also ran slow was not found: that deck was not
+   kept.
 Fix
-   None yet; the bench stays as it was, with its 1 us tail, and the current it reads (37.05 uA)
-   is at the slow ring's frequency.
+   The bench now takes the vctl of 32 MHz from a ring curve with the production bank (0.8928 V at
+   tt) and starts the integrator in unity feedback with C_int holding that vctl against vdd/2. In
+   ``.ci/run`` on a clean clone of 3f1be5d the ring ran at 31.111 MHz over clk_chop's period, 2.8%
+   below the ring curve's point with the logic's clock pins as its load, and the supply current
+   read 37.057 uA. The bench then averages over 128 clk32 cycles from the 16th after reset
+   rather than waiting for clk_chop's first rise, which cuts the run from 192 to 144 cycles.

@@ -163,7 +163,7 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - The ring's gain at the ss lock was 28.6 MHz/V, which gave 2.08 ms at ss.
      - serious
      - The ring's vctl branch was flattened and its gain raised, and each corner runs the code pair
-       that locks nearest 32 MHz there.
+       that locks nearest 32 MHz there, chosen by ``make corner-codes`` outside CI.
      - ``ring_tuning`` prints K_vco at lock at every corner, and ``loop_corners`` holds tau.
    * - C8
      - The residue removal was never exercised, the open-loop lock had no known-answer test, and

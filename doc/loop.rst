@@ -32,31 +32,40 @@ that reaches the fixed point at the window's start, for the closed loop's preset
 Codes, bank and presets
 -----------------------
 
-The closed loop needs a preset near its lock, and an open-loop run at the production codes does
-not give one. Those codes carry a modulator residue, so the 16 cycles of an open-loop window do not
-average to code/65536. ``benches/loop.tcl`` therefore measures the open-loop lock at the four pairs
-of fixed pulse widths (multiples of 4096) at the corners of the cell that holds the production
-codes. The lock is not quite linear in the two codes, because vf's ripple changes with the pulse
-widths, so a surface f = a + b code_hp + c code_gp + d code_hp code_gp through the four locks gives
-the lock of any pair in the cell.
+At tt the loop runs the production trim and its bank. At the other corners it runs the pair of
+multiples of 4096 (fixed pulse widths, no modulator residue), within one step of the production
+codes' cell, whose open-loop lock lies nearest 32 MHz. Staying near the production codes keeps the
+ratio of the two branches, which sets the divider's gain and so the time constant, near that of the
+production trim. ``make corner-codes`` (``benches/corner_codes.tcl``, outside CI, as ``make trim``)
+finds that pair at ss and ff: it measures the open-loop lock at the four pairs of fixed pulse
+widths at the corners of the cell that holds the production codes, and a surface
+f = a + b code_hp + c code_gp + d code_hp code_gp through the four locks gives the lock of every
+candidate. It then searches the bank, as in the ring bench, for the code that puts the ring nearest
+that lock at vctl = vdd/2, measures the open-loop lock at the chosen pair, and writes the codes, the
+bank and that lock to ``trim/corner_CORNER.txt``. The loop bench reads that file and stops with a
+message when the pair's open-loop lock lies more than 10% from 32 MHz, a sign that the file belongs
+to another circuit.
 
-At tt the loop runs the production trim, with the surface's lock at the production codes as its
-estimate and the production bank. At the other corners it runs the pair of multiples of 4096,
-within one step of the production codes' cell, whose lock on the surface lies nearest 32 MHz.
-Staying near the production codes keeps the ratio of the two branches, which sets the divider's
-gain and so the time constant, near that of the production trim. The bank is then searched, as in
-the ring bench, for the code that puts the ring nearest the estimate at vctl = vdd/2.
+At every corner two trial frequencies 0.4% either side of a guess (32 MHz at tt, the lock that
+``make corner-codes`` recorded elsewhere) then give the open-loop lock at the loop's own codes
+(``open_loop_mhz``) and vf's fixed point against frequency. At tt the production codes carry a
+modulator residue, so the 16 cycles of an open-loop window do not average to code/65536 and that
+lock is an estimate of the closed loop's, not a figure of it; at the corners, whose codes carry no
+residue, it is the open-loop lock that S1 defines.
 
-The presets lie 0.5% either side of the estimate. A ring curve of seven points from 0.2 V to
+The presets lie 0.5% either side of that lock. A ring curve of seven points from 0.2 V to
 vdd - 0.2 V finds the vctl of each preset roughly, and a second curve 30 mV either side of each
-rough value interpolates it. vf starts where the open-loop runs at the loop's own codes, two trial
-frequencies 0.4% either side of the estimate, reach their fixed point at the preset frequency. The
-first cycle after reset carries a packet and no resistor pulse, because the modulators' levels load
-only at its end, so that start lies about one packet below the fixed point; a preset one packet off
-leaves a transient with vf's time constant that the integrator adds to both runs' slopes. At the
-corners, whose codes carry no residue, the lock of those two trials also replaces the surface's
-estimate. The bench prints ``presets_bracket`` (1 when the two runs end on either side of the lock)
-and ``estimate_error_ppm``.
+rough value interpolates it. vf starts where the two open-loop trials reach their fixed point at
+the preset frequency. The first cycle after reset carries a packet and no resistor pulse, because
+the modulators' levels load only at its end, so that start lies about one packet below the fixed
+point; a preset one packet off leaves a transient with vf's time constant that the integrator adds
+to both runs' slopes. The bench prints ``presets_bracket`` (1 when the two runs end on either side
+of the lock) and ``estimate_error_ppm``, the open-loop lock against the closed loop's.
+
+Up to commit 6a06d63 the loop bench measured the four-corner surface at every corner in CI and
+chose the corner pairs itself, each corner lock refined in a second, finer bracket; the surface
+now lives in ``make trim`` at tt and in ``make corner-codes`` at ss and ff, to fit the CI's time
+(``doc/cpu_time.rst``).
 
 Closed-loop lock point and time constant
 ----------------------------------------

@@ -1,6 +1,10 @@
 # ngspice runs for command benches
 
-namespace eval spice {}
+namespace eval spice {
+    # Niceness of the ngspice runs: a bench whose many runs only fill the cores raises it, so that
+    # the benches with long chains of runs go first when all run at once
+    variable niceness 0
+}
 
 # Read a required environment variable
 proc spice::env {name} {
@@ -28,6 +32,15 @@ proc spice::logic_model {dir root} {
     return $local
 }
 
+# Settings that every open-loop and closed-loop bench starts from: the project's root, the run's
+# folder and supply, signoff's header and netlist, and the logic's local model, with more pairs after
+proc spice::bench_settings {root args} {
+    set dir [spice::env SIGNOFF_DIR]
+    return [dict merge [dict create root $root dir $dir vdd [spice::env SIGNOFF_VDD] \
+        header [spice::env SIGNOFF_HEADER] netlist [spice::env SIGNOFF_NETLIST] \
+        logic [spice::logic_model $dir $root]] [dict create {*}$args]]
+}
+
 # Run one deck in its folder and return the log, failing on any simulator error
 proc spice::run {deck} {
     return [lindex [spice::run_all [list $deck]] 0]
@@ -35,12 +48,16 @@ proc spice::run {deck} {
 
 # Run several decks at once, one ngspice each, and return their logs in order
 proc spice::run_all {decks} {
+    variable niceness
+    if {![string is integer -strict $niceness] || $niceness < 0 || $niceness > 19} {
+        error "spice: niceness $niceness lies outside 0 to 19"
+    }
     set jobs {}
     foreach deck $decks {
         set dir [file dirname $deck]
         set log [file rootname $deck].log
         file delete $log $log.status
-        lappend jobs "(cd '$dir' && ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1; echo \$? > '[file tail $log].status') &"
+        lappend jobs "(cd '$dir' && nice -n $niceness ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1; echo \$? > '[file tail $log].status') &"
     }
     set status [catch {exec sh -c "[join $jobs { }] wait"} message]
     set logs {}

@@ -78,7 +78,8 @@ specification, with the drawn divider and integrator simulated from their extrac
 the other blocks from their schematics, and `f2v.toml` and `integrator.toml` hold the drawn cells
 alone, with DRC, LVS and one row each. The limits are copied unchanged into the `*.limits.toml`
 files. A row runs only when a bench of it exists, so benches that no row reads (`trim`,
-`branches`, `selections`, `edge_charge`, `integrator_rc`) are make targets outside CI. Only a last
+`corner_codes`, `branches`, `selections`, `edge_charge`, `integrator_rc`) are make targets outside
+CI. Only a last
 line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -113,6 +114,7 @@ You need ngspice, xschem, Icarus Verilog, Yosys, tclsh with tcllib, the SKY130 k
 | `make` | netlists the xschem leaves, draws the divider and the integrator in Magic, compiles the RTL for co-simulation, synthesises the logic onto the kit's cells |
 | `make test` | runs the project's own tests; the last line is `N passed, N failed` |
 | `make trim` | searches the production trim on transistors and writes `trim/production.txt` |
+| `make corner-codes` | the code pair and bank that the loop bench runs at ss and ff, written to `trim/corner_CORNER.txt` |
 | `make branches CORNER=NAME` | the open-loop lock of each resistor branch at -40, 27 and 85 C, and the trim solved at that corner |
 | `make edge-charge` | the charge of each pulse edge at both supply ends, at every corner |
 | `make crossings` | each block's shortest bench at the four crossing corners of `benches/crossings.toml` |
@@ -134,7 +136,7 @@ The test command is `make test`.
 | `rtl/` | the logic in SystemVerilog, its testbenches and synthesis script |
 | `benches/` | ngspice decks and Tcl command benches; `benches/loads/` holds the neighbours that every integrator bench includes |
 | `scripts/` | measurement code used by the benches, tested in `tests/`, and the CPU time report |
-| `trim/` | the production trim, generated |
+| `trim/` | the production trim and the loop bench's codes at ss and ff, generated |
 | `doc/` | design review, design failures, layout, branches, crossings, integrator, ring, start-up, loop measurement notes, CPU time |
 | `tests/` | the project's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
