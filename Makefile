@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl test trim corner-codes branches selections edge-charge crossings integrator-rc clean
+.PHONY: all netlists layout plots rtl test trim corner-codes supply-split branches selections edge-charge crossings integrator-rc clean
 
 all: netlists layout rtl logic-spice
 
@@ -72,6 +72,15 @@ corner-codes: all
 	  cp $$(find $(BUILD)/corner-codes -name corner_$$corner.txt) trim/corner_$$corner.txt || exit 1; \
 	  cat trim/corner_$$corner.txt; \
 	done
+
+# Lock across supply on the drawn divider with bench sources, with R_in running into a virtual
+# ground held at vref, then at vdd/2, in place of the integrator, at tt and ff
+# (both grounds run; the target fails when either run misses the row or fails)
+supply-split: all
+	status=0; for ground in vref half; do \
+	  LOCK_SUPPLY_VIRTUAL_GROUND=$$ground signoff sim signoff/f2v.toml lock_supply \
+	    --corner tt_1v80_27,ff_1v98_85 --out $(BUILD)/supply-split-$$ground || status=1; \
+	done; exit $$status
 
 # Each block's shortest bench once at the crossings of process, supply, temperature and passives
 CROSSINGS := ss_1v62_85,ff_1v62_85,ff_1v98_85_passives_high,ss_1v62_m40_passives_low

@@ -14,6 +14,12 @@ if {[lindex $argv 0] eq "bench"} {
     puts "bench sources in place of the logic, the phase cells and the drivers"
     dict set settings bench_clocks 1
     dict set settings flops 0
+
+    # make supply-split holds R_in's far end at vref or vdd/2 in place of the integrator
+    if {[info exists env(LOCK_SUPPLY_VIRTUAL_GROUND)] && $env(LOCK_SUPPLY_VIRTUAL_GROUND) ne ""} {
+        puts "R_in into a virtual ground held at $env(LOCK_SUPPLY_VIRTUAL_GROUND), in place of the integrator"
+        dict set settings virtual_ground $env(LOCK_SUPPLY_VIRTUAL_GROUND)
+    }
 }
 
 # Find the lock at each end of the supply range

@@ -12,6 +12,43 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit 81f42d6
+-------------------------
+
+``.ci/run`` on a clean clone of commit 81f42d6, with a copy of the shared lock beside it and an
+empty HOME, under ``/usr/bin/time -v``, exited 0 after 1604 s of wall time (26.7 minutes), inside
+the budget of 35 minutes, and used 11483 s of user and 191 s of system time. integrator.toml gave
+SIGNOFF PASS, f2v.toml and nosto.toml SIGNOFF OPEN with every failure in ``signoff/pending``.
+``signoff run signoff/nosto.toml`` reports its spec check at 1572 s. For part of the run a
+``signoff sim`` of ``lock_supply`` in a scratch copy of the project ran beside it at niceness 19;
+its decks stopped at once with a fault of ngspice, so it took little of the machine.
+
+Against the run of 3f1be5d, that commit:
+
+- takes the loop bench's code pairs and banks at ss and ff from ``make corner-codes``
+  (``trim/corner_CORNER.txt``), run outside CI, which removes 32 open-loop runs (16 a corner) and
+  the bank search from CI (``doc/loop.rst``);
+- averages the supply current over 128 clk32 cycles from the 16th after reset rather than over
+  clk_chop's first period, so the run covers 144 cycles instead of 192: 1259.7 s of analysis time
+  against 2382.5 s, with the ring at 31.452 MHz and 37.038 uA;
+- sets priorities: the supply-current run at niceness 0, the loop bench's runs at 5, the runs of
+  ``lock_supply`` and ``startup`` and the two drawn cells' configurations at 10, so that the long
+  chains go first and the rest fill the cores. The loop benches ended at about 3000 s of analysis
+  time each and the supply-current run at 1260 s, while the niced benches' times grew (the five
+  ``lock_supply`` samples 4262 to 4303 s, ``startup`` about 1270 s a corner), as they waited.
+
+::
+
+   bench            run                                      analysis s
+   integrator_ac    tt, ss, ff                                1.7, 1.6, 1.2
+   integrator_chop  5 samples at tt                           139.6 to 279.2
+   lock_supply      5 samples at tt                           4262.1 to 4302.9
+   loop             tt, ss, ff                                3033.8, 2950.3, 3071.1
+   ring_tuning      tt, ss, ff                                286.2, 276.0, 298.3
+   startup          tt, ss, ff                                1291.5, 1248.1, 1294.5
+   supply_current   tt                                        1259.7
+   lock_supply      f2v.toml, tt, ss, ff                      4145.9, 4746.5, 4740.7
+
 The run of commit 3f1be5d
 -------------------------
 

@@ -223,6 +223,20 @@ Cause
 Fix
    None yet. The divider's own part is held small rather than tuned to cancel an error that was not
    found.
+Split at ff (after the integrator's start was mended)
+   ``make supply-split`` runs the drawn divider's ``lock_supply`` with bench sources and R_in
+   running into a node held at vref, then at vdd/2, in place of the integrator. At ff_1v98_85,
+   27 C, the shift reads 3104.7 and 3089.4 ppm, against 3100.3 ppm with the extracted integrator
+   (CI of 81f42d6); at tt 309.7 and 452.0 ppm against 479.5 ppm. So at ff neither the OTA nor
+   vref's ratio moves the lock: the divider and its switches do. The held-vf edge-charge bench at
+   the three corners (``signoff sim signoff/nosto.toml edge_charge --corner NAME``, outside CI)
+   puts the switched capacitor's packet 0.26% short of the supply's ratio at ff, 85 C (383.17 to
+   467.11 fC from 1.62 to 1.98 V, +2576 ppm of lock), against -87 ppm at tt and -1051 ppm at ss;
+   the switches' resistance terms cancel part of it (shift +920 ppm at ff, -81 at tt, -1545 at
+   ss). The MIM capacitor is linear in the kit's model, and the capacitor switches on node cs are
+   small (W 0.42 and 0.5 um), so neither their junctions nor their channel charge, a few fF,
+   explains 0.26% on their face; the packet's loss at ff is not isolated yet. The divider is drawn,
+   so a change to its switches also means a change to ``layout/f2v.tcl``.
 
 Trim codes out of range at the slow corner (open)
 -------------------------------------------------

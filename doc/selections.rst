@@ -126,11 +126,58 @@ a part per pulse. The bench predicts the lock at pulses of 8 and 5 sixteenths (c
 
 The figures are from the schematic, in a run outside CI made by
 ``signoff sim signoff/nosto.toml edge_charge --corner tt_1v80_27`` (the first corner of
-``make edge-charge``). The ss and ff corners have not been run on this circuit. Positive charge
+``make edge-charge``); the three corners on the extracted divider follow below. Positive charge
 flows into vf. The R_gp charge per pulse is mostly the substrate capacitance of R_gp, about a third
 of its 178 fF times the supply, and so scales with the supply. Each switch resistance moves its
 branch by several hundred ppm because Ron falls as the supply rises, and the two moves cancel to
 +265 ppm because the two Ron shares are equal and the branches subtract.
+
+The same bench at the three corners, with the divider extracted, in runs outside CI made by
+``signoff sim signoff/nosto.toml edge_charge --corner NAME`` for each corner of
+``make edge-charge`` (at commit 81f42d6, each corner at its own temperature). The bench predicts
+the lock at codes 32768 and 20480 with vf held at half the supply, and prints each cause's move of
+that lock from 1.62 to 1.98 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ff_1v98_85
+   * - packet at 1.62 / 1.98 V, fC
+     - 431.13 / 526.98
+     - 482.31 / 590.12
+     - 383.17 / 467.11
+   * - packet (capacitor switches), ppm
+     - -86.8
+     - -1051.0
+     - +2576.1
+   * - R_hp charge per pulse, ppm
+     - +13.4
+     - -27.9
+     - +33.9
+   * - R_gp charge per pulse, ppm
+     - -309.7
+     - -641.6
+     - -705.1
+   * - R_hp switch resistance, ppm
+     - +849.6
+     - +652.3
+     - +945.3
+   * - R_gp switch resistance, ppm
+     - -583.4
+     - -615.4
+     - -1722.5
+   * - all, predicted, ppm
+     - -81.2
+     - -1544.9
+     - +919.9
+
+The packet follows the supply to 0.01% at tt but falls 0.26% short of it at ff and overshoots it by
+0.11% at ss, and that, with R_gp's switch at ff, is where the divider's own move across supply
+comes from at the corners (``doc/design_failures.rst``, *Lock across supply beyond the divider's
+own edges*). The cause of the packet's departure is not isolated.
 
 Open-loop lock across supply
 ----------------------------

@@ -47,14 +47,28 @@ proc openloop::deck {path settings} {
 
     # With bench_clocks set, bench sources take the place of the logic, the phase cells and the
     # drivers, for the configuration of the drawn divider, which may simulate drawn cells only.
+    # A virtual_ground of vref or half takes the integrator out, for a diagnosis: R_in then runs
+    # into a node held at vref, without loading it, or at vdd/2, as an ideal integrator's input
+    # would, so that the divider's share of a figure can be told from the OTA's and vref's.
     if {[info exists bench_clocks] && $bench_clocks} {
         lappend lines {*}[openloop::bench_sources $vdd $period $release $code_hp $code_gp] \
-            "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
-            "ibias_ota ib_ota 0 1u" \
-            "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
-            "cring vctl 0 20f" \
-            ".ic v(vf)=$vf_start" {*}[openloop::integrator_start vctl $vg_node 0]
-        openloop::measures lines $vdd $period $stop
+            "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v"
+        if {![info exists virtual_ground]} { set virtual_ground integrator }
+        switch -- $virtual_ground {
+            integrator {
+                lappend lines "ibias_ota ib_ota 0 1u" \
+                    "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
+                    "cring vctl 0 20f" \
+                    ".ic v(vf)=$vf_start" {*}[openloop::integrator_start vctl $vg_node 0]
+                openloop::measures lines $vdd $period $stop
+            }
+            vref - half {
+                set held [expr {$virtual_ground eq "vref" ? "vref 0 1" : "vdd 0 0.5"}]
+                lappend lines "rin vf vg_ideal 1.5meg" "evg vg_ideal 0 $held" ".ic v(vf)=$vf_start"
+                openloop::measures lines $vdd $period $stop vg_ideal
+            }
+            default { error "openloop: virtual_ground is integrator, vref or half, not $virtual_ground" }
+        }
         set channel [open $path w]
         puts $channel [join $lines \n]
         close $channel
@@ -105,10 +119,11 @@ proc openloop::deck {path settings} {
 }
 
 # Measure over whole windows from the second SC cycle after reset
-proc openloop::measures {name vdd period stop} {
+proc openloop::measures {name vdd period stop {ground ""}} {
     variable cycles
     variable vg_node
     upvar 1 $name lines
+    if {$ground eq ""} { set ground $vg_node }
     set middle [expr {$vdd / 2}]
     lappend lines ".control" \
         "tran 1n $stop" \
@@ -116,7 +131,7 @@ proc openloop::measures {name vdd period stop} {
         "let window_end = window_start + [expr {16 * $cycles * $period}]" \
         "meas tran vf_start find v(vf) at=\$&window_start" \
         "meas tran vf_end find v(vf) at=\$&window_end" \
-        "let difference = v(vf) - v($vg_node)" \
+        "let difference = v(vf) - v($ground)" \
         "meas tran charge integ difference from=\$&window_start to=\$&window_end" \
         "meas tran vf_mean avg v(vf) from=\$&window_start to=\$&window_end" \
         "rusage time" ".endc" ".end"

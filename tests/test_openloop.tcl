@@ -101,3 +101,19 @@ check_near "fixed point at the lower trial frequency" $fixed1 [expr {0.9 + 2e-9 
 check_near "starting vf lies one first-cycle packet below the fixed point" $preset2 [expr {$fixed2 - 0.005}] 1e-9
 rename spice::run_all ""
 rename spice::real_run_all spice::run_all
+
+# The divider's deck with bench sources: the integrator by default, or R_in into a held node
+set base [dict create root [pwd] header h netlist n logic l vdd 1.8 label deck code_hp 32768 code_gp 20480 \
+    frequency 32e6 vf_start 0.9 bench_clocks 1]
+proc deck_text {settings} {
+    set path [file join $::stub_dir deck.sp]
+    openloop::deck $path $settings
+    return [read [set channel [open $path]]][close $channel]
+}
+set text [deck_text $base]
+check "the bench-source deck holds the integrator" {[string match "*xintegrator vdd 0 ib_ota vf vref*" $text] && [string match "*v(vf) - v(xintegrator.ninv)*" $text]}
+set text [deck_text [dict merge $base {virtual_ground vref}]]
+check "a virtual ground held at vref replaces the integrator" {![string match "*xintegrator*" $text] && [string match "*evg vg_ideal 0 vref 0 1*" $text] && [string match "*v(vf) - v(vg_ideal)*" $text]}
+set text [deck_text [dict merge $base {virtual_ground half}]]
+check "a virtual ground held at vdd/2 follows the supply" {[string match "*evg vg_ideal 0 vdd 0 0.5*" $text]}
+check_error "a garbled virtual ground is refused" {deck_text [dict merge $base {virtual_ground vrf}]} "*integrator, vref or half*"

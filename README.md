@@ -37,12 +37,12 @@ of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives
 and 85 C with passives low.
 
 The last whole `.ci/run` on a clean clone, with a copy of the shared lock beside it and an empty
-HOME, ran at commit 5729441 on this 8-core machine. It exited 0 after 2554 s, over the 35-minute
-budget (`ci_time` in `signoff/pending`). `signoff run signoff/integrator.toml` ended **SIGNOFF PASS
-integrator**, while `signoff run signoff/f2v.toml` ended **SIGNOFF OPEN f2v (not signed off)** and
-`signoff run signoff/nosto.toml` **SIGNOFF OPEN nosto (not signed off)**: every row that failed
-stands in `signoff/pending`, so neither of those two is signed off. The figures below come from
-that run unless said otherwise.
+HOME, ran at commit 81f42d6 on this 8-core machine. It exited 0 after 1604 s, inside the 35-minute
+budget. `signoff run signoff/integrator.toml` ended **SIGNOFF PASS integrator**, while `signoff
+run signoff/f2v.toml` ended **SIGNOFF OPEN f2v (not signed off)** and `signoff run
+signoff/nosto.toml` **SIGNOFF OPEN nosto (not signed off)**: every row that failed stands in
+`signoff/pending`, so neither of those two is signed off. The figures below come from that run
+unless said otherwise.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
 |---|---|---|---|---|---|---|
@@ -54,9 +54,9 @@ that run unless said otherwise.
 | leakage into vf, switches off | at most 0.2 nA | 0.0021 | 0.0016 | 0.0599 | `leakage` | met, schematic |
 | start-up to a running SC clock | at most 5 us | 2.89 | 3.20 | 2.90 | `startup` | met |
 | ring tuning below / above 32 MHz | at least 25 % | 57.9 / 69.6 | 51.8 / 61.0 | 60.2 / 74.2 | `ring_tuning` | met, schematic |
-| closed-loop lock with the production trim | at most 1000 ppm | 1803.7 | | | `loop` | unmet, cause not isolated |
-| closed-loop time constant | 0.4 to 1.6 ms | 0.67 | 0.80 | 0.49 | `loop` | met |
-| supply current | at most 100 uA | 37.05 | | | `supply_current` | met |
+| closed-loop lock with the production trim | at most 1000 ppm | 1779.3 | | | `loop` | unmet, cause not isolated |
+| closed-loop time constant | 0.4 to 1.6 ms | 0.67 | 0.80 | 0.49 | `loop`, codes at ss and ff from `make corner-codes` | met |
+| supply current | at most 100 uA | 37.04 | | | `supply_current` | met |
 | production trim: code_hp, code_gp, bank | 8192 to 57344 | 35818, 22288, 15 | refused (code_hp 71024) | 28090, 16583 | `make trim` (tt), `make branches` (ss, ff), outside CI | out of range at ss |
 | best two-point trim, -40 to 85 C, transistors | model row at most 4000 ppm | 8326 | 8486 | 8298 | `make trim` (tt), `make branches` (ss, ff), extracted, outside CI | out of reach with this pair, model not built |
 | deviation, settling, model agreement, logic flow | | | | | | not built |
@@ -68,7 +68,8 @@ blocks on the schematic. The time constant at ff, 0.49 ms, meets the row but lie
 start and how that was mended, which moved every open-loop figure; `doc/branches.rst` records the
 branch runs and the three attempts against the bow, `doc/crossings.rst` the crossing runs,
 `doc/layout.rst` the drawn cells (area 0.099 mm2 for the divider and 0.207 mm2 for the
-integrator, from signoff's LVS), and `doc/cpu_time.rst` the time of each bench in that run.
+integrator, from signoff's LVS), and `doc/cpu_time.rst` the time of each bench in that run and
+the changes that brought CI inside its budget.
 
 ## Sign-off
 
@@ -116,6 +117,7 @@ You need ngspice, xschem, Icarus Verilog, Yosys, tclsh with tcllib, the SKY130 k
 | `make trim` | searches the production trim on transistors and writes `trim/production.txt` |
 | `make corner-codes` | the code pair and bank that the loop bench runs at ss and ff, written to `trim/corner_CORNER.txt` |
 | `make branches CORNER=NAME` | the open-loop lock of each resistor branch at -40, 27 and 85 C, and the trim solved at that corner |
+| `make supply-split` | the drawn divider's lock across supply at tt and ff with R_in into a node held at vref, then at vdd/2, in place of the integrator |
 | `make edge-charge` | the charge of each pulse edge at both supply ends, at every corner |
 | `make crossings` | each block's shortest bench at the four crossing corners of `benches/crossings.toml` |
 | `make plots` | pictures of the two layouts in `doc/` |
