@@ -12,6 +12,20 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit a9160af
+-------------------------
+
+``.ci/run`` on a clean clone of commit a9160af, which adds ``make supply-split`` and the
+integrator-free option of the bench-source deck that it uses and changes no row's bench, with a
+copy of the shared lock beside it and an empty HOME, under ``/usr/bin/time -v``, exited 0 after
+1569 s of wall time (26.2 minutes), inside the budget of 35 minutes, with 11105 s of user and
+186 s of system time and nothing else running. integrator.toml gave SIGNOFF PASS, f2v.toml and
+nosto.toml SIGNOFF OPEN with every failure in ``signoff/pending``, with the same figures as the
+run of 81f42d6. The analysis times follow those below within 10%: the loop bench 2844.6, 2791.2
+and 2910.1 s at tt, ss and ff, the supply-current run 1206.1 s, the five ``lock_supply`` samples
+4178.3 to 4209.6 s, ``startup`` 1220.9 to 1253.2 s, and ``lock_supply`` in f2v.toml 4084.5,
+4547.8 and 4609.5 s.
+
 The run of commit 81f42d6
 -------------------------
 

@@ -123,8 +123,10 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
        cycle over vdd moves by 1100 to 1400 ppm across supply against 150 ppm booked.
      - serious
      - Each switch sized by leakage, edge charge and Ron together (Ron about 0.1% of its branch).
-     - ``make edge-charge``, the edge charge alone across supply, recorded in ``doc/selections.rst``,
-       and ``lock_supply`` at tt, ss and ff and at the crossings (``doc/crossings.rst``).
+     - ``make edge-charge``, the edge charge alone across supply at tt, ss and ff, recorded in
+       ``doc/selections.rst``; ``lock_supply`` at tt, ss and ff and at the crossings
+       (``doc/crossings.rst``); ``make supply-split``, the drawn divider's share of the shift. Still
+       unmet at ff (``signoff/pending``).
    * - C3
      - res_generic_po has no substrate capacitance in the PDK's models, about 200 fF behind R_gp,
        which moves the lock by about 12% at fixed codes.

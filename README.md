@@ -37,8 +37,8 @@ of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives
 and 85 C with passives low.
 
 The last whole `.ci/run` on a clean clone, with a copy of the shared lock beside it and an empty
-HOME, ran at commit 81f42d6 on this 8-core machine. It exited 0 after 1604 s, inside the 35-minute
-budget. `signoff run signoff/integrator.toml` ended **SIGNOFF PASS integrator**, while `signoff
+HOME, ran at commit a9160af on this 8-core machine. It exited 0 after 1569 s, inside the
+35-minute budget. `signoff run signoff/integrator.toml` ended **SIGNOFF PASS integrator**, while `signoff
 run signoff/f2v.toml` ended **SIGNOFF OPEN f2v (not signed off)** and `signoff run
 signoff/nosto.toml` **SIGNOFF OPEN nosto (not signed off)**: every row that failed stands in
 `signoff/pending`, so neither of those two is signed off. The figures below come from that run
