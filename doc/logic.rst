@@ -1,0 +1,74 @@
+Logic on the kit's OpenROAD flow
+================================
+
+The logic (``rtl/nosto_logic.sv``) divides the ring's clock into clk_sc and clk_chop and runs the
+two first-order modulators that set each resistor's pulse width. It goes through the kit's stock
+OpenROAD flow scripts on the sky130hd platform with nothing of the project's own but a
+configuration (``rtl/flow/config.mk``) and an SDC (``rtl/flow/constraint.sdc``). The bench
+``benches/logic_flow.tcl`` runs the flow in its own folder, counts the routing violations after
+detailed routing, and times the routed block with its extracted parasitics in OpenSTA at each
+corner alone.
+
+Constraints
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - setting
+     - reason
+   * - clk32
+     - 16.0 ns (62.5 MHz), 0.25 ns uncertainty
+     - the ring reaches 55.7 MHz at ff with vctl near the rail, and the loop starts from any vctl
+   * - derate
+     - 0.95 early, 1.05 late, on every path
+     - the specification's 5% derate
+   * - code_hp, code_gp
+     - false paths
+     - static trim inputs
+   * - rst_n
+     - false path
+     - synchronised on chip by two flip-flops
+   * - clk_sc, clk_chop, pwm_hp, pwm_gp
+     - output delay of 0.2 of the period, 10 fF load
+     - they drive the nonoverlap and driver cells beside the block
+   * - slow corner
+     - ``sky130_fd_sc_hd__ss_n40C_1v60``
+     - nearest Liberty to ss_1v62_m40
+   * - fast corner
+     - ``sky130_fd_sc_hd__ff_100C_1v95``
+     - nearest Liberty to ff_1v98_85
+
+The flow repairs both corners in one session with a hold margin of 0.1 ns. The clock gate that
+clocks the modulators once per SC cycle is the kit's ``dlclkp_1``, instantiated in the RTL under
+``SYNTHESIS``, so the paths through the modulators are timed as single-cycle paths of clk32, which
+is pessimistic by a factor of 16.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - row
+   * - worst setup slack, ns
+     - 2.1441
+     - 11.4422
+     - ``logic_setup_slack``, at least 0
+   * - worst hold slack, ns
+     - 0.8317
+     - 0.0987
+     - ``logic_hold_slack``, at least 0
+   * - routing violations
+     - 0
+     -
+     - ``logic_routing``, at most 0
+
+The figures come from the routed layout with its extracted parasitics, in a run outside CI made by
+``signoff sim signoff/nosto.toml logic_flow``. The longest setup path at the slow corner runs from
+an accumulator register through the twelve-bit adder into a level register. The hold slack is
+least at the fast corner.

@@ -59,7 +59,9 @@ unless said otherwise.
 | supply current | at most 100 uA | 37.04 | | | `supply_current` | met |
 | production trim: code_hp, code_gp, bank | 8192 to 57344 | 35818, 22288, 15 | refused (code_hp 71024) | 28090, 16583 | `make trim` (tt), `make branches` (ss, ff), outside CI | out of range at ss |
 | best two-point trim, -40 to 85 C, transistors | model row at most 4000 ppm | 8326 | 8486 | 8298 | `make trim` (tt), `make branches` (ss, ff), extracted, outside CI | out of reach with this pair, model not built |
-| deviation, settling, model agreement, logic flow | | | | | | not built |
+| logic setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2.1441 / 0.0987 (worst of both) | | | `logic_flow` | met, routed with extracted parasitics, outside CI so far |
+| logic routing violations | none | 0 | | | `logic_flow` | met, outside CI so far |
+| deviation, settling, model agreement, logic bench | | | | | | not built |
 
 The rows on the schematic are judged with the divider and the integrator extracted and the other
 blocks on the schematic. The time constant at ff, 0.49 ms, meets the row but lies just under the
@@ -67,7 +69,7 @@ blocks on the schematic. The time constant at ff, 0.49 ms, meets the row but lie
 `doc/design_failures.rst` tells how the open-loop bench was found to measure the integrator's
 start and how that was mended, which moved every open-loop figure; `doc/branches.rst` records the
 branch runs and the three attempts against the bow, `doc/crossings.rst` the crossing runs,
-`doc/layout.rst` the drawn cells (area 0.099 mm2 for the divider and 0.207 mm2 for the
+`doc/logic.rst` the logic's flow, `doc/layout.rst` the drawn cells (area 0.099 mm2 for the divider and 0.207 mm2 for the
 integrator, from signoff's LVS), and `doc/cpu_time.rst` the time of each bench in that run and
 the changes that brought CI inside its budget.
 
@@ -107,8 +109,9 @@ real-number model's trim, which is to replace this transistor stand-in, is not w
 
 ## Building and testing
 
-You need ngspice, xschem, Icarus Verilog, Yosys, tclsh with tcllib, the SKY130 kit under
-`PDK_ROOT` and `signoff`. Then:
+You need ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with OpenSTA and KLayout, the
+OpenROAD flow scripts under `FLOW_HOME`, tclsh with tcllib, the SKY130 kit under `PDK_ROOT` and
+`signoff`. Then:
 
 | command | what it does |
 |---|---|
@@ -135,7 +138,7 @@ The test command is `make test`.
 | `cells/` | xschem leaf cells: ring, nonoverlap, ota, bias, precharge, tgate, rswitch, driver |
 | `layout/` | Magic Tcl scripts that draw the divider and the integrator (`doc/layout.rst`) |
 | `spice/` | hand-written SPICE above the leaves: f2v, integrator, nosto_analog |
-| `rtl/` | the logic in SystemVerilog, its testbenches and synthesis script |
+| `rtl/` | the logic in SystemVerilog, its testbenches, synthesis script, and the configuration and SDC of its OpenROAD flow in `rtl/flow/` |
 | `benches/` | ngspice decks and Tcl command benches; `benches/loads/` holds the neighbours that every integrator bench includes |
 | `scripts/` | measurement code used by the benches, tested in `tests/`, and the CPU time report |
 | `trim/` | the production trim and the loop bench's codes at ss and ff, generated |
