@@ -142,6 +142,6 @@ The test command is `make test`.
 | `benches/` | ngspice decks and Tcl command benches; `benches/loads/` holds the neighbours that every integrator bench includes |
 | `scripts/` | measurement code used by the benches, tested in `tests/`, and the CPU time report |
 | `trim/` | the production trim and the loop bench's codes at ss and ff, generated |
-| `doc/` | design review, design failures, layout, branches, crossings, integrator, ring, start-up, loop measurement notes, CPU time |
+| `doc/` | datasheet, design review, design failures, layout, branches, crossings, integrator, ring, start-up, loop measurement notes, CPU time |
 | `tests/` | the project's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
