@@ -153,7 +153,6 @@ N 180 270 180 300 {lab=vss}
 N 180 240 160 240 {lab=vss}
 N 160 240 160 300 {lab=vss}
 N 160 300 180 300 {lab=vss}
-N 20 -30 20 -60 {lab=vdd}
 N -20 0 -20 60 {lab=in}
 N -20 60 -20 120 {lab=in}
 N -20 120 140 120 {lab=in}
@@ -249,7 +248,6 @@ N 180 870 180 900 {lab=vss}
 N 180 840 160 840 {lab=vss}
 N 160 840 160 900 {lab=vss}
 N 160 900 180 900 {lab=vss}
-N 20 570 20 540 {lab=vdd}
 N -20 600 -20 660 {lab=in_b}
 N -20 660 -20 720 {lab=in_b}
 N -20 720 140 720 {lab=in_b}
