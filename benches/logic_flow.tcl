@@ -13,10 +13,12 @@ set config [file join $root rtl flow config.mk]
 set constraints [file join $root rtl flow constraint.sdc]
 
 # Run the flow from synthesis to the final layout
+# One thread: the flow runs beside the simulations, and routing's worker threads, sharing the
+# cores with them, took a minute and a half of wall time and far more processor time than alone.
 puts "OpenROAD flow on rtl/nosto_logic.sv"
 file delete -force $work
 file mkdir $work
-if {[catch {exec make -C $env(FLOW_HOME) DESIGN_CONFIG=$config NOSTO_ROOT=$root WORK_HOME=$work \
+if {[catch {exec make -C $env(FLOW_HOME) DESIGN_CONFIG=$config NOSTO_ROOT=$root WORK_HOME=$work NUM_CORES=1 \
         > [file join $dir flow.log] 2>@1} message]} {
     puts stderr "logic_flow: the flow failed ($message); see [file join $dir flow.log]"
     exit 1
