@@ -12,6 +12,43 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit 2cce2d2
+-------------------------
+
+``.ci/run`` on a clean clone of commit 2cce2d2, with a copy of the shared lock beside it and an
+empty HOME, under ``/usr/bin/time -v``, exited 0 after 1986 s of wall time (33.1 minutes), inside
+the budget of 35 minutes, with 14381 s of user and 230 s of system time. integrator.toml gave
+SIGNOFF PASS, f2v.toml and nosto.toml SIGNOFF OPEN with every failure in ``signoff/pending``; the
+three logic-flow rows are met. The flow on one thread took 217 s in CI, and the processor time
+stayed at that of a57cb0d, so the flow's threads were not what had grown it. The same open-loop
+deck that read 45.4 s of user time alone during this session read 30.0 s alone just after this
+run, and the kernel counts time stolen by the host, so this virtual machine's speed varies from run
+to run by tens of percent; the budget's margin is about 2 minutes in this run and 9 in that of
+a9160af.
+
+::
+
+   bench            run                                      analysis s
+   integrator_chop  5 samples at tt                           184.3 to 344.3
+   lock_supply      5 samples at tt                           5606.8 to 5707.1
+   loop             tt, ss, ff                                3666.1, 3627.1, 3730.7
+   ring_tuning      tt, ss, ff                                363.2, 318.8, 394.9
+   startup          tt, ss, ff                                1653.5, 1620.4, 1665.4
+   supply_current   tt                                        1616.3
+
+The run of commit a57cb0d
+-------------------------
+
+Commit a57cb0d added the ``logic_flow`` bench, the kit's stock OpenROAD flow on the logic, with
+the flow's default of one worker thread per core. ``.ci/run`` on a clean clone of it, as above,
+exited 0 after 2017 s (33.6 minutes), just inside the budget, with 14245 s of user and 233 s of
+system time, 3140 s more processor time than the run of a9160af. The flow took 197 s in CI against
+109 s alone on one thread (global and detailed routing 65 and 96 s against 42 and 44 s), and
+everything beside it ran slower: the closed-loop runs read 1133 to 1183 s of analysis time against
+about 650 s, and the five ``lock_supply`` samples 5377 to 5433 s. Commit 2cce2d2 runs the flow on
+one thread (``NUM_CORES=1``), which gave the same routed block, to the checksum of the routed
+database, in 143 s of wall time alone.
+
 The run of commit a9160af
 -------------------------
 

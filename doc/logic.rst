@@ -68,7 +68,9 @@ Results
      -
      - ``logic_routing``, at most 0
 
-The figures come from the routed layout with its extracted parasitics, in a run outside CI made by
-``signoff sim signoff/nosto.toml logic_flow``. The longest setup path at the slow corner runs from
+The figures come from the routed layout with its extracted parasitics, in ``.ci/run`` on a clean
+clone of commit 2cce2d2, and the same in a run outside CI made by
+``signoff sim signoff/nosto.toml logic_flow``. The flow runs on one thread (``NUM_CORES=1``)
+because it shares the machine with the simulations in CI. The longest setup path at the slow corner runs from
 an accumulator register through the twelve-bit adder into a level register. The hold slack is
 least at the fast corner.

@@ -37,8 +37,8 @@ of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives
 and 85 C with passives low.
 
 The last whole `.ci/run` on a clean clone, with a copy of the shared lock beside it and an empty
-HOME, ran at commit a9160af on this 8-core machine. It exited 0 after 1569 s, inside the
-35-minute budget. `signoff run signoff/integrator.toml` ended **SIGNOFF PASS integrator**, while `signoff
+HOME, ran at commit 2cce2d2 on this 8-core machine. It exited 0 after 1986 s, inside the
+35-minute budget (`doc/cpu_time.rst` tells how the time varies with the machine). `signoff run signoff/integrator.toml` ended **SIGNOFF PASS integrator**, while `signoff
 run signoff/f2v.toml` ended **SIGNOFF OPEN f2v (not signed off)** and `signoff run
 signoff/nosto.toml` **SIGNOFF OPEN nosto (not signed off)**: every row that failed stands in
 `signoff/pending`, so neither of those two is signed off. The figures below come from that run
@@ -59,8 +59,8 @@ unless said otherwise.
 | supply current | at most 100 uA | 37.04 | | | `supply_current` | met |
 | production trim: code_hp, code_gp, bank | 8192 to 57344 | 35818, 22288, 15 | refused (code_hp 71024) | 28090, 16583 | `make trim` (tt), `make branches` (ss, ff), outside CI | out of range at ss |
 | best two-point trim, -40 to 85 C, transistors | model row at most 4000 ppm | 8326 | 8486 | 8298 | `make trim` (tt), `make branches` (ss, ff), extracted, outside CI | out of reach with this pair, model not built |
-| logic setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2.1441 / 0.0987 (worst of both) | | | `logic_flow` | met, routed with extracted parasitics, outside CI so far |
-| logic routing violations | none | 0 | | | `logic_flow` | met, outside CI so far |
+| logic setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2.1441 / 0.0987 (worst of both) | | | `logic_flow` | met, routed with extracted parasitics |
+| logic routing violations | none | 0 | | | `logic_flow` | met |
 | deviation, settling, model agreement, logic bench | | | | | | not built |
 
 The rows on the schematic are judged with the divider and the integrator extracted and the other
