@@ -13,8 +13,7 @@ set config [file join $root rtl flow config.mk]
 set constraints [file join $root rtl flow constraint.sdc]
 
 # Run the flow from synthesis to the final layout
-# One thread: the flow runs beside the simulations, and routing's worker threads, sharing the
-# cores with them, took a minute and a half of wall time and far more processor time than alone.
+# Run on one thread, because the flow shares the cores with the simulations in CI
 puts "OpenROAD flow on rtl/nosto_logic.sv"
 file delete -force $work
 file mkdir $work
