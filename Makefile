@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl test trim corner-codes supply-split branches selections edge-charge crossings integrator-rc clean
+.PHONY: all netlists layout plots rtl test trim trim-transistors corner-codes supply-split branches selections edge-charge crossings integrator-rc clean
 
 all: netlists layout rtl logic-spice
 
@@ -44,10 +44,13 @@ $(BUILD)/layout/f2v.extracted.spice: $(BUILD)/layout/f2v.gds $(BUILD)/layout/f2v
 	signoff extract layout/extract.toml f2v
 	tclsh layout/body_capacitance.tcl $(BUILD)/extracted/f2v.spice $@ vss
 
-# Plot the drawn cells for the documents
+# Plot the drawn cells, and the model's and the blocks' curves from a signoff run of
+# signoff/nosto.toml (RUN, by default the last one), for the documents
+RUN ?= $(BUILD)/signoff/nosto/spec
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/f2v.gds doc/f2v_layout.png
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/integrator.gds doc/integrator_layout.png
+	tclsh scripts/plots.tcl $(RUN) doc
 
 clean:
 	rm -rf $(BUILD)
@@ -57,12 +60,19 @@ test: netlists
 	tclsh tests/all.tcl
 -include rtl/rules.mk
 
-# Production trim, from the open-loop lock point on transistors at tt
+# Production trim, from the real-number model at tt measured at 25 and 85 C, with the bow that the
+# model gives at -40, 25 and 85 C
 trim: all
-	signoff sim signoff/nosto.toml trim --corner tt_1v80_27 --out $(BUILD)/trim
+	signoff sim signoff/nosto.toml model_trim --corner tt_1v80_27 --out $(BUILD)/trim
 	@mkdir -p trim
 	cp $$(find $(BUILD)/trim -name production.txt) trim/production.txt
 	@cat trim/production.txt
+
+# The earlier trim from the open-loop lock point on transistors at -40, 27 and 85 C, for comparison;
+# it writes $(BUILD)/trim-transistors and leaves the production file alone
+trim-transistors: all
+	signoff sim signoff/nosto.toml trim --corner tt_1v80_27 --out $(BUILD)/trim-transistors
+	@cat $$(find $(BUILD)/trim-transistors -name production.txt)
 
 # Codes and bank of the loop bench at ss and ff: the multiples of 4096 that lock nearest 32 MHz
 corner-codes: all

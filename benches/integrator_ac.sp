@@ -43,6 +43,11 @@ let phase_margin_deg = 180 + loop_phase_rad*180/pi
 let unity_gain_mhz = unity_gain_hz/1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
+
+* Loop gain and phase for the datasheet's plot (scripts/plots.tcl), in the run's folder
+let loop_db = vdb(loop)
+let loop_phase = vp(loop)
+wrdata loop.txt loop_db loop_phase
 rusage time
 .endc
 .end

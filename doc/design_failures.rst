@@ -593,3 +593,53 @@ Fix
    below the ring curve's point with the logic's clock pins as its load, and the supply current
    read 37.057 uA. The bench then averages over 128 clk32 cycles from the 16th after reset
    rather than waiting for clk_chop's first rise, which cuts the run from 192 to 144 cycles.
+
+The model's first edge charge missed the transistors by 1%
+----------------------------------------------------------
+
+Seen
+   The first model took one edge charge a pulse for each branch and each branch's conductance from
+   held-vf runs at 4/16 and 12/16. Its open-loop lock at 8/16 and 5/16 at tt, 85 C lay at
+   29.301 MHz against the transistors' 29.014 MHz, 9900 ppm apart (signoff sim of
+   ``model_agreement``, 2026-12-23, first version).
+Cause
+   The divider's charge is not linear in the pulse width. Held-vf runs of the open-loop deck at
+   29.154 MHz, each at one pair of widths, gave per cycle 0.47906 pC with no pulse, 0.45887 pC at
+   4/16 and 4/16, -0.73050 pC at 12/16 and 4/16, 1.51837 pC at 4/16 and 12/16, and 0.00234 pC at
+   8/16 and 5/16, where the straight line through the first four predicts -0.00337 pC; the pairs
+   7/16 and 9/16 with 5/16, and 4/16 with 8/16, miss the line by 6 to 7 fC too. Runs at every width
+   from 2/16 to 14/16 (held vf, 85 C, 32 MHz) show the charge per sixteenth within 0.5% away from
+   other edges but 5 to 10% off where a pulse ends together with the other branch's pulse or with
+   the SC phase edge at the middle of the cycle, and R_gp's edge charge growing steadily with the
+   width. The edge charge per pulse that the architecture counts on being fixed moves by up to
+   17 fC, 1 to 3.5% of the packet.
+Fix
+   The model takes the edge charge of each width from 2/16 to 14/16 as a table, from toggling runs
+   that change the widths every cycle, and each branch's conductance from 9/16 to 13/16, where no
+   pulse end meets another edge (``scripts/extract.tcl``). The same comparison then gives 54 ppm.
+   The design itself still has the effect: the lock is not linear in the codes, which is why the
+   trim needs Newton steps after its planes, and why a plane or surface through multiples of 4096
+   misses the lock at the production codes. Moving the SC phase edges half a clk32 period away from
+   the pulse edges would take out one of the two coincidences; it is not built (``signoff/pending``,
+   review_edge_coincidence).
+
+The model's agreement at 85 C at the fast and slow corners
+----------------------------------------------------------
+
+Seen
+   With the table of edge charges, the model's open-loop lock at 8/16 and 5/16 lies within 356 ppm
+   of the transistors' at tt (-40 and 85 C) and at ff, -40 C, but 1431 ppm away at ff, 85 C and
+   1591 ppm at ss, 85 C (signoff sim of ``model_agreement``, 2026-12-23).
+Cause
+   Partly found. The selection locks at 33.8 MHz at ff and 26.6 MHz at ss, while the divider's
+   figures came from runs at 32 MHz, and part of the edge charge goes with time rather than with the
+   pulse: taking the divider's figures again at 33.8 MHz moved R_gp's edge charges up by 0.3 to
+   1.6 fC and the model's lock at ff, 85 C from 33.749 to 33.786 MHz. The transistors' search with a
+   bracket of 1.5% also put their lock 330 ppm below that of a 0.2% bracket (33.797 against
+   33.808 MHz). The virtual ground's offset is not the cause: it reads -1.19 uV in the open loop
+   at ff, 85 C and -1.60 uV in the held-vf run.
+Fix
+   Not found yet. ``model_agreement`` brackets the transistors' lock by 0.5%. Taking the divider's
+   figures again at the model's first lock left about 1100 ppm at ff, 85 C (33.770 against
+   33.808 MHz) and costs two more transistor runs in each of the bench's six runs, so the bench
+   does not do it; the row stays in ``signoff/pending``.

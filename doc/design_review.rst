@@ -32,14 +32,17 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - serious
      - One pulse per 2 MHz cycle, n sixteenths wide, n from the code's top four bits plus the carry
        of a 12-bit accumulator.
-     - Icarus test in ``tests/test_logic.tcl`` (density equals code/65536 exactly, one rising and one
-       falling edge a cycle). Model settling cases near 1/2, 1/3 and 1/4: *not built yet*.
+     - Icarus test in ``tests/test_logic.tcl`` and the ``logic_bench`` row around the model (density
+       equals code/65536 exactly over 4096 cycles, one rising and one falling edge a cycle). The
+       ``settling`` row's cases within 50 LSB of 1/2, 1/3 and 1/4 in ``model_loop`` at every corner
+       (``doc/model.rst``).
    * - R3
      - Branch currents depend on vf, so each pulse train is multiplied by the other's ripple. Code
        pair 30000 and 16610 beats at 61 Hz, 5200 ppm peak to peak with 1-bit streams.
      - serious
      - The 16-level quantizer of R2, and 100 pF on vf.
-     - Model settling case at that pair: *not built yet*.
+     - The ``settling`` row's cases at that pair and at code_hp exactly twice code_gp, in
+       ``model_loop`` at every corner, with vf-dependent branch currents and the real pulse trains.
    * - R4
      - Edge charge (resistor substrate capacitance, switch injection, dead time) follows the code
        with 1-bit streams and moves the lock across supply by 600 to 1500 ppm.
@@ -73,7 +76,10 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - A reset that stops the counter with R_hp on winds vctl to a rail in 0.15 ms.
      - minor
      - Reset holds both branches off and clk_sc low, so the capacitor sits on vdd, off vf.
-     - ``startup`` asserts and releases reset. Model reset case: *not built yet*.
+     - ``startup`` asserts and releases reset. ``model_loop`` runs a reset of 100 us during
+       operation and a power-up with C_int empty at every corner and prints the time back within
+       500 ppm (``doc/model.rst``); ``logic_bench`` checks that every output is low within one
+       period of a reset during operation.
    * - R9
      - Switch Ron across supply, offset drift and vf ripple were understated, and three
        non-overlap copies could not serve four inputs.
@@ -93,22 +99,26 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
        ground; one of two candidate causes of the open ``loop_typical``
        (``doc/design_failures.rst``), not changed yet. The integrator starts at its own offset, since a preset start left its virtual
        ground away from vref for most of the window.
-     - ``lock_supply`` (``scripts/openloop.tcl``, tested in ``tests/test_measure.tcl``). The model's
-       use of the same definition: *not built yet*.
+     - ``lock_supply`` (``scripts/openloop.tcl``, tested in ``tests/test_measure.tcl``). The model
+       finds its open-loop lock by the same method (``model::open_lock``) for ``model_agreement``.
    * - S2
      - A supply-dependent skew of the switch drivers (50 ps) moves the lock by 850 ppm, and a bench
        fed from an ideal source would not see it.
      - serious
      - The open-loop benches drive the F2V through the RTL flip-flops (in d_cosim) and the
        transistor switch drivers, at the tested supply and temperature.
-     - ``lock_supply``. The model's toggling extraction: *not built yet*.
+     - ``lock_supply``. The model's toggling runs (``scripts/extract.tcl``) drive the divider the
+       same way at each corner and temperature.
    * - S3
      - A trim that centres the temperature bow on 32 MHz puts the typical die about 3900 ppm high at
        27 C and fails the lock row, while 32 MHz at 25 and 85 C puts -40 C 16000 ppm low.
      - serious
      - The trim sets f(27 C) to 32 MHz and f(-40 C) equal to f(85 C). On transistors (``make
        trim``) it measures the lock planes at -40, 27 and 85 C at fixed pulse widths.
-     - ``loop_typical`` with that trim. The model's trim and the deviation row: *not built yet*.
+     - ``make trim`` is the model's: f(27 C) at 32 MHz and f(85 C) below it by the model's bow, so
+       that f(-40 C) equals f(85 C), measured at 25 and 85 C (``doc/model.rst``). ``loop_typical``
+       runs that trim on transistors, and ``model_loop`` trims each corner the same way for the
+       ``deviation`` row.
    * - C1
      - The first cut's R_gp switch (30 um x 0.15 um pfet_01v8) leaks 17 nA at tt, 85 C and about 200
        nA at ff, 85 C into vf through R_gp, which bends the 85 C lock and most of the first branch
@@ -186,8 +196,11 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - The typical trim sat at code_hp 0.71 of full scale, so the trim at ss would pass 7/8.
      - serious
      - R_hp and R_gp were scaled so that the typical trim lands near 1/2.
-     - ``make trim`` at tt and the trim solved by ``make branches`` at ss and ff
-       (``doc/branches.rst``).
+     - The model's trim in ``model_loop`` at every corner: code_hp 35996, 44770 and 28551 at tt,
+       ss and ff (signoff sim of ``model_loop``, 2026-12-23), inside 8192 to 57344. The trim that
+       ``make branches`` solves on transistor planes at -40, 27 and 85 C needs 71024 at ss
+       (``doc/branches.rst``), because the -40 C plane there has a -0.30 MHz intercept; the model's
+       trim does not measure -40 C.
    * - T3
      - A long-gate or high-Vt R_gp switch brings channel charge whose share of the packet moves with
        vdd, 7300 to 12600 ppm across supply.

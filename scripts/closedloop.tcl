@@ -206,6 +206,7 @@ proc closedloop::bank_frequencies {settings banks vctl} {
     set lines [list "* ring against bank code" ".include \"$header\"" ".include \"$netlist\"" \
         ".include \"$root/benches/loads/ota_bias_input.spice\"" ".param vdd=$vdd" \
         "vsupply vdd 0 $vdd" "vcontrol vctl 0 $vctl" "vhigh high 0 $vdd"]
+    if {[info exists temperature]} { lappend lines ".temp $temperature" }
     set saves {}
     foreach bank $banks {
         set bits {}

@@ -12,7 +12,7 @@ proc trimfile::read {path} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\w+)\s*=\s*([0-9]+)$} $line -> key value]} {
+        if {![regexp {^(\w+)\s*=\s*(-?[0-9]+)$} $line -> key value]} {
             error "trim: $path has a line that is not KEY = DECIMAL: $line"
         }
         dict set result $key [scan $value %d]

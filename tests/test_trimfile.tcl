@@ -9,7 +9,7 @@ check_error "trim file without a code fails" {trimfile::read [file join $cases t
 check_error "trim file with a code out of range fails" {trimfile::read [file join $cases trim_range.txt]} "*outside 8192 to 57344*"
 check_error "trim file with a garbled line fails" {trimfile::read [file join $cases trim_garbled.txt]} "*not KEY = DECIMAL*"
 check_error "a missing trim file fails" {trimfile::read [file join $cases trim_absent.txt]} "*is missing*"
-check "the committed production trim reads" {[dict size [trimfile::read [file join $root trim production.txt]]] == 3}
+check "the committed production trim reads" {[llength [dict keys [trimfile::read [file join $root trim production.txt]]]] == 4}
 
 # Trim solver
 # Planes of f = b code_hp - c code_gp with a bow: the cold and hot planes differ in their slopes.

@@ -98,14 +98,17 @@ pending list.
 | clk_out | output | 32 MHz, drives up to 50 fF |
 
 Hold rst_n low while the supply ramps, then release it, because the logic's registers start unknown.
-Reset holds both resistor branches off and keeps the switched capacitor off the filter node. A reset
-during operation has not been simulated yet.
+Reset holds both resistor branches off and keeps the switched capacitor off the filter node. In the
+real-number model a reset of 100 us during operation moves the frequency by at most 323 to 1025 ppm
+while it lasts, and the loop is back within 500 ppm 296 to 713 us after its release; from a
+power-up with C_int empty the loop is within 500 ppm after 0.48 to 5.7 ms (`model_loop`, the
+figures of `doc/model.rst`).
 
-The production trim is in `trim/production.txt`, written by `make trim`. It measures the open-loop
-lock point on transistors at tt at -40, 27 and 85 C for three code pairs each, solves for 32 MHz at
-27 C with equal frequencies at -40 and 85 C, refines the 27 C point on the four pairs of multiples
-of 4096 around the codes, and then picks the bank code that centres the ring on the lock. The
-real-number model's trim, which is to replace this transistor stand-in, is not written yet.
+The production trim is in `trim/production.txt`, written by `make trim` from the real-number model
+at tt: it measures the loop's frequency at 25 and 85 C, as a tester would, and writes code_hp,
+code_gp and the bank that put f(27 C) at 32 MHz and f(85 C) below it by the model's bow, so that
+f(-40 C) equals f(85 C) (`doc/model.rst`). It refuses codes outside 8192 to 57344. The earlier
+trim on transistors is kept as `make trim-transistors`.
 
 ## Building and testing
 
@@ -117,7 +120,9 @@ OpenROAD flow scripts under `FLOW_HOME`, tclsh with tcllib, the SKY130 kit under
 |---|---|
 | `make` | netlists the xschem leaves, draws the divider and the integrator in Magic, compiles the RTL for co-simulation, synthesises the logic onto the kit's cells |
 | `make test` | runs the project's own tests; the last line is `N passed, N failed` |
-| `make trim` | searches the production trim on transistors and writes `trim/production.txt` |
+| `make trim` | trims the real-number model at tt and writes `trim/production.txt` (about 4 minutes) |
+| `make trim-transistors` | the earlier trim on transistors, written under `build/trim-transistors` |
+| `make plots RUN=...` | the layout plots and, from a signoff run's folder, the model's and the blocks' curves in `doc/` |
 | `make corner-codes` | the code pair and bank that the loop bench runs at ss and ff, written to `trim/corner_CORNER.txt` |
 | `make branches CORNER=NAME` | the open-loop lock of each resistor branch at -40, 27 and 85 C, and the trim solved at that corner |
 | `make supply-split` | the drawn divider's lock across supply at tt and ff with R_in into a node held at vref, then at vdd/2, in place of the integrator |
