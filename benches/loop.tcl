@@ -40,8 +40,8 @@ puts "codes $code_hp and $code_gp, bank $bank"
 # reset, by a few millivolts, and a preset that far off leaves a transient with vf's time constant
 # of about 18 us that the integrator adds to both runs' slopes. Two trial frequencies 0.4% either
 # side of the guess give the fixed point against frequency and the open-loop lock, which centres
-# the closed-loop presets. At tt the production codes leave a residue, so that lock is an estimate
-# of the closed loop's, not a figure of it.
+# the closed-loop presets at ss and ff. At tt the production codes leave a residue, so that lock is
+# only a rough estimate of the closed loop's, and the presets sit about 32 MHz (below).
 puts "open-loop lock and vf fixed point at the loop's codes"
 set estimate [openloop::lock [dict merge $settings [dict create label codes]] $guess 0.004]
 set vf_points $openloop::points
@@ -55,7 +55,15 @@ if {abs($estimate / 32e6 - 1) > 0.1} {
     exit 1
 }
 
-# Preset vctl 0.5% either side of the estimate
+# Preset vctl 0.5% either side of a centre: at tt 32 MHz itself, elsewhere the open-loop lock
+# At tt the production codes leave a residue, and over the open-loop window of 16 cycles the
+# accumulators' carries can differ from their mean by most of a sixteenth, which put the open-loop
+# lock of the model's trim 1.9% above the closed loop's (doc/design_failures.rst); presets either
+# side of it then both lay above the lock. Presets either side of 32 MHz bracket any lock within
+# 5000 ppm of it, five times the row's limit. The corners' codes are multiples of 4096, whose
+# open-loop lock carries no residue.
+set centre [expr {$corner eq "tt_1v80_27" ? $guess : $estimate}]
+
 # A coarse ring curve finds the segment, and a fine one 30 mV either side of each preset's vctl
 # interpolates it, because the coarse points sit a quarter volt apart on a curved line.
 puts "ring curve"
@@ -66,7 +74,7 @@ set curve [closedloop::ring_curve $settings $points]
 puts "  $curve"
 set fine {}
 foreach factor {0.995 1.005} {
-    set rough [closedloop::vctl_for $curve [expr {$estimate * $factor}]]
+    set rough [closedloop::vctl_for $curve [expr {$centre * $factor}]]
     foreach step {-0.03 0 0.03} { lappend fine [format %.4f [expr {$rough + $step}]] }
 }
 set fine_curve [closedloop::ring_curve $settings [lsort -real -unique $fine]]
@@ -81,7 +89,7 @@ set windows 72
 set settle 6e-6
 set decks {}
 foreach side {low high} factor {0.995 1.005} {
-    set preset [expr {$estimate * $factor}]
+    set preset [expr {$centre * $factor}]
     set vctl [closedloop::vctl_for $fine_curve $preset]
     set vf [measure::at $f1 $vf1 $f2 $vf2 $preset]
     puts [format "  %s: preset %.4f MHz, vctl %.4f V, vf %.5f V" $side [expr {$preset / 1e6}] $vctl $vf]

@@ -56,13 +56,17 @@ foreach temperature $temperatures {
 }
 model::compile $root $dir
 
-# Lock of each temperature at a code pair, in closed loop from the open-loop lock as preset
-proc locks_over {temperatures code_hp code_gp} {
-    global params dir
+# Lock of each temperature at a trimmed code pair, in closed loop from a preset on the trim's own
+# curve, 32 MHz at 27 C bent by the bow; the open-loop lock is no preset here, because over its
+# 16 cycles a code with a residue carries a share of the accumulator's carries that can put it 2%
+# away from the mean (doc/model.rst)
+proc locks_over {temperatures code_hp code_gp bow} {
+    global params dir target
     set cases {}
     foreach temperature $temperatures {
-        set guess [model::open_lock $dir $params($temperature) $code_hp $code_gp [model::guess $code_hp $code_gp]]
-        lappend cases [dict create params $params($temperature) code_hp $code_hp code_gp $code_gp preset $guess]
+        set x [expr {$temperature - 27.0}]
+        set preset [expr {$target * exp(9 * $bow * $x + $bow * $x * $x)}]
+        lappend cases [dict create params $params($temperature) code_hp $code_hp code_gp $code_gp preset $preset]
     }
     return [lmap result [model::closed_loop $dir $cases] { dict get $result mean }]
 }
@@ -98,7 +102,7 @@ if {$mode eq "trim"} {
     set bow -2e-6
     for {set pass 1} {$pass <= 2} {incr pass} {
         lassign [model::trim $dir $params(85) $params(25) $bow $target] code_hp code_gp
-        lassign [locks_over {-40 25 85} $code_hp $code_gp] f_cold f_warm f_hot
+        lassign [locks_over {-40 25 85} $code_hp $code_gp $bow] f_cold f_warm f_hot
         set measured [bow_of -40 $f_cold 25 $f_warm 85 $f_hot]
         puts [format "pass %d: codes %d and %d, %.6f, %.6f and %.6f MHz at -40, 25 and 85 C, bow %.4e per K2" \
             $pass $code_hp $code_gp [expr {$f_cold / 1e6}] [expr {$f_warm / 1e6}] [expr {$f_hot / 1e6}] $measured]
@@ -138,7 +142,7 @@ puts "trim_code_gp = $code_gp"
 
 # Frequency over temperature with that trim
 set sweep [lsort -real $temperatures]
-set locks [locks_over $sweep $code_hp $code_gp]
+set locks [locks_over $sweep $code_hp $code_gp $bow]
 set low ""; set high ""
 foreach temperature $sweep lock $locks {
     puts [format "f_%s_mhz = %.6f" [string map {- m} $temperature] [expr {$lock / 1e6}]]
@@ -167,20 +171,18 @@ set cases [list \
     beat 30000 16610]
 set twice [expr {round(($target - $a) / (2 * $b + $c))}]
 lappend cases integer [expr {2 * $twice}] $twice
+# Each case's lock first, in closed loop from a preset on the 25 C plane, then the runs from 1%
+# above and below it
 set runs {}
-set names {}
 foreach {name hp gp} $cases {
     model::check_codes $hp $gp
-    set guess [model::open_lock $dir $params($own) $hp $gp [model::guess $hp $gp]]
-    lappend runs [dict create params $params($own) code_hp $hp code_gp $gp preset $guess]
+    lappend runs [dict create params $params($own) code_hp $hp code_gp $gp preset [expr {$a + $b * $hp + $c * $gp}]]
 }
-# The lock of each case is the mean of both runs from 5 ms on, where what is left of the two steps
-# cancels.
+set first_locks [lmap result [model::closed_loop $dir $runs] { dict get $result mean }]
 set side_runs {}
-foreach run $runs {
-    set guess [dict get $run preset]
+foreach run $runs first $first_locks {
     foreach side {1.01 0.99} {
-        lappend side_runs [dict merge $run [dict create preset [expr {$guess * $side}] run_us 6030 average_from_us 5000]]
+        lappend side_runs [dict merge $run [dict create preset [expr {$first * $side}] run_us 6030 average_from_us 5000]]
     }
 }
 set side_results [model::closed_loop $dir $side_runs]
@@ -190,8 +192,10 @@ set lock_results {}
 foreach {name hp gp} $cases {
     set above [lindex $side_results $index]
     set below [lindex $side_results [expr {$index + 1}]]
+    # the lock is the mean of both runs from 5 ms on, where what is left of the two steps cancels
     set lock [expr {([dict get $above mean] + [dict get $below mean]) / 2}]
     lappend lock_results [dict create mean $lock]
+    set starts [lmap run [list $above $below] { expr {([lindex [dict get $run windows] 1] / $lock - 1) * 1e6} }]
     set errors {}
     foreach side {above below} {
         set windows [dict get [set $side] windows]
@@ -204,8 +208,8 @@ foreach {name hp gp} $cases {
         lappend errors $error
         if {$error > $worst} { set worst $error }
     }
-    puts [format "settling %s: codes %d and %d, lock %.6f MHz, worst window after 5 ms %.1f ppm from above, %.1f ppm from below" \
-        $name $hp $gp [expr {$lock / 1e6}] {*}$errors]
+    puts [format "settling %s: codes %d and %d, lock %.6f MHz, first windows %+.0f and %+.0f ppm, worst window after 5 ms %.1f ppm from above, %.1f ppm from below" \
+        $name $hp $gp [expr {$lock / 1e6}] {*}$starts {*}$errors]
 }
 puts [format "settling_error_ppm = %.1f" $worst]
 
@@ -216,11 +220,20 @@ lassign [model::closed_loop $dir [list \
     [dict create params $params($own) code_hp $code_hp code_gp $code_gp power_up 1 run_us 8000 average_from_us 7000]]] reset power
 set back [model::settled_from [dict get $reset windows] 500 $trim_lock]
 set up [model::settled_from [dict get $power windows] 500 $trim_lock]
-if {$back eq "" || $up eq ""} { error "model_loop: the loop did not come back within 500 ppm after the reset or the power-up" }
 set worst_reset 0
 foreach {time frequency vctl} [dict get $reset windows] {
     if {$time >= 500 && $time <= 600} { set worst_reset [expr {max($worst_reset, abs($frequency / $trim_lock - 1) * 1e6)}] }
 }
-puts [format "reset_recovery_us = %.1f" [expr {max(0.0, $back - 600)}]]
+# A loop that is not back within 500 ppm by the run's end prints so, with no time; these figures
+# belong to no row
+if {$back eq ""} {
+    puts "reset_recovery: not within 500 ppm by the end of the 4 ms run"
+} else {
+    puts [format "reset_recovery_us = %.1f" [expr {max(0.0, $back - 600)}]]
+}
 puts [format "reset_excursion_ppm = %.1f" $worst_reset]
-puts [format "power_up_settled_ms = %.3f" [expr {$up / 1e3}]]
+if {$up eq ""} {
+    puts "power_up: not within 500 ppm by the end of the 8 ms run"
+} else {
+    puts [format "power_up_settled_ms = %.3f" [expr {$up / 1e3}]]
+}

@@ -12,6 +12,32 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit ab2f803
+-------------------------
+
+Commit ab2f803 added the real-number model's three benches to CI: ``model_loop`` at each corner
+(block runs at three temperatures, the model's trim, the sweep, settling), ``model_agreement`` at
+each corner at -40 and 85 C, and ``logic_bench``, with two faults, one of which reruns
+``model_loop`` at every corner. ``.ci/run`` on a clean clone of it, with a copy of the shared lock
+beside it and an empty HOME, under ``/usr/bin/time -v``, took 2107 s of wall time (35.1 minutes),
+inside the budget of 40 minutes, with 14897 s of user and 285 s of system time. It exited 1: the
+planted fault in the ring stopped ``model_loop`` with an error at the power-up case instead of a
+figure, so signoff counted the fault as not caught; the next commit prints that case's miss instead
+(``doc/design_failures.rst``). integrator.toml gave SIGNOFF PASS and f2v.toml SIGNOFF OPEN.
+
+::
+
+   bench            run                                      analysis s
+   lock_supply      5 samples at tt                           5866.2 to 5930.0
+   loop             tt, ss, ff                                3027.5, 2991.9, 3018.5
+   startup          tt, ss, ff                                1615.2, 1587.6, 1625.6
+   supply_current   tt                                        1440.8
+   model_loop       tt, ss, ff                                1392.8, 1230.2, 1408.4
+   model_agreement  tt, ss, ff at -40 and 85 C                918.3 to 1104.7
+   ring_tuning      tt, ss, ff                                267.6, 247.2, 280.7
+
+The model's Icarus runs are not in the table, since ngspice's time is all it sums.
+
 The run of commit 2cce2d2
 -------------------------
 

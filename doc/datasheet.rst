@@ -14,8 +14,10 @@ with C_s the capacitor together with its switches' edge charge, and every curren
 the supply. The two codes set the frequency and its first-order temperature coefficient, and a
 5-bit bank centres the ring's tuning range on the lock.
 
-This page gives the figures that are built so far. The real-number model, and with it the
-deviation over temperature after trim and the settling rows, is not built yet.
+Every row of the specification is built. The figures come from the runs named beside them: the
+transistor rows from the blocks with the divider and the integrator extracted from their layouts,
+the deviation and settling rows from the real-number model (``doc/model.rst``), whose block figures
+come from transistor runs at the same corner and temperature.
 
 Ports
 -----
@@ -31,8 +33,10 @@ bank[4:0]                      input      ring capacitor bank, static, from the 
 clk_out                        output     32 MHz, drives up to 50 fF
 =============================  =========  =========================================================
 
-Hold rst_n low while the supply ramps, then release it. A reset during operation has not been
-simulated.
+Hold rst_n low while the supply ramps, then release it. A reset during operation holds both
+resistor branches off and the capacitor off vf, so vctl holds; in the model a reset of 100 us moves
+the frequency by at most 261 to 552 ppm while it lasts, and the loop is back within 500 ppm at most
+329 us after its release.
 
 Operating conditions
 --------------------
@@ -159,15 +163,31 @@ magnitude, against the 50 uV row.
 Production trim
 ---------------
 
-The trim sets code_hp, code_gp and the bank of each die. On transistors (``make trim``, the
-stand-in until the model's trim is written) it measures the open-loop lock at three code pairs at
--40, 27 and 85 C, solves for 32 MHz at 27 C with equal frequencies at -40 and 85 C, refines the
-27 C point on the four pairs of multiples of 4096 around the codes, and picks the bank that centres
-the ring on the lock. The typical die's codes are 35818, 22288 and bank 15
-(``trim/production.txt``). On the tester, you hold the die at 27 C, load those codes, measure
-clk_out with a counter over at least 1 ms after the loop has settled (five time constants), and
-scale both codes by 32 MHz over the measured frequency, keeping their ratio. A second insertion at
-85 C sets the ratio. The tester procedure is a plan that has not been run in simulation.
+The trim sets code_hp, code_gp and the bank of each die. ``make trim`` runs it on the real-number
+model at tt (``doc/model.rst``) and writes ``trim/production.txt``: code_hp 35925, code_gp 22388,
+bank 15 and the model's bow, -2.082e-6 per K2 of ln f. The same procedure runs on the model at
+every corner in ``model_loop``. On a tester it reads as follows; it has been run only on the model,
+not on silicon or on transistors in one piece.
+
+1. At 25 C, release reset with code_hp 32768, code_gp 16384 and bank 6, 15 and 24 in turn, count
+   clk_out over 1 ms after 5 ms, and take the bank whose frequency at the line through those three
+   lies nearest 32 MHz. (In the model the bank comes from the ring's own run at mid-range vctl,
+   which a tester can't reach; a tester takes the bank in the middle of those at which the loop
+   locks.)
+2. At 25 C and at 85 C, count clk_out at (32768, 16384), (40960, 16384) and (32768, 24576): three
+   fixed pulse widths, whose frequency carries no modulator residue. Each temperature's three
+   counts give its plane, f = a + b code_hp + c code_gp.
+3. Solve both planes for f(25 C) = 32 MHz exp(-14 b) and f(85 C) = 32 MHz exp(3886 b), with b the
+   design's bow from the trim file: f(27 C) is then 32 MHz and f(-40 C) equals f(85 C).
+4. Load the solved codes, count at 25 and 85 C over at least 2.1 ms, one period of the
+   accumulators, after 4 ms of settling, and correct the codes with the planes' slopes until both
+   counts lie within 50 ppm of their goals or the next correction rounds to nothing (one LSB of
+   code_hp is about 60 ppm). The lock is not linear in the codes, because each pulse's edge charge
+   depends on its width, so the planes alone miss by about 0.15%.
+5. Refuse the die if either code falls outside 8192 to 57344.
+
+The trim solved on the model at the corners gives 35925 and 22388 at tt, 44701 and 31320 at ss and
+28604 and 16975 at ff (model_loop in the CI run named below), all inside the range.
 
 Out of reach or open
 --------------------

@@ -643,3 +643,25 @@ Fix
    figures again at the model's first lock left about 1100 ppm at ff, 85 C (33.770 against
    33.808 MHz) and costs two more transistor runs in each of the bench's six runs, so the bench
    does not do it; the row stays in ``signoff/pending``.
+
+Presets from the open-loop lock at codes with a residue
+-------------------------------------------------------
+
+Seen
+   In the first CI run with the model (.ci/run on a clean clone of ab2f803), the settling runs at tt
+   meant to start 1% either side of the lock started at +2.7% and +0.7%, and the transistor loop
+   bench's two presets at the model's trim both lay above the lock (presets_bracket = 0), which put
+   loop_typical at 8135.8 ppm by extrapolation.
+Cause
+   Both took their centre from the open-loop lock at the codes themselves. Over its 16 cycles a code
+   with a residue carries the accumulators' carries of just those cycles, and most of a sixteenth
+   more or less than their mean moves the lock by about 1%: the model's open-loop lock at 35925 and
+   22388 lies at 32.554 MHz against 32.0015 MHz in closed loop. At fixed pulse widths the open loop
+   and the plane agree within 0.13%.
+Fix
+   The settling runs now take the lock from a closed-loop run preset on the 25 C plane and start 1%
+   either side of it (their first windows read +9.7 to +9.9 and -10.0 to -10.1 thousand ppm); the
+   deviation sweep presets on the trim's own curve. At tt the loop bench centres its presets on
+   32 MHz. Its two runs then both lay below the lock (8387.1 ppm, signoff sim of ``loop`` at tt,
+   2026-12-23), and the four runs of the two tries put the lock near 32.26 MHz, which stays open in
+   ``signoff/pending``.

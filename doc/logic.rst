@@ -74,3 +74,34 @@ clone of commit 2cce2d2, and the same in a run outside CI made by
 because it shares the machine with the simulations in CI. The longest setup path at the slow corner runs from
 an accumulator register through the twelve-bit adder into a level register. The hold slack is
 least at the fast corner.
+
+Self-checking bench and its fault
+---------------------------------
+
+``benches/logic_bench.tcl`` runs the RTL inside the real-number model in Icarus
+(``model/tb/logic_bench_tb.sv``), with the typical block figures of
+``tests/cases/model_typical.txt``, and prints ``failures``, the count of its failed checks, for the
+``logic_bench`` row:
+
+- over one period of the accumulators, 4096 SC cycles, each resistor conducts for exactly code
+  sixteenths, at the codes 8192 and 57344 both ways round, near 1/2, 1/3 and 1/4, at the pair
+  30000 and 16610, the production trim's codes, code_hp twice code_gp, and four pairs drawn from a
+  fixed seed;
+- every cycle carries one pulse on each resistor, from the cycle's first sixteenth, n or n + 1
+  sixteenths long with n the code's top four bits, and between 2 and 14 sixteenths;
+- clk_sc is high for the second half of each cycle, and clk_chop changes only where clk_sc falls,
+  every fourth cycle, 1024 times in the period;
+- a reset during operation takes every output low within one clk32 period and holds them low, and
+  after its release the outputs start again within 40 periods with no unknown value;
+- with the ring in place and C_int empty, the loop locks within 0.2% of the frequency that the
+  model's own equation gives, and every 32 us window from 6 to 8 ms lies within 500 ppm of their
+  mean.
+
+A run outside CI on 2026-12-23 gave ``failures = 0`` in 19 s, the loop locking at 31.9732 MHz
+against 31.9897 MHz from the equation with windows within 3.6 ppm of their mean.
+
+The planted fault ``tests/faults/accumulator_carry_dropped.patch`` drops the accumulator's carry
+from the level, a slip in one line. The same bench on a copy with the patch printed failed density
+checks from the first code pair whose lower twelve bits are not zero (32768 conducting sixteenths
+for code_hp 32805, 20480 for code_gp 21868); only its first eight lines were read. So the
+``logic_bench`` row fails; signoff plants the fault in each CI run.

@@ -20,6 +20,11 @@ proc plot::ticks {low high} {
     return $result
 }
 
+# Text as a quoted string of the drawing commands
+proc plot::quote {text} {
+    return "\"[string map {\" ' \\ /} $text]\""
+}
+
 # One plot of several series, each {label {x y x y ...}}, written as a PNG
 proc plot::lines {png title xlabel ylabel series} {
     variable colours
@@ -46,17 +51,17 @@ proc plot::lines {png title xlabel ylabel series} {
     foreach x [plot::ticks $xlow $xhigh] {
         set p [format %.1f [{*}$px $x]]
         lappend draw "stroke '#dddddd'" "fill none" "line $p,$top $p,[expr {$top + $plot_h}]" \
-            "stroke none" "fill black" "text-anchor middle" "text $p,[expr {$top + $plot_h + 18}] '[format %g $x]'"
+            "stroke none" "fill black" "text-anchor middle" "text $p,[expr {$top + $plot_h + 18}] [plot::quote [format %g $x]]"
     }
     foreach y [plot::ticks $ylow $yhigh] {
         set p [format %.1f [{*}$py $y]]
         lappend draw "stroke '#dddddd'" "fill none" "line $left,$p [expr {$left + $plot_w}],$p" \
-            "stroke none" "fill black" "text-anchor end" "text [expr {$left - 6}],[expr {$p + 4}] '[format %g $y]'"
+            "stroke none" "fill black" "text-anchor end" "text [expr {$left - 6}],[expr {$p + 4}] [plot::quote [format %g $y]]"
     }
     lappend draw "stroke black" "fill none" "rectangle $left,$top [expr {$left + $plot_w}],[expr {$top + $plot_h}]" \
-        "stroke none" "fill black" "text-anchor middle" "font-size 15" "text [expr {$width / 2}],24 '$title'" "font-size 13" \
-        "text [expr {$left + $plot_w / 2}],[expr {$height - 15}] '$xlabel'" \
-        "push graphic-context" "translate 20,[expr {$top + $plot_h / 2}]" "rotate -90" "text 0,0 '$ylabel'" "pop graphic-context"
+        "stroke none" "fill black" "text-anchor middle" "font-size 15" "text [expr {$width / 2}],24 [plot::quote $title]" "font-size 13" \
+        "text [expr {$left + $plot_w / 2}],[expr {$height - 15}] [plot::quote $xlabel]" \
+        "push graphic-context" "translate 20,[expr {$top + $plot_h / 2}]" "rotate -90" "text 0,0 [plot::quote $ylabel]" "pop graphic-context"
     set index 0
     foreach item $series {
         lassign $item label points
@@ -67,7 +72,7 @@ proc plot::lines {png title xlabel ylabel series} {
         if {[llength $path] > 1} { lappend draw "polyline [join $path { }]" }
         set ly [expr {$top + 18 + 18 * $index}]
         lappend draw "line [expr {$left + 12}],[expr {$ly - 4}] [expr {$left + 36}],[expr {$ly - 4}]" \
-            "stroke none" "fill black" "text-anchor start" "text [expr {$left + 42}],$ly '$label'" "stroke-width 1"
+            "stroke none" "fill black" "text-anchor start" "text [expr {$left + 42}],$ly [plot::quote $label]" "stroke-width 1"
         incr index
     }
     exec convert -size ${width}x$height xc:white -draw [join $draw \n] PNG24:$png

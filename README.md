@@ -81,8 +81,10 @@ specification, with the drawn divider and integrator simulated from their extrac
 the other blocks from their schematics, and `f2v.toml` and `integrator.toml` hold the drawn cells
 alone, with DRC, LVS and one row each. The limits are copied unchanged into the `*.limits.toml`
 files. A row runs only when a bench of it exists, so benches that no row reads (`trim`,
-`corner_codes`, `branches`, `selections`, `edge_charge`, `integrator_rc`) are make targets outside
-CI. Only a last
+`model_trim`, `corner_codes`, `branches`, `selections`, `edge_charge`, `integrator_rc`,
+`ring_noise`) are make targets outside CI. The real-number model's rows (`model_loop`,
+`model_agreement`, `logic_bench`) run in CI: each model bench makes its own block runs at its corner
+and temperature (`doc/model.rst`). Only a last
 line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -122,6 +124,7 @@ OpenROAD flow scripts under `FLOW_HOME`, tclsh with tcllib, the SKY130 kit under
 | `make test` | runs the project's own tests; the last line is `N passed, N failed` |
 | `make trim` | trims the real-number model at tt and writes `trim/production.txt` (about 4 minutes) |
 | `make trim-transistors` | the earlier trim on transistors, written under `build/trim-transistors` |
+| `make ring-noise` | the ring's frequency noise from its control path at tt, an estimate from .noise |
 | `make plots RUN=...` | the layout plots and, from a signoff run's folder, the model's and the blocks' curves in `doc/` |
 | `make corner-codes` | the code pair and bank that the loop bench runs at ss and ff, written to `trim/corner_CORNER.txt` |
 | `make branches CORNER=NAME` | the open-loop lock of each resistor branch at -40, 27 and 85 C, and the trim solved at that corner |
@@ -144,9 +147,10 @@ The test command is `make test`.
 | `layout/` | Magic Tcl scripts that draw the divider and the integrator (`doc/layout.rst`) |
 | `spice/` | hand-written SPICE above the leaves: f2v, integrator, nosto_analog |
 | `rtl/` | the logic in SystemVerilog, its testbenches, synthesis script, and the configuration and SDC of its OpenROAD flow in `rtl/flow/` |
+| `model/` | the real-number SystemVerilog model around the RTL, and its testbenches: the model's runs and the self-checking logic bench (`doc/model.rst`) |
 | `benches/` | ngspice decks and Tcl command benches; `benches/loads/` holds the neighbours that every integrator bench includes |
-| `scripts/` | measurement code used by the benches, tested in `tests/`, and the CPU time report |
+| `scripts/` | measurement code used by the benches, the block runs and runs of the model, tested in `tests/`, the plots and the CPU time report |
 | `trim/` | the production trim and the loop bench's codes at ss and ff, generated |
-| `doc/` | datasheet, design review, design failures, layout, branches, crossings, integrator, ring, start-up, loop measurement notes, CPU time |
+| `doc/` | datasheet, design review, design failures, the model, layout, branches, crossings, integrator, ring, start-up, loop measurement notes, CPU time, plots |
 | `tests/` | the project's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
