@@ -12,6 +12,27 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit 252deb2
+-------------------------
+
+``.ci/run`` on a clean clone of commit 252deb2, as below, exited 0 after 2071 s of wall time
+(34.5 minutes), inside the budget of 40 minutes, with 14555 s of user and 267 s of system time.
+integrator.toml gave SIGNOFF PASS, f2v.toml and nosto.toml SIGNOFF OPEN with every failure in
+``signoff/pending``; both of nosto's faults, the dropped carry (``logic_bench``) and the long
+degeneration resistor in the ring (``settling``, which reran ``model_loop`` at the three corners),
+were caught.
+
+::
+
+   bench            run                                      analysis s
+   lock_supply      5 samples at tt                           5634.1 to 5692.9
+   loop             tt, ss, ff                                2757.1, 2775.8, 2860.7
+   startup          tt, ss, ff                                1547.5, 1536.8, 1563.2
+   supply_current   tt                                        1371.6
+   model_loop       tt, ss, ff                                1316.8, 1276.4, 1387.8
+   model_agreement  tt, ss, ff at -40 and 85 C                880.2 to 998.8
+   ring_tuning      tt, ss, ff                                230.3, 205.9, 242.5
+
 The run of commit ab2f803
 -------------------------
 

@@ -35,8 +35,8 @@ clk_out                        output     32 MHz, drives up to 50 fF
 
 Hold rst_n low while the supply ramps, then release it. A reset during operation holds both
 resistor branches off and the capacitor off vf, so vctl holds; in the model a reset of 100 us moves
-the frequency by at most 261 to 552 ppm while it lasts, and the loop is back within 500 ppm at most
-329 us after its release.
+the frequency by at most 243.1 to 541.8 ppm while it lasts, and the loop is back within
+500 ppm at most 329 us after its release.
 
 Operating conditions
 --------------------
@@ -55,8 +55,9 @@ Electrical characteristics
 
 The corners are tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives high, and ff at 1.98 V
 and 85 C with passives low. Unless the table says otherwise, the figures come from ``.ci/run`` on a
-clean clone of commit a9160af, with the divider and the integrator extracted from their layouts and
-the other blocks on the schematic with estimated wire loads.
+clean clone of commit 252deb2, with the divider and the integrator extracted from their layouts and
+the other blocks on the schematic with estimated wire loads; the model's figures come from block
+runs on those same netlists in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -68,11 +69,41 @@ the other blocks on the schematic with estimated wire loads.
      - unit
      - source
    * - closed-loop frequency with the production trim, tt
-     -
-     - 32.0569
-     -
+     - 
+     - 32.2684
+     - 
      - MHz
-     - ``loop``, 1779 ppm above 32 MHz, over the 1000 ppm row
+     - ``loop``, 8387.1 ppm from 32 MHz, over the 1000 ppm row
+   * - frequency deviation, -40 to 85 C, after each corner's own trim
+     - 8142.5 (ss)
+     - 8151.2 (tt)
+     - 8907.0 (ff)
+     - ppm
+     - ``model_loop``, model; out of reach with this pair of resistors
+   * - settling error, 32 us windows after 5 ms from 1% either side
+     - 17.8 (tt)
+     - 17.8 (tt)
+     - 79.8 (ss)
+     - ppm
+     - ``model_loop``, model, worst of six code cases a corner
+   * - model against transistors, open-loop lock at 8/16 and 5/16
+     - 105.0 (tt, 85 C)
+     - 
+     - 1594.8 (ss, 85 C)
+     - ppm
+     - ``model_agreement`` at -40 and 85 C
+   * - back within 500 ppm after a 100 us reset in operation
+     - 0.0 (ss)
+     - 
+     - 328.6 (ff)
+     - us
+     - ``model_loop``, model
+   * - within 500 ppm after power-up with C_int empty
+     - 0.544 (ff)
+     - 
+     - 5.731 (ss)
+     - ms
+     - ``model_loop``, model
    * - open-loop lock shift, 1.62 to 1.98 V, drawn cells with bench sources
      - 465.8 (ss)
      - 479.5 (tt)
@@ -81,19 +112,19 @@ the other blocks on the schematic with estimated wire loads.
      - ``lock_supply`` of ``signoff/f2v.toml``
    * - open-loop lock shift with the real drive path, five mismatch samples, tt
      - 734.8
-     -
+     - 
      - 1034.9
      - ppm
      - ``lock_supply``
    * - loop time constant
      - 0.4875 (ff)
-     - 0.6732 (tt)
+     - 0.6753 (tt)
      - 0.7974 (ss)
      - ms
      - ``loop``
    * - start-up, supply ramp to a running SC clock
      - 2.888 (tt)
-     -
+     - 
      - 3.203 (ss)
      - us
      - ``startup``
@@ -128,29 +159,41 @@ the other blocks on the schematic with estimated wire loads.
      - nA
      - ``leakage``, schematic
    * - supply current, tt, logic as kit cells
-     -
-     - 37.04
-     -
+     - 
+     - 37.43
+     - 
      - uA
      - ``supply_current``
+   * - frequency noise of 32 us windows from the ring's control path, tt
+     - 
+     - 860
+     - 
+     - ppm rms
+     - an estimate from .noise, ``make ring-noise``, outside CI
    * - divider area
-     -
+     - 
      - 0.099
-     -
+     - 
      - mm2
      - signoff's LVS of the drawn divider
    * - integrator area
-     -
+     - 
      - 0.207
-     -
+     - 
      - mm2
      - signoff's LVS of the drawn integrator
-   * - jitter
-     -
-     -
-     -
-     -
-     - not estimated yet (no .noise run)
+
+Jitter
+------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the model and
+the transient runs carry no noise. ``benches/ring_noise.sp`` (``make ring-noise``, 2026-12-23)
+estimates one part from .noise at the ring's operating point at tt: the noise of its bias and
+control branch, referred to vctl, is 4.7 uV per root Hz at 1 kHz and 0.73 uV per root Hz at
+1 MHz. Times the ring's gain of 86.3 MHz/V and the loop's first-order high pass at 236 Hz, it moves
+the frequency averaged over 32 us windows by about 860 ppm rms. That is an estimate, labelled as
+one; it leaves out the stages' own noise and the noise of the divider, vref and the integrator. It
+is larger than the settling row's 500 ppm, which the noiseless model meets, and stays open.
 
 Integrator offset
 -----------------
@@ -187,13 +230,17 @@ not on silicon or on transistors in one piece.
 5. Refuse the die if either code falls outside 8192 to 57344.
 
 The trim solved on the model at the corners gives 35925 and 22388 at tt, 44701 and 31320 at ss and
-28604 and 16975 at ff (model_loop in the CI run named below), all inside the range.
+28604 and 16975 at ff (model_loop in the CI run named above), all inside the range.
 
 Out of reach or open
 --------------------
 
 The bow of this pair of poly resistors is about 8200 ppm peak to peak from -40 to 85 C in the
-kit's models, so a two-point trim leaves about 8300 ppm at each corner (``doc/branches.rst``)
-against the 4000 ppm row. The closed-loop lock at tt sits 1779 ppm above 32 MHz with the current
-trim, and the lock across supply misses its row at ff and in one mismatch sample. Every open item
-and its cause is listed in ``signoff/pending``.
+kit's models, so a two-point trim leaves 8142.5 to 8907.0 ppm in the model against the 4000 ppm
+row (``doc/branches.rst`` has the three attempts on transistors). The closed loop on transistors
+with the model's trim locks about 0.8% above 32 MHz at tt (32.2684 MHz), where the model puts it
+48 ppm above (32.0015 MHz);
+the cause is not isolated. The model's open-loop lock misses the transistors' by more than 500 ppm
+at 85 C at ss and ff and at -40 C at ff. The lock across supply misses its row at ff and in one
+mismatch sample, and the ring's control path is noisier than the settling row allows. Every open
+item and its cause is listed in ``signoff/pending``.

@@ -53,7 +53,10 @@ modulator residue, so the 16 cycles of an open-loop window do not average to cod
 lock is an estimate of the closed loop's, not a figure of it; at the corners, whose codes carry no
 residue, it is the open-loop lock that S1 defines.
 
-The presets lie 0.5% either side of that lock. A ring curve of seven points from 0.2 V to
+At ss and ff the presets lie 0.5% either side of that lock. At tt they lie 0.5% either side of
+32 MHz, which brackets any lock within 5000 ppm of it: the open-loop lock at the model's trim lay
+1.9% above the closed loop's, so that presets about it both lay above the lock
+(``doc/design_failures.rst``). A ring curve of seven points from 0.2 V to
 vdd - 0.2 V finds the vctl of each preset roughly, and a second curve 30 mV either side of each
 rough value interpolates it. vf starts where the two open-loop trials reach their fixed point at
 the preset frequency. The first cycle after reset carries a packet and no resistor pulse, because

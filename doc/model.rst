@@ -111,3 +111,46 @@ bench from a bracket of 0.5% about the model's, searched again while the lock fa
 density of conducting sixteenths against each code exactly, one pulse per cycle with n from 2 to
 14, the phases of clk_sc and clk_chop, a reset during operation, and the loop locking from C_int
 empty within 0.2% of the model's equation.
+
+Figures
+-------
+
+From ``.ci/run`` on a clean clone of commit 252deb2 (model, block figures from the extracted
+divider and integrator and the other blocks' schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ff_1v98_85
+   * - trim: code_hp, code_gp, bank
+     - 35925, 22388, 15
+     - 44701, 31320, 10
+     - 28604, 16975, 17
+   * - deviation, ppm (row at most 4000)
+     - 8151.2
+     - 8142.5
+     - 8907.0
+   * - settling error, ppm (row at most 500)
+     - 17.8
+     - 79.8
+     - 30.3
+   * - open-loop lock against transistors, ppm, -40 / 85 C (row at most 500)
+     - 293.8 / 105.0
+     - 214.4 / 1594.8
+     - 510.5 / 1146.4
+   * - reset of 100 us: excursion ppm, back within 500 ppm after us
+     - 541.8, 232.3
+     - 243.1, 0.0
+     - 400.2, 328.6
+   * - power-up: within 500 ppm after, ms
+     - 2.113
+     - 5.731
+     - 0.544
+
+The deviation lies at the floor of this pair of resistors (about
+8200 ppm), far over the row; ``signoff/pending`` keeps it, with the three attempts of
+``doc/branches.rst``. At ss the model's trim solves to codes inside the range, where the trim on
+transistor planes at -40, 27 and 85 C (``make branches``) needed 71024 for code_hp.

@@ -91,13 +91,29 @@ foreach {what column label} {gain 1 "loop gain (dB)" phase 3 "loop phase (degree
     set series {}
     foreach corner $corners {
         set points {}
+        set previous ""
         foreach row [rows [file join [folder $run integrator_ac $corner] loop.txt]] {
             set values [regexp -all -inline {\S+} $row]
             set frequency [lindex $values 0]
             if {$frequency <= 0} continue
             set value [lindex $values $column]
-            if {$what eq "phase"} { set value [expr {$value * 180 / acos(-1)}] }
+            if {$what eq "phase"} {
+                # unwrap: ngspice gives the phase within one turn
+                set value [expr {$value * 180 / acos(-1)}]
+                if {$previous ne ""} {
+                    while {$value - $previous > 180} { set value [expr {$value - 360}] }
+                    while {$previous - $value > 180} { set value [expr {$value + 360}] }
+                }
+                set previous $value
+            }
             lappend points [expr {log10($frequency)}] $value
+        }
+        # the whole turn that puts the phase at 1 kHz, inside the loop's band, within half a turn
+        if {$what eq "phase"} {
+            set turn 0
+            foreach {x y} $points { if {$x >= 3.0} { set turn [expr {round($y / 360.0)}]; break } }
+            set points [lmap {x y} $points { list $x [expr {$y - 360 * $turn}] }]
+            set points [concat {*}$points]
         }
         lappend series [list $corner $points]
     }

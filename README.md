@@ -37,12 +37,12 @@ of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives
 and 85 C with passives low.
 
 The last whole `.ci/run` on a clean clone, with a copy of the shared lock beside it and an empty
-HOME, ran at commit 2cce2d2 on this 8-core machine. It exited 0 after 1986 s, inside the
-35-minute budget (`doc/cpu_time.rst` tells how the time varies with the machine). `signoff run signoff/integrator.toml` ended **SIGNOFF PASS integrator**, while `signoff
-run signoff/f2v.toml` ended **SIGNOFF OPEN f2v (not signed off)** and `signoff run
-signoff/nosto.toml` **SIGNOFF OPEN nosto (not signed off)**: every row that failed stands in
-`signoff/pending`, so neither of those two is signed off. The figures below come from that run
-unless said otherwise.
+HOME, ran at commit 252deb2 on this 8-core machine. It exited 0 after 2071 s, inside the
+40-minute budget (`doc/cpu_time.rst` tells how the time varies with the machine). `signoff run
+signoff/integrator.toml` ended **SIGNOFF PASS integrator**, while `signoff run signoff/f2v.toml`
+ended **SIGNOFF OPEN f2v (not signed off)** and `signoff run signoff/nosto.toml` **SIGNOFF OPEN nosto (not signed off)**:
+every row that failed stands in `signoff/pending`, so neither of those two is signed off. The
+figures below come from that run unless said otherwise.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
 |---|---|---|---|---|---|---|
@@ -54,24 +54,39 @@ unless said otherwise.
 | leakage into vf, switches off | at most 0.2 nA | 0.0021 | 0.0016 | 0.0599 | `leakage` | met, schematic |
 | start-up to a running SC clock | at most 5 us | 2.89 | 3.20 | 2.90 | `startup` | met |
 | ring tuning below / above 32 MHz | at least 25 % | 57.9 / 69.6 | 51.8 / 61.0 | 60.2 / 74.2 | `ring_tuning` | met, schematic |
-| closed-loop lock with the production trim | at most 1000 ppm | 1779.3 | | | `loop` | unmet, cause not isolated |
-| closed-loop time constant | 0.4 to 1.6 ms | 0.67 | 0.80 | 0.49 | `loop`, codes at ss and ff from `make corner-codes` | met |
-| supply current | at most 100 uA | 37.04 | | | `supply_current` | met |
-| production trim: code_hp, code_gp, bank | 8192 to 57344 | 35818, 22288, 15 | refused (code_hp 71024) | 28090, 16583 | `make trim` (tt), `make branches` (ss, ff), outside CI | out of range at ss |
-| best two-point trim, -40 to 85 C, transistors | model row at most 4000 ppm | 8326 | 8486 | 8298 | `make trim` (tt), `make branches` (ss, ff), extracted, outside CI | out of reach with this pair, model not built |
+| closed-loop lock with the production trim | at most 1000 ppm | 8387.1 | | | `loop` | unmet, cause not isolated |
+| closed-loop time constant | 0.4 to 1.6 ms | 0.68 | 0.80 | 0.49 | `loop`, codes at ss and ff from `make corner-codes` | met |
+| supply current | at most 100 uA | 37.43 | | | `supply_current` | met |
+| deviation, -40 to 85 C, after each corner's own trim | at most 4000 ppm (stretch 2000) | 8151.2 | 8142.5 | 8907.0 | `model_loop`, model | out of reach with this pair of resistors (floor about 8200 ppm) |
+| settling from 1% either side, 32 us windows after 5 ms | at most 500 ppm | 17.8 | 79.8 | 30.3 | `model_loop`, model | met |
+| model against transistors, open-loop lock at 8/16 and 5/16, -40 / 85 C | at most 500 ppm | 293.8 / 105.0 | 214.4 / 1594.8 | 510.5 / 1146.4 | `model_agreement` | unmet at three points |
+| trim codes: code_hp, code_gp, bank | 8192 to 57344 | 35925, 22388, 15 | 44701, 31320, 10 | 28604, 16975, 17 | `make trim` (tt), `model_loop` (each corner's own trim) | met, model |
+| logic bench around the model | no failure | 0 | | | `logic_bench` | met |
+| logic reset, unknown outputs | none | 0 | | | `logic_reset` | met |
 | logic setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2.1441 / 0.0987 (worst of both) | | | `logic_flow` | met, routed with extracted parasitics |
 | logic routing violations | none | 0 | | | `logic_flow` | met |
-| deviation, settling, model agreement, logic bench | | | | | | not built |
 
 The rows on the schematic are judged with the divider and the integrator extracted and the other
-blocks on the schematic. The time constant at ff, 0.49 ms, meets the row but lies just under the
-0.5 ms that the design aims for. Every open row stands in `signoff/pending` with its cause.
+blocks on the schematic. The model's rows take their block figures from transistor runs with the
+same netlists, made by each model bench at its own corner and temperature (`doc/model.rst`). The
+time constant at ff, 0.49 ms, meets the row but lies just under the 0.5 ms that the design aims
+for. The settling row holds on the noiseless model; `make ring-noise` estimates from .noise that
+the ring's control path alone moves 32 us windows by about 860 ppm rms at tt, which stays open in
+`signoff/pending`. Every open row stands in `signoff/pending` with its cause.
 `doc/design_failures.rst` tells how the open-loop bench was found to measure the integrator's
-start and how that was mended, which moved every open-loop figure; `doc/branches.rst` records the
-branch runs and the three attempts against the bow, `doc/crossings.rst` the crossing runs,
-`doc/logic.rst` the logic's flow, `doc/layout.rst` the drawn cells (area 0.099 mm2 for the divider and 0.207 mm2 for the
-integrator, from signoff's LVS), and `doc/cpu_time.rst` the time of each bench in that run and
-the changes that brought CI inside its budget.
+start and how that was mended, which moved every open-loop figure, and how the model's edge charge
+became a table; `doc/model.rst` describes the model, its block runs and its trim;
+`doc/branches.rst` records the branch runs and the three attempts against the bow,
+`doc/crossings.rst` the crossing runs, `doc/logic.rst` the logic's flow and bench, `doc/layout.rst`
+the drawn cells (area 0.099 mm2 for the divider and 0.207 mm2 for the integrator, from signoff's
+LVS), and `doc/cpu_time.rst` the time of each bench in that run.
+
+Plots, made by `make plots` from that run's folders (`scripts/plots.tcl`): the model's frequency
+against temperature after each corner's trim (`doc/model_temperature.png`), settling from 1% either
+side (`doc/model_settling.png`), the ring's frequency against vctl at each corner's own temperature
+from the model's block runs (`doc/ring_tuning.png`), the integrator's loop gain and phase
+(`doc/integrator_loop_gain.png`, `doc/integrator_loop_phase.png`), and the two layouts
+(`doc/f2v_layout.png`, `doc/integrator_layout.png`).
 
 ## Sign-off
 
@@ -101,10 +116,10 @@ pending list.
 
 Hold rst_n low while the supply ramps, then release it, because the logic's registers start unknown.
 Reset holds both resistor branches off and keeps the switched capacitor off the filter node. In the
-real-number model a reset of 100 us during operation moves the frequency by at most 323 to 1025 ppm
-while it lasts, and the loop is back within 500 ppm 296 to 713 us after its release; from a
-power-up with C_int empty the loop is within 500 ppm after 0.48 to 5.7 ms (`model_loop`, the
-figures of `doc/model.rst`).
+real-number model a reset of 100 us during operation moves the frequency by at most 243.1 to 541.8 ppm
+while it lasts, and the loop is back within 500 ppm at most 329 us after its release; from a
+power-up with C_int empty the loop is within 500 ppm after 0.544 to 5.731 ms (`model_loop`
+at the three corners, in the CI run named above).
 
 The production trim is in `trim/production.txt`, written by `make trim` from the real-number model
 at tt: it measures the loop's frequency at 25 and 85 C, as a tester would, and writes code_hp,
