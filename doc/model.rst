@@ -53,13 +53,15 @@ Block figures
 - the ring with its bias at the bank, vctl at five points 40 mV apart about mid-supply.
 
 The edge charge is a table because it is not one figure a pulse, which the architecture assumed.
-Held vf at 85 C on the drawn divider (``make trim``'s run, 2026-12-23), R_hp's edge charge runs
-from -39.1 fC at 2/16 to -31.4 fC at 12/16, with a step of 3.2 fC between 8/16 and 9/16, where the
-pulse's end moves past the SC phase edge at the middle of the cycle; R_gp's grows from 96 to 109
-fC over 2/16 to 12/16. A pulse that ends with the other branch's pulse moves both by up to 17 fC.
-A model with one edge charge a pulse and conductances from 4/16 and 12/16 put the open-loop lock at
-8/16 and 5/16 at tt, 85 C 9900 ppm above the transistors (29.301 against 29.014 MHz); with the
-table it lies 54 ppm from them (doc/design_failures.rst).
+Held vf at 85 C on the drawn divider at tt (``model_loop``'s block run in the CI run of 252deb2),
+R_hp's edge charge runs from -39.1 fC at 2/16 to -31.2 fC at 12/16, with a step of 3.2 fC between
+8/16 and 9/16, where the pulse's end moves past the SC phase edge at the middle of the cycle;
+R_gp's grows from 96.4 to 108.8 fC over 2/16 to 12/16. Held-vf runs of the open-loop deck at one
+width pair each show a pulse that ends with the other branch's pulse moving the charge by up to
+17 fC (doc/design_failures.rst). A model with one edge charge a pulse and conductances from 4/16
+and 12/16 put the open-loop lock at 8/16 and 5/16 at tt, 85 C 9900 ppm from the transistors'
+(29.301 against 29.014 MHz); with the table it lies 54 ppm from them in a run outside CI and
+105 ppm in the CI run of 252deb2.
 
 The trim
 --------
