@@ -169,7 +169,7 @@ runs on those same netlists in the same run.
      - 860
      - 
      - ppm rms
-     - an estimate from .noise, ``make ring-noise``, outside CI
+     - an estimate from .noise on the ring schematic, ``make ring-noise`` at tt, 2026-12-23, outside CI
    * - divider area
      - 
      - 0.099

@@ -665,3 +665,33 @@ Fix
    32 MHz. Its two runs then both lay below the lock (8387.1 ppm, signoff sim of ``loop`` at tt,
    2026-12-23), and the four runs of the two tries put the lock near 32.26 MHz, which stays open in
    ``signoff/pending``.
+
+The model bench stopped instead of failing under the ring fault
+---------------------------------------------------------------
+
+Seen
+   In the clean-clone CI run of ab2f803 the planted fault in the ring (degeneration resistor ten
+   times long) stopped ``model_loop`` at every corner with an error, because the slowed loop was not
+   back within 500 ppm by the end of the power-up run; signoff counted the fault as not caught. In a
+   run outside CI the same fault also stopped the corner's trim, whose closed-loop counts had not
+   settled, after three Newton steps.
+Cause
+   The bench treated two outcomes of a slow loop as errors of the bench, not as figures.
+Fix
+   The reset and power-up cases print that the loop is not back by the run's end, and a corner's
+   trim in ``model_loop`` keeps its last codes and prints its miss; ``make trim`` still refuses a
+   trim that is still moving. In the run of 252deb2 the fault fails the settling row with
+   2750.9 to 4350.7 ppm (model).
+
+The trim's Newton steps stopped at the codes' resolution
+--------------------------------------------------------
+
+Seen
+   ``make trim`` failed after three Newton steps at -20.4 and -20.0 ppm from its goals, with each
+   step moving code_hp by one LSB (signoff sim of ``model_trim`` at tt, 2026-12-23, model).
+Cause
+   The stop asked for 20 ppm, but one LSB of code_hp moves the frequency by about 60 ppm, and the
+   two goals are nearly parallel in the codes, so the steps crept by one LSB at a time.
+Fix
+   The steps stop within 50 ppm of both goals, about one LSB, or when the next step rounds to no
+   change of either code. The trim of tt then ends 42 and 39 ppm from its goals.

@@ -60,8 +60,9 @@ R_gp's grows from 96.4 to 108.8 fC over 2/16 to 12/16. Held-vf runs of the open-
 width pair each show a pulse that ends with the other branch's pulse moving the charge by up to
 17 fC (doc/design_failures.rst). A model with one edge charge a pulse and conductances from 4/16
 and 12/16 put the open-loop lock at 8/16 and 5/16 at tt, 85 C 9900 ppm from the transistors'
-(29.301 against 29.014 MHz); with the table it lies 54 ppm from them in a run outside CI and
-105 ppm in the CI run of 252deb2.
+(29.301 against 29.014 MHz); with the table it lies 54 ppm from them (signoff sim of ``model_agreement`` at tt, 85 C, 2026-12-23,
+outside CI) and 105 ppm in the CI run of 252deb2; both on the model against the extracted divider
+and integrator.
 
 The trim
 --------
