@@ -45,7 +45,7 @@ puts "block runs at [join $runs {, }] C"
 set figures [extract::at $base $runs $bank]
 if {$own ni $runs} { dict set figures $own [extract::interpolate $figures $runs $own] }
 set channel [open [file join $dir ring.txt] w]
-puts $channel "# temperature (C), vctl (V) and ring frequency (Hz) at bank $bank, transistors at $corner"
+puts $channel "# temperature (C), vctl (V) and ring frequency (Hz) at bank $bank at $corner: ring runs at [join $runs {, }] C, other temperatures on the quadratic through them"
 foreach temperature $temperatures {
     foreach {v f} [dict get $figures $temperature ring] { puts $channel "$temperature $v $f" }
 }

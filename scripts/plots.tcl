@@ -71,7 +71,8 @@ foreach corner $corners {
 plot::lines [file join $out model_settling.png] "Settling from 1% either side, 32 us windows, model" \
     "time (ms)" "error from lock (ppm)" $series
 
-# Ring frequency against vctl at each corner's own temperature, the model's table
+# Ring frequency against vctl at each corner's own temperature, the model's table: at tt, 27 C
+# lies on the quadratic through the ring runs at -40, 25 and 85 C
 set series {}
 foreach corner $corners {
     set dir [folder $run model_loop $corner]
@@ -83,7 +84,7 @@ foreach corner $corners {
     }
     lappend series [list "$corner, $own C" $points]
 }
-plot::lines [file join $out ring_tuning.png] "Ring frequency against vctl at the trim's bank, transistors" \
+plot::lines [file join $out ring_tuning.png] "Ring against vctl at the trim's bank, schematic (tt 27 C interpolated)" \
     "vctl (V)" "frequency (MHz)" $series
 
 # The integrator's loop gain and phase at each corner, from the integrator's AC bench

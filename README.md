@@ -84,7 +84,7 @@ LVS), and `doc/cpu_time.rst` the time of each bench in that run.
 Plots, made by `make plots` from that run's folders (`scripts/plots.tcl`): the model's frequency
 against temperature after each corner's trim (`doc/model_temperature.png`), settling from 1% either
 side (`doc/model_settling.png`), the ring's frequency against vctl at each corner's own temperature
-from the model's block runs (`doc/ring_tuning.png`), the integrator's loop gain and phase
+from the model's block runs of the ring schematic, at tt on the quadratic through -40, 25 and 85 C (`doc/ring_tuning.png`), the integrator's loop gain and phase
 (`doc/integrator_loop_gain.png`, `doc/integrator_loop_phase.png`), and the two layouts
 (`doc/f2v_layout.png`, `doc/integrator_layout.png`).
 
