@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl test trim trim-transistors ring-noise corner-codes supply-split branches selections edge-charge crossings integrator-rc clean
+.PHONY: all netlists layout plots rtl test trim trim-transistors ring-noise corner-codes supply-split branches selections edge-charge crossings integrator-rc clean held-split
 
 all: netlists layout rtl logic-spice
 
@@ -125,3 +125,8 @@ edge-charge: all
 # The ring's frequency noise from its control path, an estimate from .noise at tt
 ring-noise: netlists
 	signoff sim signoff/nosto.toml ring_noise --corner tt_1v80_27 --out $(BUILD)/ring-noise
+
+# Lock shift across supply with vf held, split by cause, at the corners and the crossings
+SPLIT_CORNERS := tt_1v80_27,ss_1v62_m40,ff_1v98_85,$(CROSSINGS)
+held-split: all
+	signoff sim benches/crossings.toml supply_split --corner $(SPLIT_CORNERS) --samples 0 --out $(BUILD)/held-split
