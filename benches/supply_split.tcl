@@ -19,19 +19,22 @@ set trims {
 }
 
 # Write one divider path with its kit flip-flops, phase cell and driver, vf held at vdd/2
-# The flip-flops take their inputs half a clock period before the edges, from sources that repeat
-# every SC cycle of 16 clock periods; sc, hp and gp name the pulse widths in periods (0 is off).
+# The sources repeat every SC cycle of 16 clock periods, as the logic drives the flip-flops. Each
+# posedge flip-flop's input changes on a falling clock edge and the falling-edge one's on a rising
+# edge, half a period before the edge that takes it. R_hp's pulse starts at sixteenth 0, R_gp's
+# half a period later, and the capacitor dumps from sixteenth 1 to 14. sc is 1 for the capacitor
+# and hp and gp the pulse widths in periods (0 is off).
 proc path {name vdd sc hp gp} {
     global period
     set cycle [expr {16 * $period}]
     set lines {}
-    foreach input {sc hp gp} width [list $sc $hp $gp] {
+    foreach input {sc hp gp} width [list [expr {$sc ? 14 : 0}] $hp $gp] start {2.75 1.75 2.25} {
         if {$width == 0} {
             lappend lines "v${name}_$input ${name}_$input 0 0"
             continue
         }
         lappend lines [format "v%s_%s %s_%s 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)" $name $input $name $input \
-            $vdd [expr {1.75 * $period * 1e9}] [expr {($width * $period - 100e-12) * 1e9}] [expr {$cycle * 1e9}]]
+            $vdd [expr {$start * $period * 1e9}] [expr {($width * $period - 100e-12) * 1e9}] [expr {$cycle * 1e9}]]
     }
     lappend lines "vhold_$name vf_$name 0 [expr {$vdd / 2}]" \
         "x$name vdd_[label $vdd] clk32_[label $vdd] ${name}_sc ${name}_hp ${name}_gp vf_$name edge_path"
@@ -48,7 +51,7 @@ proc run_paths {deckname paths} {
         ".subckt edge_path vdd clk32 sc_d hp_d gp_d vf" \
         "xflop_sc clk32 sc_d vdd 0 0 vdd vdd clk_sc sky130_fd_sc_hd__dfrtp_1" \
         "xflop_hp clk32 hp_d vdd 0 0 vdd vdd pwm_hp sky130_fd_sc_hd__dfrtp_1" \
-        "xflop_gp clk32 gp_d vdd 0 0 vdd vdd pwm_gp sky130_fd_sc_hd__dfrtp_1" \
+        "xflop_gp clk32 gp_d vdd 0 0 vdd vdd pwm_gp sky130_fd_sc_hd__dfrtn_1" \
         "xphase vdd 0 clk_sc sc_high sc_high_b sc_low sc_low_b nonoverlap" \
         "xdriver vdd 0 pwm_hp pwm_gp sel_hp sel_gp_b driver" \
         "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
@@ -92,7 +95,7 @@ proc run_paths {deckname paths} {
 set paths {}
 foreach vdd $supplies {
     set tag [label $vdd]
-    lappend paths sc_$tag $vdd 8 0 0 \
+    lappend paths sc_$tag $vdd 1 0 0 \
         hp_short_$tag $vdd 0 $split::short 0 hp_long_$tag $vdd 0 $split::long 0 \
         gp_short_$tag $vdd 0 0 $split::short gp_long_$tag $vdd 0 0 $split::long
 }
@@ -126,7 +129,7 @@ puts "n_gp = $n_gp"
 
 # Run everything together at the trim's widths
 set paths {}
-foreach vdd $supplies { lappend paths all_[label $vdd] $vdd 8 $n_hp $n_gp }
+foreach vdd $supplies { lappend paths all_[label $vdd] $vdd 1 $n_hp $n_gp }
 set together [run_paths split_together $paths]
 
 # Split each supply's charges, then the shift

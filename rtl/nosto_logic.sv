@@ -15,11 +15,12 @@ module nosto_logic (
 
     logic [1:0] reset_sync;
     logic       reset_n;
-    logic [6:0] count;
+    logic [5:0] count;
     logic [3:0] phase_next;
     logic       update;
     logic       clk_update;
     logic [4:0] level_hp, level_gp;
+    logic       early_gp;
 
     // Release reset on a clk32 edge
     always_ff @(posedge clk32 or negedge rst_n)
@@ -31,11 +32,22 @@ module nosto_logic (
     // Divide clk32
     always_ff @(posedge clk32 or negedge reset_n)
         if (!reset_n) count <= '0;
-        else          count <= count + 7'd1;
+        else          count <= count + 6'd1;
 
-    assign clk_sc     = count[3];
-    assign clk_chop   = count[6];
     assign phase_next = count[3:0] + 4'd1;
+
+    // Register the SC and chopper clocks
+    // The capacitor charges in sixteenths 15 and 0 and dumps in 1 to 14, and the chopper turns
+    // where the charge starts, every fourth cycle. R_hp's pulse edges fall on sixteenths 0 and 2
+    // to 14 and R_gp's on falling clk32 edges, so no two of them and no SC phase edge coincide.
+    always_ff @(posedge clk32 or negedge reset_n)
+        if (!reset_n) begin
+            clk_sc   <= 1'b0;
+            clk_chop <= 1'b0;
+        end else begin
+            clk_sc <= phase_next != 4'd15 && phase_next != 4'd0;
+            clk_chop <= clk_chop ^ (phase_next == 4'd15 && count[5:4] == 2'd3);
+        end
 
     // Gate the modulator clock to the last sixteenth of each cycle
     // The levels load on the edge that starts sixteenth 15, so the new
@@ -66,12 +78,17 @@ module nosto_logic (
     // Register the pulses
     always_ff @(posedge clk32 or negedge reset_n)
         if (!reset_n) begin
-            pwm_hp <= 1'b0;
-            pwm_gp <= 1'b0;
+            pwm_hp   <= 1'b0;
+            early_gp <= 1'b0;
         end else begin
-            pwm_hp <= {1'b0, phase_next} < level_hp;
-            pwm_gp <= {1'b0, phase_next} < level_gp;
+            pwm_hp   <= {1'b0, phase_next} < level_hp;
+            early_gp <= {1'b0, phase_next} < level_gp;
         end
+
+    // Delay R_gp's pulse by half a clk32 period
+    always_ff @(negedge clk32 or negedge reset_n)
+        if (!reset_n) pwm_gp <= 1'b0;
+        else          pwm_gp <= early_gp;
 
 endmodule
 

@@ -94,6 +94,64 @@ proc model::parameter {path name} {
     return $value
 }
 
+# Lock of fixed widths from the model's equation with vf's ripple inside a cycle
+# vf's mean is the virtual ground (vbar), but each branch conducts, and the capacitor leaves vf, at
+# fixed places in the cycle: R_hp from sixteenth 0 for n_hp sixteenths, R_gp half a sixteenth later
+# for n_gp, the capacitor on vf from sixteenth 1 to 15. The ripple of the packet and of the pulses,
+# a few mV, is drawn to first order on a grid of 64 steps a sixteenth, and the lock is solved with
+# each branch's mean vf and the vf at which the capacitor leaves. edges is the edge charge a cycle.
+proc model::ripple_lock {figures n_hp n_gp vbar edges guess} {
+    foreach name {c_s c_vf g_hp g_gp vdd} {
+        if {![dict exists $figures $name]} { error "model: the ripple lock needs $name" }
+        set $name [dict get $figures $name]
+    }
+    measure::numbers "ripple lock inputs" [list $c_s $c_vf $g_hp $g_gp $vdd $n_hp $n_gp $vbar $edges $guess] 10
+    if {$guess <= 0 || $c_vf <= 0} { error "model: the ripple lock needs a positive guess and c_vf" }
+    set steps 64
+    set total [expr {16 * $steps}]
+    set f $guess
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set dt [expr {1.0 / $f / $steps}]
+        set r 0.0
+        set ripple {}
+        for {set k 0} {$k < $total} {incr k} {
+            set t [expr {double($k) / $steps}]
+            if {$k == $steps} { set r [expr {$r + $c_s * ($vdd - $vbar) / ($c_vf + $c_s)}] }
+            set c [expr {$c_vf + (($t >= 1.0 && $t < 15.0) ? $c_s : 0.0)}]
+            lappend ripple $r
+            if {$t < $n_hp} { set r [expr {$r - $g_hp * $vbar * $dt / $c}] }
+            if {$t >= 0.5 && $t < 0.5 + $n_gp} { set r [expr {$r + $g_gp * ($vdd - $vbar) * $dt / $c}] }
+        }
+
+        # Make the cycle periodic and of zero mean
+        set drift [expr {$r / $total}]
+        set mean 0.0
+        set periodic {}
+        set k 0
+        foreach value $ripple {
+            set value [expr {$value - $drift * $k}]
+            lappend periodic $value
+            set mean [expr {$mean + $value / $total}]
+            incr k
+        }
+        set sum_hp 0.0; set sum_gp 0.0; set count_hp 0; set count_gp 0
+        set k 0
+        foreach value $periodic {
+            set t [expr {($k + 0.5) / $steps}]
+            if {$t < $n_hp} { set sum_hp [expr {$sum_hp + $value - $mean}]; incr count_hp }
+            if {$t >= 0.5 && $t < 0.5 + $n_gp} { set sum_gp [expr {$sum_gp + $value - $mean}]; incr count_gp }
+            incr k
+        }
+        if {$count_hp == 0 || $count_gp == 0} { error "model: the ripple lock needs both pulses" }
+        set leave [expr {$vbar + [lindex $periodic [expr {15 * $steps - 1}]] - $mean}]
+        set current [expr {$n_hp * $g_hp * ($vbar + $sum_hp / $count_hp) - $n_gp * $g_gp * ($vdd - $vbar - $sum_gp / $count_gp)}]
+        set packet [expr {$c_s * ($vdd - $leave) + $edges}]
+        if {$current <= 0 || $packet <= 0} { error "model: the ripple lock has no positive solution" }
+        set f [expr {$current / $packet}]
+    }
+    return $f
+}
+
 # Closed-loop runs: each a dictionary of params, code_hp, code_gp, preset (Hz) and optional run_us,
 # average_from_us, reset_at_us, reset_for_us, power_up. Returns per run its windows
 # {time_us frequency vctl ...} and its mean frequency over the averaging span.

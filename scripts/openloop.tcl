@@ -93,12 +93,14 @@ proc openloop::deck {path settings} {
 
     # blocks as in nosto_analog, with the bench clock in place of the ring
     # With flops set, the RTL's outputs are taken again by the kit's flip-flops on transistors, so
-    # that the edges reaching the divider follow corner and supply, one clk32 cycle later. The
+    # that the edges reaching the divider follow corner and supply, one clk32 cycle later (pwm_gp,
+    # which the logic moves on the falling edge, by a falling-edge flip-flop). The
     # flip-flops make a run about eight times slower, so only the supply benches set it.
     if {[info exists flops] && $flops} {
         lappend lines "xlogic vdd 0 clk32 rst_n $codes logic_sc logic_chop logic_hp logic_gp logic_rtl"
-        foreach {flop input output} {sc logic_sc clk_sc chop logic_chop clk_chop hp logic_hp pwm_hp gp logic_gp pwm_gp} {
-            lappend lines "xflop_$flop clk32 $input vdd 0 0 vdd vdd $output sky130_fd_sc_hd__dfrtp_1"
+        foreach {flop input output cell} {sc logic_sc clk_sc dfrtp_1 chop logic_chop clk_chop dfrtp_1
+                hp logic_hp pwm_hp dfrtp_1 gp logic_gp pwm_gp dfrtn_1} {
+            lappend lines "xflop_$flop clk32 $input vdd 0 0 vdd vdd $output sky130_fd_sc_hd__$cell"
         }
     } else {
         lappend lines "xlogic vdd 0 clk32 rst_n $codes clk_sc clk_chop pwm_hp pwm_gp logic_rtl"
@@ -138,12 +140,13 @@ proc openloop::measures {name vdd period stop {ground ""}} {
 }
 
 # Bench sources for the SC phases, the chopper phases and the resistor switches
-# Each cycle of 16 clock periods starts with clk_sc low, the capacitor charging, and each
-# resistor conducts for the first n periods, n = code/4096, as the logic drives them. Phases
-# keep 3 ns of dead time, edges take 100 ps, and every source drives through 2 kohm. ch1 conducts
-# from the start, as the chopper's phase cell holds it while reset holds clk_chop low, so that the
-# operating point finds the OTA with its inputs connected; its source is written as the pulse of
-# its off time.
+# Each cycle of 16 clock periods starts where R_hp's pulse starts, sixteenth 0, and each resistor
+# conducts for n periods, n = code/4096, R_gp's pulse half a period after R_hp's, as the logic
+# drives them. The capacitor charges in sixteenths 15 and 0 and dumps in 1 to 14, and the chopper
+# turns where the charge starts, every fourth cycle. Phases keep 3 ns of dead time, edges take
+# 100 ps, and every source drives through 2 kohm. ch1 conducts from the start, as the chopper's
+# phase cell holds it while reset holds clk_chop low, so that the operating point finds the OTA
+# with its inputs connected; its source is written as the pulse of its off time.
 proc openloop::bench_sources {vdd period release code_hp code_gp} {
     foreach code [list $code_hp $code_gp] {
         if {$code % 4096} { error "openloop: bench clocks need codes that are multiples of 4096, not $code" }
@@ -153,15 +156,14 @@ proc openloop::bench_sources {vdd period release code_hp code_gp} {
     set cycle [expr {16 * $period}]
     set chop [expr {128 * $period}]
     set lines {}
-    set start [expr {$release + $period / 4}]
-    set half [expr {8 * $period}]
+    set start [expr {$release + $period / 4 + $period}]
     foreach {name active delay width repeat} [list \
-            sc_low 1 [expr {$start + $dead}] [expr {$half - 2 * $dead}] $cycle \
-            sc_high 1 [expr {$start + $half + $dead}] [expr {$half - 2 * $dead}] $cycle \
-            ch1 0 [expr {$start + 64 * $period - $dead}] [expr {64 * $period + 2 * $dead}] $chop \
-            ch2 1 [expr {$start + 64 * $period + $dead}] [expr {64 * $period - 2 * $dead}] $chop \
+            sc_low 1 [expr {$start - $period + $dead}] [expr {2 * $period - 2 * $dead}] $cycle \
+            sc_high 1 [expr {$start + $period + $dead}] [expr {14 * $period - 2 * $dead}] $cycle \
+            ch1 0 [expr {$start + 63 * $period - $dead}] [expr {64 * $period + 2 * $dead}] $chop \
+            ch2 1 [expr {$start + 63 * $period + $dead}] [expr {64 * $period - 2 * $dead}] $chop \
             sel_hp 1 $start [expr {($code_hp / 4096) * $period}] $cycle \
-            sel_gp_b 0 $start [expr {($code_gp / 4096) * $period}] $cycle] {
+            sel_gp_b 0 [expr {$start + $period / 2}] [expr {($code_gp / 4096) * $period}] $cycle] {
         set low [expr {$active ? 0 : $vdd}]
         set high [expr {$active ? $vdd : 0}]
         set outputs [list $name $low $high]
@@ -173,7 +175,8 @@ proc openloop::bench_sources {vdd period release code_hp code_gp} {
     }
 
     # clk_sc for the measures only, with no load
-    lappend lines [format "vclk_sc clk_sc 0 pulse(0 %g %.9g %g %g %.9g %.9g)" $vdd [expr {$start + $half}] $edge $edge $half $cycle]
+    lappend lines [format "vclk_sc clk_sc 0 pulse(0 %g %.9g %g %g %.9g %.9g)" $vdd [expr {$start + $period}] $edge $edge \
+        [expr {14 * $period}] $cycle]
     return $lines
 }
 

@@ -167,13 +167,14 @@ if {$logic_test::icarus && [auto_execok ngspice] eq ""} {
         } elseif {[catch {
             set period 31.25e-9
             check_near logic_cosim_sc_period [logic_test::figure $figures sc_period] [expr {16 * $period}] 0.1e-9
-            check_near logic_cosim_sc_high [logic_test::figure $figures sc_high] [expr {8 * $period}] 0.1e-9
+            check_near logic_cosim_sc_high [logic_test::figure $figures sc_high] [expr {14 * $period}] 0.1e-9
             check_near logic_cosim_chop_high [logic_test::figure $figures chop_high] [expr {64 * $period}] 0.1e-9
             set widths [lsort -real [list [logic_test::figure $figures hp_width_a] [logic_test::figure $figures hp_width_b]]]
             check_near logic_cosim_hp_short [lindex $widths 0] [expr {6 * $period}] 0.1e-9
             check_near logic_cosim_hp_long [lindex $widths 1] [expr {7 * $period}] 0.1e-9
             check_near logic_cosim_gp_width [logic_test::figure $figures gp_width] [expr {10 * $period}] 0.1e-9
-            check_near logic_cosim_hp_with_sc [logic_test::figure $figures sc_to_hp] 0 0.05e-9
+            check_near logic_cosim_hp_after_sc [logic_test::figure $figures sc_to_hp] $period 0.05e-9
+            check_near logic_cosim_gp_after_hp [logic_test::figure $figures hp_to_gp] [expr {$period / 2}] 0.05e-9
             check_near logic_cosim_clock_to_q [logic_test::figure $figures clock_to_sc] 0.31e-9 0.05e-9
             check_near logic_cosim_rise [logic_test::figure $figures sc_rise] 47e-12 10e-12
             check_near logic_cosim_fall [logic_test::figure $figures sc_fall] 30e-12 10e-12

@@ -77,11 +77,22 @@ if {[auto_execok iverilog] eq "" || [auto_execok vvp] eq ""} {
     set vf [expr {$p(vref) + $p(offset)}]
     set charge [expr {$p(c_s) * ($p(vdd) - $vf) + [lindex $edges_hp 6] + [lindex $edges_gp 3]}]
     set current [expr {8 * $p(g_hp) * $vf - 5 * $p(g_gp) * ($p(vdd) - $vf)}]
-    check_near "the model's open-loop lock follows its equation within 0.1%" [expr {$lock / ($current / $charge)}] 1.0 1e-3
+    set figures [dict create vdd $p(vdd) c_s $p(c_s) g_hp $p(g_hp) g_gp $p(g_gp) c_vf [model::parameter $params c_vf]]
+    set expected [model::ripple_lock $figures 8 5 $vf [expr {[lindex $edges_hp 6] + [lindex $edges_gp 3]}] [expr {$current / $charge}]]
+    check_near "the model's open-loop lock follows its equation with vf's ripple within 0.1%" [expr {$lock / $expected}] 1.0 1e-3
     set bogus [file join $work bogus.txt]
     set channel [open $bogus w]; puts $channel "vdd 1.8\nbogus 1"; close $channel
     check_error "the model refuses a parameter it does not know" {model::open_lock $work $bogus 32768 20480 30e6} "*failed*unknown parameter*"
 }
+
+# The ripple lock: with a vast vf capacitance it is the plain equation, and a garbled input fails
+set plain [dict create vdd 1.8 c_s 5e-13 c_vf 1e-6 g_hp 5e-6 g_gp 4.5e-6]
+set equation [expr {(8 * 5e-6 * 0.9 - 5 * 4.5e-6 * 0.9) / (5e-13 * 0.9 + 1e-14)}]
+check_near "the ripple lock without ripple is the plain equation" [expr {[model::ripple_lock $plain 8 5 0.9 1e-14 30e6] / $equation}] 1.0 1e-6
+set rippled [dict replace $plain c_vf 1e-10]
+check "a ripple moves the lock" {abs([model::ripple_lock $rippled 8 5 0.9 1e-14 30e6] / $equation - 1) > 1e-3}
+check_error "the ripple lock refuses a missing figure" {model::ripple_lock [dict remove $plain g_gp] 8 5 0.9 0 30e6} "*needs g_gp*"
+check_error "the ripple lock refuses a garbled figure" {model::ripple_lock [dict replace $plain c_s x] 8 5 0.9 0 30e6} "*not a number*"
 
 # Plot ticks
 check "plot ticks fall on round steps" {[lmap t [plot::ticks 0.0 1.0] { format %.6g $t }] eq {0 0.2 0.4 0.6 0.8 1}}

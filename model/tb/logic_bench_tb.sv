@@ -6,13 +6,13 @@
 //   pairs drawn from a fixed seed
 // - pulses: every cycle carries one pulse, from its first sixteenth, n or n + 1 sixteenths long
 //   with n the code's top four bits, and between 2 and 14 sixteenths
-// - phases: clk_sc is high for the second half of each 16-period cycle; clk_chop changes only
-//   where clk_sc falls, every fourth cycle
+// - phases: clk_sc is high from the second to the fifteenth sixteenth of each 16-period cycle;
+//   clk_chop changes only where clk_sc falls, every fourth cycle
 // - reset: a reset during operation takes every output low within one clk32 period and holds them
 //   there; after release the first cycle starts within four periods and pulses resume
 // - lock: with the ring in place and C_int empty, the loop locks within 0.2% of the frequency
-//   that the model's own equation gives, and every 32 us window from 6 to 8 ms lies within 500 ppm
-//   of their mean
+//   that the model's own equation gives with vf's ripple inside a cycle, and every 32 us window
+//   from 6 to 8 ms lies within 500 ppm of their mean
 // +params=FILE gives the model's figures.
 
 `timescale 1ns / 1fs
@@ -52,20 +52,20 @@ module logic_bench_tb;
         end
     end
 
-    // Outputs sampled just before each rising clock edge, on the falling edge
+    // Outputs sampled once a period, 1 ns after the falling clock edge, which moves pwm_gp
     task automatic sample(output logic sc, output logic chop, output logic hp, output logic gp);
         @(negedge bench_clock);
+        #1;
         sc = dut.clk_sc; chop = dut.clk_chop; hp = dut.pwm_hp; gp = dut.pwm_gp;
     endtask
 
-    // Skip to the last sixteenth of a cycle: clk_sc high, about to fall
+    // Skip to the last sixteenth of a cycle, where clk_sc has just fallen
     task automatic to_cycle_end();
         logic sc, chop, hp, gp;
         int guard;
         guard = 0;
-        do begin sample(sc, chop, hp, gp); guard++; end while (sc !== 1'b0 && guard < 64);
         do begin sample(sc, chop, hp, gp); guard++; end while (sc !== 1'b1 && guard < 64);
-        repeat (7) sample(sc, chop, hp, gp);
+        do begin sample(sc, chop, hp, gp); guard++; end while (sc !== 1'b0 && guard < 64);
         if (guard >= 64) fail("clk_sc does not toggle");
     endtask
 
@@ -95,10 +95,10 @@ module logic_bench_tb;
                 sample(sc, chop, hp, gp);
                 pwm = {gp, hp};
                 if (sc === 1'b1) sc_high++;
-                if ((sc === 1'b1) != (sixteenth >= 8)) bad++;
+                if ((sc === 1'b1) != (sixteenth >= 1 && sixteenth <= 14)) bad++;
                 if (chop !== last_chop) begin
                     chop_changes++;
-                    if (sixteenth != 0) bad_chop++;
+                    if (sixteenth != 15) bad_chop++;
                     if (last_change >= 0 && cycle - last_change != 4) bad_chop++;
                     last_change = cycle;
                 end
@@ -142,7 +142,7 @@ module logic_bench_tb;
             if ({sc, chop, hp, gp} !== 4'b0000) fail($sformatf("outputs %b during reset", {sc, chop, hp, gp}));
         end
         #3 rst_n = 1'b1;
-        // released: pulses must start with the first full cycle, clk_sc rise at its ninth sixteenth
+        // released: clk_sc rises one period after release and pulses start with the first full cycle
         start = 0;
         for (int i = 0; i < 40 && !start; i++) begin
             sample(sc, chop, hp, gp);
@@ -152,6 +152,50 @@ module logic_bench_tb;
         if (start == 0) fail("no output rose within 40 periods of the reset's release");
         $display("reset: outputs low during reset, first output high %0d periods after release", start);
     endtask
+
+    // Lock from the model's equation with vf's ripple inside a cycle
+    // vf's mean is the virtual ground, but each branch conducts, and the capacitor leaves vf, at
+    // fixed places in the cycle, where the ripple of the packet and of the pulses moves vf by a
+    // few mV. The ripple is drawn to first order on a grid of 64 steps a sixteenth, and the lock
+    // is solved again with each branch's mean vf and the vf at which the capacitor leaves.
+    function automatic real ripple_lock(input real n_hp, input real n_gp, input real vbar, input real edges, input real guess);
+        localparam int Steps = 64;
+        real ripple [0:16 * Steps - 1];
+        real f, dt, r, t, c, drift, mean, sum_hp, sum_gp, count_hp, count_gp, current, packet, vdd, leave;
+        vdd = dut.analog.vdd;
+        f = guess;
+        repeat (4) begin
+            dt = 1.0 / f / Steps;
+            r = 0.0;
+            for (int k = 0; k < 16 * Steps; k++) begin
+                t = real'(k) / Steps;
+                if (k == Steps) r += dut.analog.c_s * (vdd - vbar) / (dut.analog.c_vf + dut.analog.c_s);
+                c = dut.analog.c_vf + ((t >= 1.0 && t < 15.0) ? dut.analog.c_s : 0.0);
+                ripple[k] = r;
+                if (t < n_hp) r -= dut.analog.g_hp * vbar * dt / c;
+                if (t >= 0.5 && t < 0.5 + n_gp) r += dut.analog.g_gp * (vdd - vbar) * dt / c;
+            end
+            // make the cycle periodic and of zero mean
+            drift = r / (16 * Steps);
+            mean = 0.0;
+            for (int k = 0; k < 16 * Steps; k++) begin
+                ripple[k] -= drift * k;
+                mean += ripple[k] / (16 * Steps);
+            end
+            sum_hp = 0.0; sum_gp = 0.0; count_hp = 0.0; count_gp = 0.0;
+            for (int k = 0; k < 16 * Steps; k++) begin
+                t = (k + 0.5) / Steps;
+                if (t < n_hp) begin sum_hp += ripple[k] - mean; count_hp += 1.0; end
+                if (t >= 0.5 && t < 0.5 + n_gp) begin sum_gp += ripple[k] - mean; count_gp += 1.0; end
+            end
+            leave = vbar + ripple[15 * Steps - 1] - mean;
+            current = n_hp * dut.analog.g_hp * (vbar + sum_hp / count_hp)
+                    - n_gp * dut.analog.g_gp * (vdd - vbar - sum_gp / count_gp);
+            packet = dut.analog.c_s * (vdd - leave) + edges;
+            f = current / packet;
+        end
+        return f;
+    endfunction
 
     // The loop with the ring, from C_int empty
     task automatic check_lock();
@@ -206,7 +250,9 @@ module logic_bench_tb;
                + (1.0 - frac_gp) * dut.analog.edge_gp[code_gp >> 12] + frac_gp * dut.analog.edge_gp[(code_gp >> 12) + 1];
         current = n_hp * dut.analog.g_hp * vf - n_gp * dut.analog.g_gp * (dut.analog.vdd - vf);
         expected = current / packet;
-        $display("lock: %.6f MHz over 6 to 8 ms against %.6f MHz from the equation; windows %.1f to %.1f ppm",
+        if (current > 0.0 && expected > 0.0)
+            expected = ripple_lock(n_hp, n_gp, vf, packet - dut.analog.c_s * (dut.analog.vdd - vf), expected);
+        $display("lock: %.6f MHz over 6 to 8 ms against %.6f MHz from the equation with vf's ripple; windows %.1f to %.1f ppm",
                  f / 1e6, expected / 1e6, (low / f - 1) * 1e6, (high / f - 1) * 1e6);
         if (current <= 0.0 || expected <= 0.0) fail("the equation gives no positive lock");
         else if ((f / expected - 1) > 2e-3 || (f / expected - 1) < -2e-3) fail("the loop did not lock within 0.2% of the equation");

@@ -24,13 +24,16 @@ module nosto_logic_tb;
 
     assign pwm = {pwm_gp, pwm_hp};
 
-    // Sample every output once, after a clk32 rising edge
-    // Reduce with XOR to find X and Z, because $isunknown in this Icarus
-    // reports known vectors as unknown.
+    // Sample every output once in each clk32 period
+    // The posedge outputs are read on the falling edge, and pwm_gp, which
+    // changes on that edge, 1 ns after it. Reduce with XOR to find X and Z,
+    // because $isunknown in this Icarus reports known vectors as unknown.
     task automatic sample(input int sixteenth);
         @(negedge clk32);
+        #1;
         if ((^{clk_sc, clk_chop, pwm_hp, pwm_gp}) === 1'bx) unknown++;
-        if (sixteenth == 0 && !(sc_last === 1'b1 && clk_sc === 1'b0)) bad_sc++;
+        if ((clk_sc === 1'b1) != (sixteenth >= 1 && sixteenth <= 14)) bad_sc++;
+        if (clk_chop !== chop_last && sixteenth != 15) bad_sc++;
         if (sc_last === 1'b0 && clk_sc === 1'b1) sc_rises++;
         if (chop_last === 1'b0 && clk_chop === 1'b1) chop_rises++;
         for (int i = 0; i < 2; i++) begin
@@ -61,12 +64,11 @@ module nosto_logic_tb;
         repeat (5) @(negedge clk32);
         rst_n = 1'b1;
 
-        // Skip two 2 MHz cycles and stop on the last sixteenth
+        // Skip two 2 MHz cycles and stop on the last sixteenth, where clk_sc falls
         repeat (2) begin
             while (clk_sc !== 1'b1) @(negedge clk32);
             while (clk_sc !== 1'b0) @(negedge clk32);
         end
-        repeat (15) @(negedge clk32);
         sc_last = clk_sc;
         chop_last = clk_chop;
         pwm_last = pwm;

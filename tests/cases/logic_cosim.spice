@@ -28,7 +28,8 @@ meas tran hp_width_a trig v(pwm_hp) val=0.9 rise=3 targ v(pwm_hp) val=0.9 fall=3
 meas tran hp_width_b trig v(pwm_hp) val=0.9 rise=4 targ v(pwm_hp) val=0.9 fall=4
 meas tran gp_width trig v(pwm_gp) val=0.9 rise=3 targ v(pwm_gp) val=0.9 fall=3
 meas tran sc_to_hp trig v(clk_sc) val=0.9 fall=3 targ v(pwm_hp) val=0.9 rise=3
-meas tran clock_to_sc trig v(clk32) val=0.9 td=1.49u rise=1 targ v(clk_sc) val=0.9 td=1.49u rise=1
+meas tran hp_to_gp trig v(pwm_hp) val=0.9 rise=3 targ v(pwm_gp) val=0.9 rise=3
+meas tran clock_to_sc trig v(clk32) val=0.9 td=1.77u rise=1 targ v(clk_sc) val=0.9 td=1.77u rise=1
 meas tran sc_rise trig v(clk_sc) val=0.36 rise=3 targ v(clk_sc) val=1.44 rise=3
 meas tran sc_fall trig v(clk_sc) val=1.44 fall=3 targ v(clk_sc) val=0.36 fall=3
 meas tran sc_max max v(clk_sc)
