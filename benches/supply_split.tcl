@@ -111,10 +111,10 @@ if {[dict exists $trims $corner]} {
     set tag [label [lindex $supplies 0]]
     foreach name {sc hp_short hp_long gp_short gp_long} { dict set low $name [dict get $parts ${name}_$tag] }
     dict set low all [expr {[dict get $low sc] + [dict get $low hp_short] + [dict get $low gp_short]}]
-    set piece [split::parts $low $cycles $split::short $split::short]
+    set solved [split::parts $low $cycles $split::short $split::short]
     lassign [dict get $trims tt_1v80_27] code_hp code_gp
     set ratio [expr {double($code_gp) / $code_hp}]
-    dict with piece {}
+    dict with solved {}
     set n [expr {-($packet + $hp_edge + $gp_edge) / ($hp_step + $ratio * $gp_step)}]
     set n_hp [expr {round($n)}]
     set n_gp [expr {round($n * $ratio)}]
