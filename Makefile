@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl test trim trim-transistors ring-noise corner-codes supply-split branches selections edge-charge crossings integrator-rc clean
+.PHONY: all netlists layout plots rtl test trim trim-transistors ring-noise corner-codes supply-split branches selections edge-charge crossings integrator-rc switch-bias switch-ron clean
 
 all: netlists layout rtl logic-spice
 
@@ -125,3 +125,13 @@ edge-charge: all
 # The ring's frequency noise from its control path, an estimate from .noise at tt
 ring-noise: netlists
 	signoff sim signoff/nosto.toml ring_noise --corner tt_1v80_27 --out $(BUILD)/ring-noise
+
+# Start-up and load step of the switch gate levels, at every corner and crossing
+switch-bias: netlists
+	signoff sim signoff/nosto.toml switch_bias --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 --out $(BUILD)/switch-bias
+	signoff sim benches/crossings.toml switch_bias --corner $(CROSSINGS) --out $(BUILD)/switch-bias-crossings
+
+# Each resistor branch with its switch at 1.62 and 1.98 V, at every corner and crossing
+switch-ron: netlists
+	signoff sim signoff/nosto.toml switch_ron --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 --out $(BUILD)/switch-ron
+	signoff sim benches/crossings.toml switch_ron --corner $(CROSSINGS) --out $(BUILD)/switch-ron-crossings

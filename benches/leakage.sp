@@ -4,12 +4,12 @@
 
 vsupply vdd 0 {vdd}
 
-* resistor switches off, switched ends held at vf
-vsel_hp sel_hp 0 0
-vsel_gp sel_gp_b 0 {vdd}
+* resistor switches off through their driver, switched ends held at vf
+xbias vdd 0 vg_hp vg_gp switch_bias
+xdriver vdd 0 vg_hp vg_gp 0 0 sel_hp sel_hp_b sel_gp sel_gp_b driver
 vhp_end hp_low 0 {vdd/2}
 vgp_end gp_high 0 {vdd/2}
-xswitch vdd 0 sel_hp sel_gp_b hp_low gp_high rswitch
+xswitch vdd 0 sel_hp sel_hp_b sel_gp sel_gp_b hp_low gp_high rswitch
 
 * dump switch off with the capacitor charged
 vcs_full cs_full 0 {vdd}
@@ -24,7 +24,7 @@ xcharge vdd 0 0 vdd vdd vf_charge tgate
 * Its net current also holds the junctions on vf and both resistors' leakage paths.
 vphase_on phase_on 0 {vdd}
 vvf vf 0 {vdd/2}
-xf2v vdd 0 phase_on 0 0 phase_on 0 phase_on vf vref f2v
+xf2v vdd 0 phase_on 0 0 phase_on sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v
 
 .control
 op
