@@ -365,7 +365,7 @@ N 4020 770 4020 750 {lab=vdd}
 C {devices/lab_pin.sym} 4020 750 0 0 {name=l124 sig_type=std_logic lab=vdd}
 N 4020 800 4040 800 {lab=vdd}
 C {devices/lab_pin.sym} 4040 800 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 1000 0 0 {name=MA10 L=4 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 1000 0 0 {name=MA10 L=4 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 N 4020 1030 4020 1050 {lab=vg_gp}
@@ -376,8 +376,8 @@ N 4020 970 4020 950 {lab=vdd}
 C {devices/lab_pin.sym} 4020 950 0 0 {name=l128 sig_type=std_logic lab=vdd}
 N 4020 1000 4040 1000 {lab=vdd}
 C {devices/lab_pin.sym} 4040 1000 0 0 {name=l129 sig_type=std_logic lab=vdd}
-T {W 8 L 4 in two fingers: twice the mirror at twice its current} 4060 980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1200 0 0 {name=MN5 L=4 W=1 nf=1 mult=1
+T {W 32 L 4 in eight fingers: eight times the mirror at eight times its current, so the pair sees no systematic offset} 4060 980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1200 0 0 {name=MN5 L=4 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 4020 1170 4020 1150 {lab=vg_gp}
@@ -388,16 +388,16 @@ N 4020 1230 4020 1250 {lab=vss}
 C {devices/lab_pin.sym} 4020 1250 0 0 {name=l132 sig_type=std_logic lab=vss}
 N 4020 1200 4040 1200 {lab=vss}
 C {devices/lab_pin.sym} 4040 1200 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {W 1 L 4: output pull-down, one unit} 4060 1180 0 0 0.15 0.15 {}
+T {W 4 L 4: output pull-down, four units, because the switch and dummy gates return about 0.2 uA into vg_gp at 2 MHz} 4060 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 1400 0 0 {name=CCG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 N 4200 1370 4200 1350 {lab=vg_gp}
 C {devices/lab_pin.sym} 4200 1350 0 0 {name=l134 sig_type=std_logic lab=vg_gp}
 N 4200 1430 4200 1450 {lab=out_gp}
 C {devices/lab_pin.sym} 4200 1450 0 0 {name=l135 sig_type=std_logic lab=out_gp}
 T {22 um square, 1 pF Miller capacitor: the PMOS replica has more loop gain than the NMOS one} 4260 1380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1600 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1600 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 N 4000 1570 4000 1550 {lab=vdd}
 C {devices/lab_pin.sym} 4000 1550 0 0 {name=l136 sig_type=std_logic lab=vdd}
 N 4000 1630 4000 1650 {lab=vg_gp}
 C {devices/lab_pin.sym} 4000 1650 0 0 {name=l137 sig_type=std_logic lab=vg_gp}
-T {5 MIM units to vdd, 9 pF, so that vg_gp follows a supply step} 4060 1580 0 0 0.15 0.15 {}
+T {10 MIM units to vdd, 18 pF: each turn-on edge of the 20 um switch moves vg_gp by about 4 mV, and the capacitor to vdd makes vg_gp follow a supply step} 4060 1580 0 0 0.15 0.15 {}
