@@ -126,10 +126,15 @@ edge-charge: all
 ring-noise: netlists
 	signoff sim signoff/nosto.toml ring_noise --corner tt_1v80_27 --out $(BUILD)/ring-noise
 
-# Start-up and load step of the switch gate levels, at every corner and crossing
+# Start-up, load step and switching of the switch gate levels, at every corner and crossing, at
+# both supply ends of the three corners, and from a supply ramp of 400 us
 switch-bias: netlists
 	signoff sim signoff/nosto.toml switch_bias --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 --out $(BUILD)/switch-bias
 	signoff sim benches/crossings.toml switch_bias --corner $(CROSSINGS) --out $(BUILD)/switch-bias-crossings
+	signoff sim signoff/nosto.toml switch_bias --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 --at vdd=1.62,1.98 \
+	  --out $(BUILD)/switch-bias-supply
+	signoff sim benches/crossings.toml switch_bias --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85,$(CROSSINGS) \
+	  --at ramp=400u --out $(BUILD)/switch-bias-slow-ramp
 
 # Each resistor branch with its switch at 1.62 and 1.98 V, at every corner and crossing
 switch-ron: netlists
