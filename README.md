@@ -97,7 +97,7 @@ the other blocks from their schematics, and `f2v.toml` and `integrator.toml` hol
 alone, with DRC, LVS and one row each. The limits are copied unchanged into the `*.limits.toml`
 files. A row runs only when a bench of it exists, so benches that no row reads (`trim`,
 `model_trim`, `corner_codes`, `branches`, `selections`, `edge_charge`, `integrator_rc`,
-`ring_noise`) are make targets outside CI. The real-number model's rows (`model_loop`,
+`ring_noise`, `switch_bias`, `switch_ron`) are make targets outside CI. The real-number model's rows (`model_loop`,
 `model_agreement`, `logic_bench`) run in CI: each model bench makes its own block runs at its corner
 and temperature (`doc/model.rst`). Only a last
 line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -146,6 +146,8 @@ OpenROAD flow scripts under `FLOW_HOME`, tclsh with tcllib, the SKY130 kit under
 | `make supply-split` | the drawn divider's lock across supply at tt and ff with R_in into a node held at vref, then at vdd/2, in place of the integrator |
 | `make edge-charge` | the charge of each pulse edge at both supply ends, at every corner |
 | `make crossings` | each block's shortest bench at the four crossing corners of `benches/crossings.toml` |
+| `make switch-bias` | start-up, load step and switching of the resistor switches' gate levels at every corner and crossing (`doc/switch_bias.rst`) |
+| `make switch-ron` | each resistor branch with its switch at 1.62 and 1.98 V, at every corner and crossing |
 | `make plots` | pictures of the two layouts in `doc/` |
 | `make selections` | the open-loop lock across supply at two more pulse-width pairs and fully on |
 | `make integrator-rc` | R_in, C_int and R_in C_int of the integrator at the three corners |
@@ -158,7 +160,7 @@ The test command is `make test`.
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: ring, nonoverlap, ota, bias, precharge, tgate, rswitch, driver |
+| `cells/` | xschem leaf cells: ring, nonoverlap, ota, bias, precharge, tgate, rswitch, driver, switch_bias |
 | `layout/` | Magic Tcl scripts that draw the divider and the integrator (`doc/layout.rst`) |
 | `spice/` | hand-written SPICE above the leaves: f2v, integrator, nosto_analog |
 | `rtl/` | the logic in SystemVerilog, its testbenches, synthesis script, and the configuration and SDC of its OpenROAD flow in `rtl/flow/` |
