@@ -153,9 +153,9 @@ N 20 1430 20 1450 {lab=vss}
 C {devices/lab_pin.sym} 20 1450 0 0 {name=l47 sig_type=std_logic lab=vss}
 N 20 1400 40 1400 {lab=vss}
 C {devices/lab_pin.sym} 40 1400 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP5 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MP5 L=0.35 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 N 1020 -30 1020 -50 {lab=vg_hp}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l49 sig_type=std_logic lab=vg_hp}
 N 980 0 960 0 {lab=hp_n}
@@ -164,7 +164,7 @@ N 1020 30 1020 50 {lab=sel_hp}
 C {devices/lab_pin.sym} 1020 50 0 0 {name=l51 sig_type=std_logic lab=sel_hp}
 N 1020 0 1040 0 {lab=vg_hp}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l52 sig_type=std_logic lab=vg_hp}
-T {W 1.5: drives the 6 um switch gate, about 12 fF, from vg_hp} 1060 -20 0 0 0.15 0.15 {}
+T {W 3 L 0.35 low Vt: drives the 6 um switch gate, about 12 fF, from vg_hp. Low Vt, so it turns on early in the fall of its gate from vdd and the switch's turn-on edge barely follows the supply} 1060 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MN5 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -177,9 +177,9 @@ C {devices/lab_pin.sym} 1020 250 0 0 {name=l55 sig_type=std_logic lab=vss}
 N 1020 200 1040 200 {lab=vss}
 C {devices/lab_pin.sym} 1040 200 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {W 3: its gate swings to vdd, so its edge follows the supply; kept short in time so that the pulse width moves little} 1060 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MP6 L=0.15 W=0.75 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MP6 L=0.35 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 N 1020 370 1020 350 {lab=vg_hp}
 C {devices/lab_pin.sym} 1020 350 0 0 {name=l57 sig_type=std_logic lab=vg_hp}
 N 980 400 960 400 {lab=hp_p}
@@ -346,9 +346,9 @@ C {devices/lab_pin.sym} 3020 50 0 0 {name=l115 sig_type=std_logic lab=sel_gp_b}
 N 3020 0 3040 0 {lab=vdd}
 C {devices/lab_pin.sym} 3040 0 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {W 8 and 1.5: drive the 20 um switch gate, about 55 fF. The PMOS sees the whole supply, so it is made strong to keep its supply-dependent edge short} 3060 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=MN11 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=MN11 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 N 3020 170 3020 150 {lab=sel_gp_b}
 C {devices/lab_pin.sym} 3020 150 0 0 {name=l117 sig_type=std_logic lab=sel_gp_b}
 N 2980 200 2960 200 {lab=gp_p}
@@ -357,6 +357,7 @@ N 3020 230 3020 250 {lab=vg_gp}
 C {devices/lab_pin.sym} 3020 250 0 0 {name=l119 sig_type=std_logic lab=vg_gp}
 N 3020 200 3040 200 {lab=vss}
 C {devices/lab_pin.sym} 3040 200 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {low Vt, for the same reason on the R_gp side, where the source sits at vg_gp} 3060 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 400 0 0 {name=MP12 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -369,9 +370,9 @@ C {devices/lab_pin.sym} 3020 450 0 0 {name=l123 sig_type=std_logic lab=sel_gp}
 N 3020 400 3040 400 {lab=vdd}
 C {devices/lab_pin.sym} 3040 400 0 0 {name=l124 sig_type=std_logic lab=vdd}
 T {half size for the half-width dummy} 3060 380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MN12 L=0.15 W=0.75 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 600 0 0 {name=MN12 L=0.15 W=0.75 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 N 3020 570 3020 550 {lab=sel_gp}
 C {devices/lab_pin.sym} 3020 550 0 0 {name=l125 sig_type=std_logic lab=sel_gp}
 N 2980 600 2960 600 {lab=gp_n}
