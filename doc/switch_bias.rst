@@ -53,7 +53,9 @@ one side and an always-on pass gate on the other, with a weak cross-coupled pair
 crossings together. Two output inverters then drive the switch and its dummy. For R_hp they run
 between vss and vg_hp, and for R_gp between vg_gp and vdd. The output device whose gate sees the
 whole supply (the NMOS pull-down for R_hp, the PMOS pull-up for R_gp) is made wide, so that the part
-of each edge that follows the supply is short.
+of each edge that follows the supply is short. The device that turns each switch on (the PMOS
+pull-up from vg_hp, the NMOS pull-down to vg_gp) is low-Vt. Its gate starts at the far rail, and a
+low threshold lets it turn on early in that edge, whose length follows the supply.
 
 Each switch has a half-width dummy on its switched node, with source and drain both on that node,
 driven from the complementary output. The dummy turns on as the switch turns off and takes back
@@ -168,6 +170,10 @@ sets itself, so their figures are the same run.
 
 Both branches meet the 50 ppm target at every corner and crossing, with the switches held still.
 
+The same deck also weakens each gate of the 1.62 V copy by 1 mV from the level that its loop sets
+and prints the change of the branch. R_hp moves by 2.1 to 5.2 ppm per mV and R_gp by 6.5 to
+9.4 ppm per mV across the corners and crossings.
+
 Start-up, stability and current
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -261,38 +267,44 @@ first). The third run of ``make switch-bias`` gives both supply ends of each cor
      - width hp / gp, ps
      - turn-off skew hp / gp, ps
    * - tt_1v80_27, 1.62 V
-     - -1.68
-     - +4.83
-     - -121.5 / -181.8
-     - -103.8 / -137.9
+     - -1.96
+     - +4.80
+     - -34.6 / -129.4
+     - -3.0 / -89.0
    * - tt_1v80_27, 1.98 V
-     - -1.54
-     - +4.08
-     - -127.7 / -198.1
-     - -125.1 / -170.4
-   * - ss_1v62_m40, 1.62 V
-     - -1.49
-     - +5.10
-     - -254.0 / -202.5
-     - -238.3 / -138.9
-   * - ss_1v62_m40, 1.98 V
-     - -1.34
-     - +3.63
-     - -278.4 / -198.2
-     - -264.8 / -167.5
-   * - ff_1v98_85, 1.62 V
      - -1.82
-     - +7.78
-     - -76.3 / -185.2
-     - -54.8 / -142.1
-   * - ff_1v98_85, 1.98 V
+     - +4.07
+     - -43.1 / -141.5
+     - -36.8 / -111.7
+   * - ss_1v62_m40, 1.62 V
      - -1.68
-     - +6.90
-     - -73.8 / -198.4
-     - -71.9 / -167.8
+     - +5.07
+     - -37.6 / -156.6
+     - -3.8 / -97.3
+   * - ss_1v62_m40, 1.98 V
+     - -1.53
+     - +3.61
+     - -50.4 / -147.3
+     - -49.2 / -115.3
+   * - ff_1v98_85, 1.62 V
+     - -2.22
+     - +7.76
+     - -29.7 / -125.6
+     - +6.4 / -89.3
+   * - ff_1v98_85, 1.98 V
+     - -2.06
+     - +6.88
+     - -40.7 / -135.3
+     - -23.8 / -109.5
 
-The ripple on vg_hp is 1.8 to 2.3 mV and on vg_gp 3.2 to 4.0 mV peak to peak at every corner and
+The ripple on vg_hp is 2.2 to 3.1 mV and on vg_gp 3.2 to 4.0 mV peak to peak at every corner and
 crossing.
+
+The move of vg_gp under switching is larger at 1.62 V than at 1.98 V by 0.73 mV at tt, 1.46 mV at
+ss and 0.88 mV at ff, and that of vg_hp by 0.14 to 0.16 mV. With the gate sensitivities above,
+that adds about 5.7, 13.7 and 5.7 ppm to the R_gp move and about 0.5 ppm to the R_hp move, each
+raising the branch at 1.62 V. This is an estimate from the two benches, not a run of a switching
+branch. Added to the held figures, it gives about -8, -17 and -12 ppm for R_gp at tt, ss and ff.
 
 Leakage
 ^^^^^^^
@@ -311,13 +323,13 @@ What is not met
   that instantiate the driver or the switches still use the earlier ports. Until they take the
   ports above and an instance of ``switch_bias``, every bench that runs the divider fails, and
   the leakage row cannot run. The drawn divider must follow, with its extraction.
-* ``switch_ron`` holds the switches still. Under switching, the gate charge moves vg_gp by 3.6
-  to 7.8 mV, and that move changes across supply by 0.7 mV at tt, 1.5 mV at ss and 0.9 mV at ff.
-  How much of R_gp that is has not been simulated.
-* The pulse width at the switch gates changes across supply by up to 6, 24 and 3 ps for R_hp and
-  16, 4 and 13 ps for R_gp (tt, ss, ff). The lock across supply with the divider is the figure that
-  judges this, and it has not been run with these cells.
-* The dummy turns on 55 to 265 ps after its switch turns off.
+* ``switch_ron`` holds the switches still. The effect of the gate charge under switching on the
+  branch is only estimated above, from the level's move and the gate sensitivity.
+* The pulse width at the switch gates changes across supply by 8.5, 12.8 and 11.0 ps for R_hp and
+  12.1, 9.3 and 9.7 ps for R_gp (tt, ss, ff). The lock across supply with the divider is the
+  figure that judges this, and it has not been run with these cells.
+* The R_gp dummy turns on 73 to 155 ps after its switch turns off. The R_hp dummy stays within
+  50 ps of its switch.
 * No mismatch run has been made. An amplifier offset of 0.1 mV moves Ron by about 1%, which the
   trim absorbs, but how that offset moves with the supply under mismatch is not known.
 * The levels settle 87 to 212 us after a 10 us supply ramp, which is short against the loop's
