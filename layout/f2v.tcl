@@ -9,219 +9,324 @@ drc off
 snap internal
 load f2v -silent
 
-# Sizes, as in the schematic
-set hp_segments 4
+# Switch sizes: device, W, L and single-finger copies, as in the netlist
+set charge_n {nfet_01v8_lvt 0.5 0.5 1}
+set charge_p {pfet_01v8 0.42 0.3 1}
+set dump_n {nfet_01v8_lvt 0.5 0.5 1}
+set dump_p {pfet_01v8 0.42 0.3 1}
+set hp_switch {nfet_01v8 1.1 0.15 2}
+set gp_switch {pfet_01v8_hvt 5 0.15 2}
+
+# Left edge of each switch group, and the slot kept free beside each switch for its dummy
+set sc_x 16.6
+set gp_x 32.5
+set hp_x 80.0
+set dummy_slot 1.6
+
+# Resistor sizes
 set hp_length 104
-set gp_segments 8
 set gp_length 155
-set ref_segments 8
 set ref_length 131.25
-set filter_units 54
-set ref_units 6
 
-# Switches: instance, device, W, L, fingers, copies, drain, gate, source
-# The resistor switches are drawn as single-finger copies, because the PDK's cell
-# staggers the gate contacts of short fingers above and below the channel.
-set nmos {
-    CHARGEN nfet_01v8_lvt 0.5  0.5  1 1 vdd     phi1     cs
-    DUMPN   nfet_01v8_lvt 0.5  0.5  1 1 cs      phi2     vf
-    SWHP    nfet_01v8     1.1  0.15 1 2 hp_low  sel_hp   vss
+# Heights: top of the switch diffusion, the tap strips and the metal 2 lines
+set row_y -11.0
+set tap_y -10.2
+array set line {
+    ref_jump -2.0
+    gp_high -3.0
+    hp_low -3.0
+    vf -4.0
+    vdd -5.0
+    vref -6.0
+    vss -7.0
+    cs -8.0
 }
-set pmos {
-    CHARGEP pfet_01v8     0.42 0.3  1 1 cs      phi1_b   vdd
-    DUMPP   pfet_01v8     0.42 0.3  1 1 vf      phi2_b   cs
-    SWGP    pfet_01v8_hvt 5    0.15 1 2 gp_high sel_gp_b vdd
-}
-set switches [place::transistors $nmos $pmos {vdd vss phi1 phi1_b phi2 phi2_b sel_hp sel_gp_b cs vf hp_low gp_high}]
-set column [dict get $switches columns]
-set block_top [dict get $switches top]
-set block_right [dict get $switches right]
-set vss_y [dict get $switches vss]
+set bottom -48.5
 
-# Switched capacitor beside the switches
-set cs_x [expr {$block_right + 10.0}]
-set cs_y 4.0
-place::device XCS sky130_fd_pr__cap_mim_m3_1 $cs_x $cs_y origin w 15.6 l 15.6 bconnect 0
-set cs_wire [expr {$block_top + 0.5}]
-place::wire metal3 0.4 [dict get $column cs] $block_top [dict get $column cs] $cs_wire
-place::via via3 [dict get $column cs] $cs_wire
-place::wire metal4 1.0 [dict get $column cs] $cs_wire $cs_x $cs_wire
-place::wire metal4 1.0 $cs_x $cs_wire $cs_x $cs_y
+# MIM grid: unit centres and pitch
+set grid_x 16.0
+set grid_y -29.8
+set pitch_x $place::mim_pitch_x
+set pitch_y $place::mim_pitch_y
 
-# Resistor field: R_hp, R_gp and the reference, each run with a dummy at both ends
-# Segments stand side by side with their lower ends on y = 0.
-set x [expr {$cs_x + 14.0}]
-proc segment {name device x length params} {
-    place::device $name sky130_fd_pr__$device $x [expr {$length / 2.0}] origin l $length guard 0 {*}$params
+# Record where each net reaches its line
+proc reach {net xs} {
+    global reached
+    foreach x $xs { lappend reached($net) $x }
 }
-proc dummy {name} {
-    # Tie both ends to the vss line below the field
-    global vss_y
+proc tie {instance terminal net} {
+    global line
+    reach $net [place::drop $instance $terminal $line($net)]
+}
+
+# Place a group of switches in one row, gates below, each after a free slot for its dummy
+proc switch_group {name size x} {
+    global row_y dummy_slot
+    lassign $size device w l copies
+    set width [expr {$l + 0.6}]
+    set names {}
+    set x [expr {$x + $dummy_slot + $width / 2.0}]
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        set instance [expr {$copies > 1 ? "$name$copy" : $name}]
+        place::mos $instance $device $w $l $x $row_y below
+        lappend names $instance
+        set x [expr {$x + $width + 0.7}]
+    }
+    return $names
+}
+proc right_edge {names} {
+    return [lindex [place::terminal [lindex $names end] extent] 2]
+}
+
+# Join the gates of a group and run them down to a port at the bottom edge
+proc gate_port {names net index} {
+    global bottom
+    set xs {}
+    foreach name $names {
+        lassign [lindex [place::terminal $name g] 0] x1 y1 x2 y2
+        lappend xs [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+    }
+    set x [lindex $xs 0]
+    place::wire metal1 0.23 $x $y [lindex $xs end] $y
+    place::wire metal1 0.23 $x $y $x $bottom
+    place::pin $net metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] [expr {$bottom + 0.5}] $index
+}
+
+# Well and tap under a group of devices
+proc group_tap {names kind} {
+    global tap_y row_y line
+    set x1 [expr {[lindex [place::terminal [lindex $names 0] extent] 0] - 0.8}]
+    set x2 [expr {[right_edge $names] + 0.8}]
+    set ties [list [expr {$x1 + 0.25}] [expr {$x2 - 0.25}]]
+    if {$kind eq "p"} {
+        place::tap nsubdiff $x1 $x2 $tap_y $ties
+        set low [tcl::mathfunc::min {*}[lmap name $names {lindex [place::terminal $name extent] 1}]]
+        place::rect nwell [expr {$x1 - 0.3}] [expr {$low - 0.3}] [expr {$x2 + 0.3}] [expr {$tap_y + 0.5}]
+        set net vdd
+    } else {
+        place::tap psubdiff $x1 $x2 $tap_y $ties
+        set net vss
+    }
+    foreach x $ties {
+        place::wire metal1 0.23 $x $tap_y $x $line($net)
+        place::via via1 $x $line($net)
+        reach $net $x
+    }
+}
+
+# Switched capacitor: the 15.6 um unit in the lowest left slot of the MIM grid
+place::device XCS sky130_fd_pr__cap_mim_m3_1 $grid_x $grid_y origin w 15.6 l 15.6 bconnect 0
+
+# Charge and dump switches
+set charge_nmos [switch_group CHARGEN $charge_n $sc_x]
+set dump_nmos [switch_group DUMPN $dump_n [right_edge $charge_nmos]]
+set charge_pmos [switch_group CHARGEP $charge_p [expr {[right_edge $dump_nmos] + 1.2}]]
+set dump_pmos [switch_group DUMPP $dump_p [right_edge $charge_pmos]]
+foreach name $charge_nmos { tie $name d vdd; tie $name s cs }
+foreach name $dump_nmos { tie $name d cs; tie $name s vf }
+foreach name $charge_pmos { tie $name d cs; tie $name s vdd }
+foreach name $dump_pmos { tie $name d vf; tie $name s cs }
+group_tap [concat $charge_nmos $dump_nmos] n
+group_tap [concat $charge_pmos $dump_pmos] p
+
+# R_hp, R_gp and the reference, each a run of equal segments between dummies
+# Every segment's lower end sits near y = 0, so that both ends of each run face the lines.
+proc segment {name device length x args} {
+    place::device $name sky130_fd_pr__$device $x [expr {$length / 2.0 + 2.2}] origin l $length guard 0 {*}$args
+}
+proc dummy {name side} {
     lassign [place::centre $name a] x ya
     lassign [place::centre $name b] x yb
-    place::wire metal1 0.3 $x $ya [expr {$x + 0.6}] $ya
-    place::wire metal1 0.3 $x $yb [expr {$x + 0.6}] $yb
-    place::wire metal1 0.3 [expr {$x + 0.6}] $ya [expr {$x + 0.6}] $vss_y
-    place::via via1 [expr {$x + 0.6}] $vss_y
+    set edge [expr {$x + $side * 0.6}]
+    place::wire metal1 0.3 $x $ya $edge $ya
+    place::wire metal1 0.3 $x $yb $edge $yb
+    place::wire metal1 0.3 $edge $ya $edge $::line(vss)
+    place::via via1 $edge $::line(vss)
+    reach vss $edge
 }
-proc chain {names first} {
-    # Join the segments in series, alternating lower and upper ends
-    set end [expr {$first eq "a" ? "b" : "a"}]
+proc link {left right terminal} {
+    lassign [place::centre $left $terminal] x1 y
+    lassign [place::centre $right $terminal] x2 y
+    place::wire metal1 0.3 $x1 $y $x2 $y
+}
+proc series {names} {
+    set terminal a
     foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
-        lassign [place::centre $left $end] x1 y
-        lassign [place::centre $right $end] x2 y
-        place::wire metal1 0.3 $x1 $y $x2 $y
-        set end [expr {$end eq "a" ? "b" : "a"}]
+        link $left $right $terminal
+        set terminal [expr {$terminal eq "a" ? "b" : "a"}]
     }
 }
 
-set hp_pitch 2.2
-segment RHPD0 res_high_po_0p69 $x $hp_length {}
-set hp {}
-for {set i 1} {$i <= $hp_segments} {incr i} {
-    segment RHP$i res_high_po_0p69 [expr {$x + $i * $hp_pitch}] $hp_length {}
-    lappend hp RHP$i
-}
-segment RHPD1 res_high_po_0p69 [expr {$x + ($hp_segments + 1) * $hp_pitch}] $hp_length {}
-dummy RHPD0
-dummy RHPD1
-chain $hp a
-set x [expr {$x + ($hp_segments + 3) * $hp_pitch}]
-
+# R_gp, with gp_high at its left end
 set gp_pitch 1.6
-segment RGPD0 res_generic_po $x $gp_length {w 0.33}
+set x 38.0
+segment RGPD0 res_generic_po $gp_length $x w 0.33
 set gp {}
-for {set i 1} {$i <= $gp_segments} {incr i} {
-    segment RGP$i res_generic_po [expr {$x + $i * $gp_pitch}] $gp_length {w 0.33}
+for {set i 1} {$i <= 8} {incr i} {
+    segment RGP$i res_generic_po $gp_length [expr {$x + $i * $gp_pitch}] w 0.33
     lappend gp RGP$i
 }
-segment RGPD1 res_generic_po [expr {$x + ($gp_segments + 1) * $gp_pitch}] $gp_length {w 0.33}
-dummy RGPD0
-dummy RGPD1
-chain $gp a
-set x [expr {$x + ($gp_segments + 3) * $gp_pitch}]
+segment RGPD1 res_generic_po $gp_length [expr {$x + 9 * $gp_pitch}] w 0.33
+dummy RGPD0 -1
+dummy RGPD1 1
+series $gp
+tie RGP1 b gp_high
+tie RGP8 b vf
 
-# Reference arms interdigitated in pairs, A A B B A A B B, upper arm A
+# R_hp, with hp_low at its right end next to the reference
+set hp_pitch 2.2
+set x 58.4
+segment RHPD0 res_high_po_0p69 $hp_length $x
+set hp {}
+for {set i 1} {$i <= 4} {incr i} {
+    segment RHP$i res_high_po_0p69 $hp_length [expr {$x + $i * $hp_pitch}]
+    lappend hp RHP$i
+}
+segment RHPD1 res_high_po_0p69 $hp_length [expr {$x + 5 * $hp_pitch}]
+dummy RHPD0 -1
+dummy RHPD1 1
+series $hp
+tie RHP1 b vf
+tie RHP4 b hp_low
+
+# Reference arms in common centroid, A B B A repeated four times, upper arm A
+# Each arm is a chain: A turns on metal 2 at the top and on metal 1 at the bottom,
+# B on metal 1 at the top and on metal 2 at the bottom, so that the jumps cross
+# the other arm's links on another metal.
 set ref_pitch 2.2
-segment RREFD0 res_high_po_0p69 $x $ref_length {}
+set x 71.6
+segment RREFD0 res_high_po_0p69 $ref_length $x
 set upper {}
 set lower {}
-set position 1
-for {set pair 0} {$pair < $ref_segments} {incr pair} {
-    set arm [expr {$pair % 2 ? "lower" : "upper"}]
-    foreach k {0 1} {
-        set name RREF[string toupper [string index $arm 0]][llength [set $arm]]
-        segment $name res_high_po_0p69 [expr {$x + $position * $ref_pitch}] $ref_length {}
-        lappend $arm $name
-        incr position
+set index(upper) 1
+set index(lower) 9
+for {set position 0} {$position < 16} {incr position} {
+    set arm [expr {($position % 4 == 0 || $position % 4 == 3) ? "upper" : "lower"}]
+    set name RREF$index($arm)
+    segment $name res_high_po_0p69 $ref_length [expr {$x + ($position + 1) * $ref_pitch}]
+    lappend $arm $name
+    incr index($arm)
+}
+segment RREFD1 res_high_po_0p69 $ref_length [expr {$x + 17 * $ref_pitch}]
+dummy RREFD0 -1
+dummy RREFD1 1
+set jump_top [expr {[lindex [place::terminal RREF1 a] 3] + 1.0}]
+proc jump {left right terminal y} {
+    lassign [place::centre $left $terminal] x1 yc
+    lassign [place::centre $right $terminal] x2 yc
+    foreach x [list $x1 $x2] {
+        place::wire metal1 0.23 $x $yc $x $y
+        place::via via1 $x $y
+    }
+    place::wire metal2 0.3 $x1 $y $x2 $y
+}
+for {set i 0} {$i < 7} {incr i} {
+    set left [lindex $upper $i]
+    set right [lindex $upper [expr {$i + 1}]]
+    if {$i % 2 == 0} { jump $left $right a $jump_top } else { link $left $right b }
+    set left [lindex $lower $i]
+    set right [lindex $lower [expr {$i + 1}]]
+    if {$i % 2 == 0} { link $left $right a } else { jump $left $right b $line(ref_jump) }
+}
+tie [lindex $upper 0] b vdd
+tie [lindex $upper end] b vref
+tie [lindex $lower 0] b vref
+tie [lindex $lower end] b vss
+
+# R_hp's switch under the reference, R_gp's at the far end of R_gp
+set hp_nmos [switch_group SWHP $hp_switch $hp_x]
+foreach name $hp_nmos { tie $name d hp_low; tie $name s vss }
+group_tap $hp_nmos n
+set gp_pmos [switch_group SWGP $gp_switch $gp_x]
+foreach name $gp_pmos { tie $name d gp_high; tie $name s vdd }
+group_tap $gp_pmos p
+
+# MIM grid, 7 columns by 9 rows on one vss bottom plate
+# The lowest row holds the switched capacitor (left) and the reference capacitor,
+# whose straps run down to the lower bar; the rows above hold the filter capacitor,
+# whose straps run up to the upper bar.
+set ref_slots {}
+for {set column 1} {$column < 7} {incr column} { lappend ref_slots [list $column 0] }
+set filter_slots {}
+for {set row 1} {$row < 9} {incr row} {
+    for {set column 0} {$column < 7} {incr column} {
+        if {$row == 8 && $column >= 5} continue
+        lappend filter_slots [list $column $row]
     }
 }
-segment RREFD1 res_high_po_0p69 [expr {$x + $position * $ref_pitch}] $ref_length {}
-dummy RREFD0
-dummy RREFD1
-set field_right [expr {$x + ($position + 1) * $ref_pitch}]
-place::wire metal2 0.3 [dict get $column vss] $vss_y $field_right $vss_y
-
-# Join each arm: pairs on metal 1 below, pair to pair on metal 2 above
-set ref_top [expr {[lindex [place::terminal RREFU0 a] 3]}]
-foreach arm {upper lower} height [list [expr {$ref_top + 1.0}] [expr {$ref_top + 2.0}]] {
-    set names [set $arm]
-    for {set i 0} {$i < [llength $names]} {incr i 2} {
-        chain [lrange $names $i [expr {$i + 1}]] a
-    }
-    for {set i 1} {$i < [llength $names] - 1} {incr i 2} {
-        lassign [place::centre [lindex $names $i] a] x1 y
-        lassign [place::centre [lindex $names [expr {$i + 1}]] a] x2 y
-        foreach xe [list $x1 $x2] {
-            place::wire metal1 0.23 $xe $y $xe $height
-            place::via via1 $xe $height
-        }
-        place::wire metal2 0.3 $x1 $height $x2 $height
-    }
+place::mim_units CREF $grid_x $grid_y $ref_slots
+place::mim_units CFILT $grid_x $grid_y $filter_slots
+set plate_left [expr {$grid_x - 15.93}]
+set plate_right [expr {$grid_x + 6 * $pitch_x + 15.93}]
+set plate_bottom [expr {$grid_y - 15.2}]
+set plate_top [expr {$grid_y + 8 * $pitch_y + 15.2}]
+place::rect metal3 $plate_left $plate_bottom $plate_right $plate_top
+set bar_low [expr {$plate_bottom - 2.0}]
+set bar_high [expr {$plate_top + 2.0}]
+for {set column 0} {$column < 7} {incr column} {
+    set strap [expr {$grid_x + $column * $pitch_x - 0.7}]
+    set width [expr {$column == 0 ? 2.0 : 4.0}]
+    place::wire metal4 $width $strap $bar_low $strap $grid_y
+    place::wire metal4 4.0 $strap [expr {$grid_y + $pitch_y}] $strap $bar_high
 }
+set first [expr {$grid_x + $pitch_x - 0.7}]
+set last [expr {$grid_x + 6 * $pitch_x - 0.7}]
+place::wire metal4 2.0 $first $bar_low $last $bar_low
 
-# Band of metal 2 lines above the field, one for each shared net
-set band [expr {max($gp_length, $hp_length, $ref_length) + 6.0}]
-set nets {vss vdd vref hp_low gp_high vf}
-foreach net $nets { set level($net) [expr {$band + [lsearch $nets $net] * 1.0}] }
-set band_top [expr {$band + [llength $nets] * 1.0}]
-
-proc to_band {net x y} {
-    # Run a point up on metal 1 to its band line
-    global level reach
-    place::wire metal1 0.23 $x $y $x $level($net)
-    place::via via1 $x $level($net)
-    lappend reach($net) $x
+# Carry the top plates down through metal 3 islands off the bottom plate
+proc island {x y} {
+    place::rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    place::via via3 $x $y
+    place::via via2 $x $y
 }
-foreach {net name} [list vf [lindex $hp 0] hp_low [lindex $hp end] gp_high [lindex $gp 0] vf [lindex $gp end] \
-        vdd [lindex $upper 0] vref [lindex $upper end] vref [lindex $lower 0] vss [lindex $lower end]] {
-    lassign [place::centre $name a] x y
-    to_band $net $x $y
+proc down {net x y} {
+    island $x $y
+    place::wire metal2 0.3 $x $y $x $::line($net)
+    place::via via1 $x $::line($net)
+    reach $net $x
 }
+set cs_x [expr {$grid_x - 0.7}]
+down cs $cs_x $bar_low
+set vref_x 113.0
+down vref $vref_x $bar_low
+set vf_x 4.0
+place::wire metal4 2.0 $vf_x $bar_high $last $bar_high
+island $vf_x $bar_high
+place::wire metal2 0.3 $vf_x $bar_high $vf_x $bottom
+reach vf $vf_x
 
-# Switch columns up to the band
-foreach net {vss vdd hp_low gp_high vf} {
-    set x [dict get $column $net]
-    place::wire metal3 0.4 $x $block_top $x $level($net)
-    place::via via2 $x $level($net)
-    lappend reach($net) $x
+# Bottom plate to vss at a gap between units
+set plate_via_x [expr {$grid_x + 2 * $pitch_x + 14.9}]
+set plate_via_y [expr {$grid_y + 15.5}]
+place::via via2 $plate_via_x $plate_via_y
+place::wire metal2 0.3 $plate_via_x $plate_via_y $plate_via_x $line(vss)
+reach vss $plate_via_x
+
+# Ports at the bottom edge, in the netlist's order
+# Supplies and vref leave their lines on metal 1, which crosses the lines below them.
+proc line_port {net x index} {
+    global line bottom
+    place::via via1 $x $line($net)
+    place::wire metal1 0.23 $x $line($net) $x $bottom
+    reach $net $x
+    place::pin $net metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] [expr {$bottom + 0.5}] $index
 }
+line_port vdd 12.0 1
+line_port vss 10.0 2
+gate_port $charge_nmos phi1 3
+gate_port $charge_pmos phi1_b 4
+gate_port $dump_nmos phi2 5
+gate_port $dump_pmos phi2_b 6
+gate_port $hp_nmos sel_hp 7
+gate_port $gp_pmos sel_gp_b 8
+place::pin vf metal2 [expr {$vf_x - 0.15}] $bottom [expr {$vf_x + 0.15}] [expr {$bottom + 0.5}] 9
+line_port vref 8.0 10
 
-# Bottom plate of the switched capacitor up to vss
-set x [expr {$cs_x + 4.0}]
-place::wire metal3 1.0 $x $cs_y $x $level(vss)
-place::via via2 $x $level(vss)
-lappend reach(vss) $x
-
-# Capacitor array above the band on one bottom plate
-# The lowest row holds the reference capacitor, strapped down to vref, and the
-# rows above hold the filter capacitor, strapped up to vf.
-set columns 6
-set unit_pitch 32.0
-set array_x 20.0
-set array_y [expr {$band_top + 24.0}]
-set array [place::mim_array C $array_x $array_y $columns [expr {1 + $filter_units / $columns}] 1]
-dict with array {
-    set array_left $left; set array_right $right; set array_bottom $bottom
-    set bar_low $low; set bar_high $high
-}
-set first [dict get $array first]
-
-# Bottom plate down to vss, vref bar down to its line, vf bar round the left side
-proc down {net x from} {
-    global level reach
-    place::via via3 $x [expr {$level($net) + 1.2}]
-    place::wire metal3 0.4 $x [expr {$level($net) + 1.2}] $x $level($net)
-    place::via via2 $x $level($net)
-    lappend reach($net) $x
-}
-set x [expr {$array_right - 3.0}]
-place::wire metal3 1.0 $x $array_bottom $x $level(vss)
-place::via via2 $x $level(vss)
-lappend reach(vss) $x
-set x [expr {$array_x + 0.5 * $unit_pitch}]
-place::wire metal4 1.0 $x $bar_low $x [expr {$level(vref) + 1.2}]
-down vref $x $bar_low
-set x [expr {$array_left - 4.0}]
-place::wire metal4 2.0 $x $bar_high $first $bar_high
-place::wire metal4 1.0 $x $bar_high $x [expr {$level(vf) + 1.2}]
-down vf $x $bar_high
-
-# Band lines
-foreach net $nets {
-    set xs $reach($net)
-    place::wire metal2 0.3 [tcl::mathfunc::min {*}$xs] $level($net) [tcl::mathfunc::max {*}$xs] $level($net)
-}
-
-# Ports
-set index 0
-foreach net {vdd vss vf vref} {
-    set x [tcl::mathfunc::min {*}$reach($net)]
-    place::pin $net metal2 [expr {$x - 0.3}] [expr {$level($net) - 0.15}] [expr {$x + 0.3}] [expr {$level($net) + 0.15}] [incr index]
-}
-foreach net {phi1 phi1_b phi2 phi2_b sel_hp sel_gp_b} {
-    set x [dict get $column $net]
-    place::pin $net metal3 [expr {$x - 0.2}] [expr {$block_top - 0.4}] [expr {$x + 0.2}] $block_top [incr index]
+# Lines
+foreach net [array names reached] {
+    set xs $reached($net)
+    place::wire metal2 0.3 [tcl::mathfunc::min {*}$xs] $line($net) [tcl::mathfunc::max {*}$xs] $line($net)
 }
 
 place::finish f2v $out
