@@ -22,7 +22,8 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 # Draw the core cells in Magic, and write the netlists that they are checked against
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := f2v integrator
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%.spice) $(BUILD)/layout/f2v.extracted.spice
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%.spice) $(BUILD)/layout/f2v.extracted.spice \
+	$(BUILD)/layout/f2v.coupling.txt
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/place.tcl
 	@mkdir -p $(@D)
@@ -43,6 +44,12 @@ $(BUILD)/layout/%.spice:
 $(BUILD)/layout/f2v.extracted.spice: $(BUILD)/layout/f2v.gds $(BUILD)/layout/f2v.spice layout/body_capacitance.tcl
 	signoff extract layout/extract.toml f2v
 	tclsh layout/body_capacitance.tcl $(BUILD)/extracted/f2v.spice $@ vss
+
+# Coupling between the switched ends of R_gp and R_hp in Magic's extraction, at most 1 fF
+$(BUILD)/layout/f2v.coupling.txt: $(BUILD)/layout/f2v.extracted.spice layout/coupling.tcl
+	tclsh layout/coupling.tcl $(BUILD)/extracted/f2v.spice gp_high hp_low 1.0 > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+	@cat $@
 
 # Plot the drawn cells, and the model's and the blocks' curves from a signoff run of
 # signoff/nosto.toml (RUN, by default the last one), for the documents

@@ -283,7 +283,6 @@ proc island {x y} {
 proc down {net x y} {
     island $x $y
     place::wire metal2 0.3 $x $y $x $::line($net)
-    place::via via1 $x $::line($net)
     reach $net $x
 }
 set cs_x [expr {$grid_x - 0.7}]
