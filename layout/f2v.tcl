@@ -9,7 +9,7 @@ drc off
 snap internal
 load f2v -silent
 
-# Switch sizes: device, W, L and single-finger copies, as in the netlist
+# Set the switch sizes: device, W, L and single-finger copies
 set charge_n {nfet_01v8_lvt 0.5 0.5 1}
 set charge_p {pfet_01v8 0.42 0.3 1}
 set dump_n {nfet_01v8_lvt 0.5 0.5 1}
@@ -17,18 +17,18 @@ set dump_p {pfet_01v8 0.42 0.3 1}
 set hp_switch {nfet_01v8 1.1 0.15 2}
 set gp_switch {pfet_01v8_hvt 5 0.15 2}
 
-# Left edge of each switch group, and the slot kept free beside each switch for its dummy
+# Set the left edge of each switch group and the dummy slot on its left
 set sc_x 16.6
 set gp_x 32.5
 set hp_x 80.0
 set dummy_slot 1.6
 
-# Resistor sizes
+# Set the segment lengths
 set hp_length 104
 set gp_length 155
 set ref_length 131.25
 
-# Heights: top of the switch diffusion, the tap strips and the metal 2 lines
+# Set the heights of the switch row, its taps and the metal 2 lines
 set row_y -11.0
 set tap_y -10.2
 array set line {
@@ -43,7 +43,7 @@ array set line {
 }
 set bottom -48.5
 
-# MIM grid: unit centres and pitch
+# Set the MIM grid
 set grid_x 16.0
 set grid_y -29.8
 set pitch_x $place::mim_pitch_x
@@ -59,7 +59,7 @@ proc tie {instance terminal net} {
     reach $net [place::drop $instance $terminal $line($net)]
 }
 
-# Place a group of switches in one row, gates below, each after a free slot for its dummy
+# Place a switch group in the row, gates below
 proc switch_group {name size x} {
     global row_y dummy_slot
     lassign $size device w l copies
@@ -78,7 +78,7 @@ proc right_edge {names} {
     return [lindex [place::terminal [lindex $names end] extent] 2]
 }
 
-# Join the gates of a group and run them down to a port at the bottom edge
+# Run a group's gates down to its port
 proc gate_port {names net index} {
     global bottom
     set xs {}
@@ -93,7 +93,7 @@ proc gate_port {names net index} {
     place::pin $net metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] [expr {$bottom + 0.5}] $index
 }
 
-# Well and tap under a group of devices
+# Draw a group's tap, and its well for PMOS
 proc group_tap {names kind} {
     global tap_y row_y line
     set x1 [expr {[lindex [place::terminal [lindex $names 0] extent] 0] - 0.8}]
@@ -115,10 +115,10 @@ proc group_tap {names kind} {
     }
 }
 
-# Switched capacitor: the 15.6 um unit in the lowest left slot of the MIM grid
+# Place the switched capacitor in the lowest left slot of the grid
 place::device XCS sky130_fd_pr__cap_mim_m3_1 $grid_x $grid_y origin w 15.6 l 15.6 bconnect 0
 
-# Charge and dump switches
+# Place the charge and dump switches
 set charge_nmos [switch_group CHARGEN $charge_n $sc_x]
 set dump_nmos [switch_group DUMPN $dump_n [right_edge $charge_nmos]]
 set charge_pmos [switch_group CHARGEP $charge_p [expr {[right_edge $dump_nmos] + 1.2}]]
@@ -130,7 +130,7 @@ foreach name $dump_pmos { tie $name d vf; tie $name s cs }
 group_tap [concat $charge_nmos $dump_nmos] n
 group_tap [concat $charge_pmos $dump_pmos] p
 
-# R_hp, R_gp and the reference, each a run of equal segments between dummies
+# Draw segments, dummies and the links between segments
 # Every segment's lower end sits near y = 0, so that both ends of each run face the lines.
 proc segment {name device length x args} {
     place::device $name sky130_fd_pr__$device $x [expr {$length / 2.0 + 2.2}] origin l $length guard 0 {*}$args
@@ -158,23 +158,7 @@ proc series {names} {
     }
 }
 
-# R_gp, with gp_high at its left end
-set gp_pitch 1.6
-set x 38.0
-segment RGPD0 res_generic_po $gp_length $x w 0.33
-set gp {}
-for {set i 1} {$i <= 8} {incr i} {
-    segment RGP$i res_generic_po $gp_length [expr {$x + $i * $gp_pitch}] w 0.33
-    lappend gp RGP$i
-}
-segment RGPD1 res_generic_po $gp_length [expr {$x + 9 * $gp_pitch}] w 0.33
-dummy RGPD0 -1
-dummy RGPD1 1
-series $gp
-tie RGP1 b gp_high
-tie RGP8 b vf
-
-# R_hp, with hp_low at its right end next to the reference
+# Place R_hp with hp_low next to the reference
 set hp_pitch 2.2
 set x 58.4
 segment RHPD0 res_high_po_0p69 $hp_length $x
@@ -190,10 +174,33 @@ series $hp
 tie RHP1 b vf
 tie RHP4 b hp_low
 
-# Reference arms in common centroid, A B B A repeated four times, upper arm A
-# Each arm is a chain: A turns on metal 2 at the top and on metal 1 at the bottom,
-# B on metal 1 at the top and on metal 2 at the bottom, so that the jumps cross
-# the other arm's links on another metal.
+# Place R_gp with gp_high at its left end
+set gp_pitch 1.6
+set x 38.0
+segment RGPD0 res_generic_po $gp_length $x w 0.33
+set gp {}
+for {set i 1} {$i <= 8} {incr i} {
+    segment RGP$i res_generic_po $gp_length [expr {$x + $i * $gp_pitch}] w 0.33
+    lappend gp RGP$i
+}
+segment RGPD1 res_generic_po $gp_length [expr {$x + 9 * $gp_pitch}] w 0.33
+dummy RGPD0 -1
+dummy RGPD1 1
+series $gp
+tie RGP1 b gp_high
+tie RGP8 b vf
+
+# Place R_hp's switch under the reference and R_gp's left of R_gp
+set hp_nmos [switch_group SWHP $hp_switch $hp_x]
+foreach name $hp_nmos { tie $name d hp_low; tie $name s vss }
+group_tap $hp_nmos n
+set gp_pmos [switch_group SWGP $gp_switch $gp_x]
+foreach name $gp_pmos { tie $name d gp_high; tie $name s vdd }
+group_tap $gp_pmos p
+
+# Place the reference arms in common centroid, A B B A four times, upper arm A
+# Arm A turns on metal 2 at the top and on metal 1 at the bottom, and arm B the other
+# way round, so that each jump crosses the other arm's links on another metal.
 set ref_pitch 2.2
 set x 71.6
 segment RREFD0 res_high_po_0p69 $ref_length $x
@@ -234,18 +241,9 @@ tie [lindex $upper end] b vref
 tie [lindex $lower 0] b vref
 tie [lindex $lower end] b vss
 
-# R_hp's switch under the reference, R_gp's at the far end of R_gp
-set hp_nmos [switch_group SWHP $hp_switch $hp_x]
-foreach name $hp_nmos { tie $name d hp_low; tie $name s vss }
-group_tap $hp_nmos n
-set gp_pmos [switch_group SWGP $gp_switch $gp_x]
-foreach name $gp_pmos { tie $name d gp_high; tie $name s vdd }
-group_tap $gp_pmos p
-
-# MIM grid, 7 columns by 9 rows on one vss bottom plate
-# The lowest row holds the switched capacitor (left) and the reference capacitor,
-# whose straps run down to the lower bar; the rows above hold the filter capacitor,
-# whose straps run up to the upper bar.
+# Place C_ref and C_filt on one vss plate, 7 columns by 9 rows
+# The lowest row holds the switched capacitor and C_ref, strapped down to the lower bar.
+# The rows above hold C_filt, strapped up to the upper bar.
 set ref_slots {}
 for {set column 1} {$column < 7} {incr column} { lappend ref_slots [list $column 0] }
 set filter_slots {}
@@ -274,7 +272,7 @@ set first [expr {$grid_x + $pitch_x - 0.7}]
 set last [expr {$grid_x + 6 * $pitch_x - 0.7}]
 place::wire metal4 2.0 $first $bar_low $last $bar_low
 
-# Carry the top plates down through metal 3 islands off the bottom plate
+# Carry the top plates down through metal 3 islands off the plate
 proc island {x y} {
     place::rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     place::via via3 $x $y
@@ -295,14 +293,14 @@ island $vf_x $bar_high
 place::wire metal2 0.3 $vf_x $bar_high $vf_x $bottom
 reach vf $vf_x
 
-# Bottom plate to vss at a gap between units
+# Tie the plate to vss at a gap between units
 set plate_via_x [expr {$grid_x + 2 * $pitch_x + 14.9}]
 set plate_via_y [expr {$grid_y + 15.5}]
 place::via via2 $plate_via_x $plate_via_y
 place::wire metal2 0.3 $plate_via_x $plate_via_y $plate_via_x $line(vss)
 reach vss $plate_via_x
 
-# Ports at the bottom edge, in the netlist's order
+# Label the ports at the bottom edge
 # Supplies and vref leave their lines on metal 1, which crosses the lines below them.
 proc line_port {net x index} {
     global line bottom
@@ -322,7 +320,7 @@ gate_port $gp_pmos sel_gp_b 8
 place::pin vf metal2 [expr {$vf_x - 0.15}] $bottom [expr {$vf_x + 0.15}] [expr {$bottom + 0.5}] 9
 line_port vref 8.0 10
 
-# Lines
+# Draw the lines
 foreach net [array names reached] {
     set xs $reached($net)
     place::wire metal2 0.3 [tcl::mathfunc::min {*}$xs] $line($net) [tcl::mathfunc::max {*}$xs] $line($net)

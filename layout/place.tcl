@@ -1,8 +1,7 @@
-# Placement and wiring in Magic
+# Layout helpers for Magic
 
-# All coordinates are in um. Device cells come from the PDK's own parameterised cells,
-# placed with their origin at the given point, and each terminal is read back from
-# the cell's contact rectangles.
+# Coordinates are in um. Each terminal is read back from the device cell's contact
+# rectangles.
 
 namespace eval place {
     variable scratch ""
@@ -42,8 +41,8 @@ proc place::layers {name} {
 }
 
 # Place a device and record its terminals
-# The anchor picks the point put at x y: origin, or bottom or top of the diffusion
-# (MOSFET rows). A MOSFET's terminals are d, s and g, each a list of boxes
+# The anchor picks the point put at x y: origin, or the bottom or top of a MOSFET's
+# diffusion. A MOSFET's terminals are d, s and g, each a list of boxes
 # {x1 y1 x2 y2} in um, one a finger. A resistor's are a (top) and b (bottom), and a
 # capacitor's top, each one box.
 proc place::device {instance device x y anchor args} {
@@ -115,7 +114,7 @@ proc place::columns {rects} {
     return $merged
 }
 
-# Bounding box of the drawn layers, wells and check areas left out
+# Find the bounding box of the drawn layers, wells and check areas left out
 proc place::extent {rects} {
     set xs {}; set ys {}
     dict for {layer list} $rects {
@@ -134,7 +133,7 @@ proc place::get {rects layer} {
     return {}
 }
 
-# Terminal box and its centre
+# Read a terminal box and its centre
 proc place::terminal {instance terminal} {
     variable terminals
     return $terminals($instance,$terminal)
@@ -186,8 +185,8 @@ proc place::pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# Single-finger MOSFET with its gate contact above or below the channel
-# With the gate above, y is the bottom of the diffusion; with it below, the top.
+# Place a single-finger MOSFET with its gate contact above or below the channel
+# With the gate above, y is the bottom of the diffusion, and with it below, the top.
 proc place::mos {instance device w l x y gate} {
     if {$gate eq "above"} {
         place::device $instance sky130_fd_pr__$device $x $y bottom w $w l $l nf 1 guard 0 topc 1 botc 0
@@ -212,7 +211,7 @@ proc place::drop {instance terminal y} {
     return $xs
 }
 
-# Manhattan wire through a list of points
+# Paint a Manhattan wire through a list of points
 proc place::path {layer width args} {
     for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
         lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
@@ -220,7 +219,7 @@ proc place::path {layer width args} {
     }
 }
 
-# Tap strip of substrate or well contacts along x at height y, tied up to metal 1 at each x
+# Draw a tap strip at height y, with a metal 1 pad at each x of ties
 proc place::tap {diffusion x1 x2 y ties} {
     place::rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     place::rect ${diffusion}cont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
@@ -230,7 +229,7 @@ proc place::tap {diffusion x1 x2 y ties} {
     }
 }
 
-# 30 um MIM units at the given column and row slots of a grid
+# Place 30 um MIM units at column and row slots of a grid
 # Each unit carries its bottom-plate via along its right edge, so top-plate straps
 # run along the columns, never along a row.
 namespace eval place {
