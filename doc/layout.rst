@@ -97,5 +97,9 @@ scripts.
 
 Together the two cells take 0.197 mm2. The MIM units alone cover 0.156 mm2 (173 units of 900 um2),
 so a smaller core needs the PDK's second MIM layer (``sky130_fd_pr__cap_mim_m3_2``, between metal 4
-and metal 5) stacked over the first. It is not used, because the cells' netlists name only
-``sky130_fd_pr__cap_mim_m3_1`` and LVS compares the two as different devices.
+and metal 5). It is not used, for two reasons. The cells' netlists name only
+``sky130_fd_pr__cap_mim_m3_1``, and LVS counts the two as different devices. The PDK's cells also
+cannot be stacked as they are drawn, because each carries a contact array over its whole top plate,
+and a cap_mim_m3_2 contact over a cap_mim_m3_1 contact breaks the rule cap2m.8 (MiM2 cap contact
+must not cross MiM cap contact). A cap_mim_m3_2 array could still cover the integrator's OTA, which
+has no MIM above it, with its vctl plate on metal 4 below the ninv plate.
