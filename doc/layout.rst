@@ -37,8 +37,9 @@ bottom, facing a band of metal 2 lines (vf, vdd, vref, vss and cs).
 The switches stand in one row below the lines, with their gates facing the bottom edge, where every
 port is. R_gp's switch sits at the left of the field next to gp_high, and R_hp's switch sits under
 the reference next to hp_low, so the two switched ends lie about 28 um apart under the grounded
-plate. The switch sizes are variables at the top of ``layout/f2v.tcl``, and a slot of 1.6 um is kept
-free on the left of every switch group for a dummy.
+plate. Each switch is drawn as single-finger copies. The switch sizes, the left edges of the switch
+groups and the left edge of the resistor field are variables at the top of ``layout/f2v.tcl``, and
+each resistor switch keeps free slots on its left for a dummy of half its width.
 
 The coupling of gp_high to hp_low is read from Magic's extraction (``build/extracted/f2v.spice``) by
 ``layout/coupling.tcl``, which ``make layout`` runs and which fails above 1 fF. The extraction of
@@ -56,8 +57,9 @@ the script. A net that uses more than one of these bands, or leaves the cell, ha
 right of the rows. Each row has a tap strip tied to its supply line at both ends.
 
 The input pair is split into four copies a side in common centroid (A B B A A B B A) between the
-halves of the input chopper, which pairs its switches the same way. The pair's gate lines lie next
-to the rows, inside two bias lines, and a vss shield runs between them and the chopper clocks.
+halves of the input chopper, which pairs its switches the same way. Between the rows, the pair's
+gate lines run inside two bias lines (nbias and ncas), and a vss shield runs between them and the
+chopper clocks.
 
 The integrator's grid has 11 columns and 12 rows. C_int's 110 units fill the top ten rows on the
 ninv plate, with their top plates strapped to vctl. The two lowest rows leave the OTA uncovered, so

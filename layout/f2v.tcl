@@ -17,11 +17,13 @@ set dump_p {pfet_01v8 0.42 0.3 1}
 set hp_switch {nfet_01v8 1.1 0.15 2}
 set gp_switch {pfet_01v8_hvt 5 0.15 2}
 
-# Set the left edge of each switch group and the dummy slot on its left
-set sc_x 16.6
-set gp_x 32.5
-set hp_x 80.0
-set dummy_slot 1.6
+# Set the left edge of the switch groups and of the resistor field
+# Each resistor switch keeps free copies on its left for a dummy of half its width.
+set sc_x 17.5
+set field_x 38.0
+set gp_x [expr {$field_x - 6.5}]
+set hp_x [expr {$field_x + 41.5}]
+set dummy_share 0.5
 
 # Set the segment lengths
 set hp_length 104
@@ -59,13 +61,14 @@ proc tie {instance terminal net} {
     reach $net [place::drop $instance $terminal $line($net)]
 }
 
-# Place a switch group in the row, gates below
-proc switch_group {name size x} {
-    global row_y dummy_slot
+# Place a switch group in the row, gates below, after any slots kept for its dummy
+proc switch_group {name size x {dummy 0}} {
+    global row_y dummy_share
     lassign $size device w l copies
     set width [expr {$l + 0.6}]
+    set slots [expr {$dummy ? max(1, int(ceil($copies * $dummy_share))) : 0}]
     set names {}
-    set x [expr {$x + $dummy_slot + $width / 2.0}]
+    set x [expr {$x + 0.7 + $slots * ($width + 0.7) + $width / 2.0}]
     for {set copy 1} {$copy <= $copies} {incr copy} {
         set instance [expr {$copies > 1 ? "$name$copy" : $name}]
         place::mos $instance $device $w $l $x $row_y below
@@ -120,9 +123,9 @@ place::device XCS sky130_fd_pr__cap_mim_m3_1 $grid_x $grid_y origin w 15.6 l 15.
 
 # Place the charge and dump switches
 set charge_nmos [switch_group CHARGEN $charge_n $sc_x]
-set dump_nmos [switch_group DUMPN $dump_n [right_edge $charge_nmos]]
-set charge_pmos [switch_group CHARGEP $charge_p [expr {[right_edge $dump_nmos] + 1.2}]]
-set dump_pmos [switch_group DUMPP $dump_p [right_edge $charge_pmos]]
+set dump_nmos [switch_group DUMPN $dump_n [expr {[right_edge $charge_nmos] + 0.9}]]
+set charge_pmos [switch_group CHARGEP $charge_p [expr {[right_edge $dump_nmos] + 2.1}]]
+set dump_pmos [switch_group DUMPP $dump_p [expr {[right_edge $charge_pmos] + 0.9}]]
 foreach name $charge_nmos { tie $name d vdd; tie $name s cs }
 foreach name $dump_nmos { tie $name d cs; tie $name s vf }
 foreach name $charge_pmos { tie $name d cs; tie $name s vdd }
@@ -160,7 +163,7 @@ proc series {names} {
 
 # Place R_hp with hp_low next to the reference
 set hp_pitch 2.2
-set x 58.4
+set x [expr {$field_x + 20.4}]
 segment RHPD0 res_high_po_0p69 $hp_length $x
 set hp {}
 for {set i 1} {$i <= 4} {incr i} {
@@ -176,7 +179,7 @@ tie RHP4 b hp_low
 
 # Place R_gp with gp_high at its left end
 set gp_pitch 1.6
-set x 38.0
+set x $field_x
 segment RGPD0 res_generic_po $gp_length $x w 0.33
 set gp {}
 for {set i 1} {$i <= 8} {incr i} {
@@ -191,10 +194,10 @@ tie RGP1 b gp_high
 tie RGP8 b vf
 
 # Place R_hp's switch under the reference and R_gp's left of R_gp
-set hp_nmos [switch_group SWHP $hp_switch $hp_x]
+set hp_nmos [switch_group SWHP $hp_switch $hp_x 1]
 foreach name $hp_nmos { tie $name d hp_low; tie $name s vss }
 group_tap $hp_nmos n
-set gp_pmos [switch_group SWGP $gp_switch $gp_x]
+set gp_pmos [switch_group SWGP $gp_switch $gp_x 1]
 foreach name $gp_pmos { tie $name d gp_high; tie $name s vdd }
 group_tap $gp_pmos p
 
@@ -202,7 +205,7 @@ group_tap $gp_pmos p
 # Arm A turns on metal 2 at the top and on metal 1 at the bottom, and arm B the other
 # way round, so that each jump crosses the other arm's links on another metal.
 set ref_pitch 2.2
-set x 71.6
+set x [expr {$field_x + 33.6}]
 segment RREFD0 res_high_po_0p69 $ref_length $x
 set upper {}
 set lower {}
@@ -285,7 +288,7 @@ proc down {net x y} {
 }
 set cs_x [expr {$grid_x - 0.7}]
 down cs $cs_x $bar_low
-set vref_x 113.0
+set vref_x [expr {$field_x + 75.0}]
 down vref $vref_x $bar_low
 set vf_x 4.0
 place::wire metal4 2.0 $vf_x $bar_high $last $bar_high
@@ -294,7 +297,7 @@ place::wire metal2 0.3 $vf_x $bar_high $vf_x $bottom
 reach vf $vf_x
 
 # Tie the plate to vss at a gap between units
-set plate_via_x [expr {$grid_x + 2 * $pitch_x + 14.9}]
+set plate_via_x [expr {$grid_x + floor(($vref_x - $grid_x - 14.9) / $pitch_x) * $pitch_x + 14.9}]
 set plate_via_y [expr {$grid_y + 15.5}]
 place::via via2 $plate_via_x $plate_via_y
 place::wire metal2 0.3 $plate_via_x $plate_via_y $plate_via_x $line(vss)
