@@ -80,8 +80,8 @@ either end, to Magic's extraction of the divider, and every configuration simula
 Area
 ----
 
-The areas come from signoff's LVS figure ``CELL.area_um2`` (``signoff run signoff/f2v.toml --only
-faults,drc,lvs`` and ``signoff run signoff/integrator.toml``), on the layouts drawn from their
+The areas are signoff's LVS figure ``CELL.area_um2`` from ``signoff run signoff/f2v.toml --only
+faults,drc,lvs,pex`` and ``signoff run signoff/integrator.toml``, on the layouts drawn by the
 scripts.
 
 .. list-table::

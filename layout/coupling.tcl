@@ -1,7 +1,5 @@
 # Coupling between two nets
 
-# Sums every capacitor of an extracted netlist that joins the two nets, prints the
-# total and fails above the limit in fF. A net that does not appear fails too.
 lassign $argv netlist first second limit
 puts "reading $netlist for the coupling of $first to $second"
 set in [open $netlist]
@@ -11,6 +9,7 @@ close $in
 # Join continuation lines
 regsub -all {\n\+} $text " " text
 
+# Sum the capacitors between the two nets, and note the smallest one written
 set seen [dict create $first 0 $second 0]
 set farads 0.0
 set count 0
@@ -31,11 +30,15 @@ foreach line [split $text \n] {
     set farads [expr {$farads + $value}]
     incr count
 }
+
+# Fail when either net or every capacitor is missing, so that a renamed net cannot pass
 dict for {net found} $seen {
     if {!$found} { error "coupling: $net does not appear in $netlist" }
 }
-set femtofarads [expr {$farads * 1e15}]
 if {$smallest eq ""} { error "coupling: no capacitor in $netlist" }
+
+# Print the total and hold it against the limit in fF
+set femtofarads [expr {$farads * 1e15}]
 puts [format "coupling %s to %s: %.3f fF from %d capacitors (limit %s fF, smallest capacitor written %.4f fF)" \
     $first $second $femtofarads $count $limit [expr {$smallest * 1e15}]]
 if {$femtofarads > $limit} {
