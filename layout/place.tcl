@@ -199,6 +199,8 @@ proc place::mos {instance device w l x y gate} {
 proc place::drop {instance terminal y} {
     set xs {}
     set boxes [place::terminal $instance $terminal]
+
+    # A resistor's terminal is one box, a MOSFET's a list of boxes
     if {[llength [lindex $boxes 0]] == 1} { set boxes [list $boxes] }
     foreach box $boxes {
         lassign $box x1 y1 x2 y2
