@@ -1,11 +1,15 @@
 * frequency-to-voltage divider, R_gp with a third of res_high_po (attempt against the bow)
 
-.subckt f2v vdd vss phi1 phi1_b phi2 phi2_b sel_hp sel_gp_b vf vref
+.subckt f2v vdd vss phi1 phi1_b phi2 phi2_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref
 
 * switched capacitor, charged to vdd in phi1 and dumped into vf in phi2
 * 15.6 um square MIM: 0.5 pF, one packet of about 0.45 pC at 1.8 V
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
-xcharge vdd vss phi1 phi1_b vdd cs tgate
+* The charge phase lasts two sixteenths less two dead times, about 50 ns, so the charge switch
+* settles Cs within 20 time constants at ss, -40 C, 1.62 V. Only a PMOS passes vdd. A half-width
+* dummy on cs, gated by phi1, takes back the switch's channel charge as it opens.
+xmcharge cs phi1_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xmcharge_dummy cs phi1 cs vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 xdump vdd vss phi2 phi2_b cs vf tgate
 
 * R_hp sinks vf while sel_hp is high
@@ -49,7 +53,7 @@ csub_gp8a gp7 vss 7.8f
 csub_gp8b gpm vss 7.8f
 
 * switches at the rail ends, so vf sees no switch junction
-xswitch vdd vss sel_hp sel_gp_b hp_low gp_high rswitch
+xswitch vdd vss sel_hp sel_hp_b sel_gp sel_gp_b hp_low gp_high rswitch
 
 * reference at vdd/2
 * 2 x 2 x 525 um of 0.69 um res_high_po: 500 kohm each arm, the same material as R_hp
