@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl test trim trim-transistors ring-noise corner-codes supply-split branches selections edge-charge crossings integrator-rc switch-bias switch-ron clean held-split
+.PHONY: all netlists layout plots rtl test trim trim-transistors ring-noise corner-codes supply-split branches selections crossings integrator-rc switch-bias switch-ron clean held-split
 
 all: netlists layout rtl logic-spice
 
@@ -121,12 +121,6 @@ selections: all
 integrator-rc: netlists
 	for corner in tt_1v80_27 ss_1v62_m40 ff_1v98_85; do \
 		signoff sim signoff/nosto.toml integrator_rc --corner $$corner --out $(BUILD)/integrator_rc/$$corner || exit 1; \
-	done
-
-# Charge per pulse edge at both supply ends, at every corner
-edge-charge: all
-	for corner in tt_1v80_27 ss_1v62_m40 ff_1v98_85; do \
-	  signoff sim signoff/nosto.toml edge_charge --corner $$corner --out $(BUILD)/edge-charge-$$corner || exit 1; \
 	done
 
 # The ring's frequency noise from its control path, an estimate from .noise at tt

@@ -16,9 +16,9 @@ vcs_full cs_full 0 {vdd}
 vvf_dump vf_dump 0 {vdd/2}
 xdump vdd 0 0 vdd cs_full vf_dump tgate
 
-* charge switch off while the capacitor sits on vf
+* charge switch off while the capacitor sits on vf, the divider's xmcharge
 vvf_charge vf_charge 0 {vdd/2}
-xcharge vdd 0 0 vdd vdd vf_charge tgate
+xmcharge vf_charge vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * whole divider in the charge phase, vf held
 * Its net current also holds the junctions on vf and both resistors' leakage paths.

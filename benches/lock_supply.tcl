@@ -11,7 +11,7 @@ set settings [spice::bench_settings $root code_hp 32768 code_gp 20480 flops 0]
 
 # Drive the divider from bench sources when asked, for the drawn divider's own configuration
 if {[lindex $argv 0] eq "bench"} {
-    puts "bench sources in place of the logic, the phase cells and the drivers"
+    puts "bench sources in place of the logic and the phase cells"
     dict set settings bench_clocks 1
     dict set settings flops 0
 

@@ -45,14 +45,17 @@ proc openloop::deck {path settings} {
     if {[info exists temperature]} { lappend lines ".temp $temperature" }
     lappend lines ".param vdd=$vdd" "vsupply vdd 0 $vdd"
 
-    # With bench_clocks set, bench sources take the place of the logic, the phase cells and the
-    # drivers, for the configuration of the drawn divider, which may simulate drawn cells only.
+    # With bench_clocks set, bench sources take the place of the logic and the phase cells, for the
+    # configuration of the drawn divider, which simulates the drawn cells, the switch drivers and
+    # the switches' gate levels only.
     # A virtual_ground of vref or half takes the integrator out, for a diagnosis: R_in then runs
     # into a node held at vref, without loading it, or at vdd/2, as an ideal integrator's input
     # would, so that the divider's share of a figure can be told from the OTA's and vref's.
     if {[info exists bench_clocks] && $bench_clocks} {
         lappend lines {*}[openloop::bench_sources $vdd $period $release $code_hp $code_gp] \
-            "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v"
+            "xswitch_bias vdd 0 vg_hp vg_gp switch_bias" \
+            "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_hp_b sel_gp sel_gp_b driver" \
+            "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v"
         if {![info exists virtual_ground]} { set virtual_ground integrator }
         switch -- $virtual_ground {
             integrator {
@@ -108,8 +111,9 @@ proc openloop::deck {path settings} {
     lappend lines "xbias vdd 0 ibias vdd ib_ota bias" \
         "xphase_sc vdd 0 clk_sc sc_high sc_high_b sc_low sc_low_b nonoverlap" \
         "xphase_chop vdd 0 clk_chop ch1 ch1_b ch2 ch2_b nonoverlap" \
-        "xdriver vdd 0 pwm_hp pwm_gp sel_hp sel_gp_b driver" \
-        "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
+        "xswitch_bias vdd 0 vg_hp vg_gp switch_bias" \
+        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_hp_b sel_gp sel_gp_b driver" \
+        "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v" \
         "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
         "cring vctl 0 20f" \
         ".ic v(vf)=$vf_start" {*}[openloop::integrator_start vctl $vg_node 0]
@@ -139,7 +143,7 @@ proc openloop::measures {name vdd period stop {ground ""}} {
         "rusage time" ".endc" ".end"
 }
 
-# Bench sources for the SC phases, the chopper phases and the resistor switches
+# Bench sources for the SC phases, the chopper phases and the resistor switches' drivers
 # Each cycle of 16 clock periods starts where R_hp's pulse starts, sixteenth 0, and each resistor
 # conducts for n periods, n = code/4096, R_gp's pulse half a period after R_hp's, as the logic
 # drives them. The capacitor charges in sixteenths 15 and 0 and dumps in 1 to 14, and the chopper
@@ -162,8 +166,8 @@ proc openloop::bench_sources {vdd period release code_hp code_gp} {
             sc_high 1 [expr {$start + $period + $dead}] [expr {14 * $period - 2 * $dead}] $cycle \
             ch1 0 [expr {$start + 63 * $period - $dead}] [expr {64 * $period + 2 * $dead}] $chop \
             ch2 1 [expr {$start + 63 * $period + $dead}] [expr {64 * $period - 2 * $dead}] $chop \
-            sel_hp 1 $start [expr {($code_hp / 4096) * $period}] $cycle \
-            sel_gp_b 0 [expr {$start + $period / 2}] [expr {($code_gp / 4096) * $period}] $cycle] {
+            pwm_hp 1 $start [expr {($code_hp / 4096) * $period}] $cycle \
+            pwm_gp 1 [expr {$start + $period / 2}] [expr {($code_gp / 4096) * $period}] $cycle] {
         set low [expr {$active ? 0 : $vdd}]
         set high [expr {$active ? $vdd : 0}]
         set outputs [list $name $low $high]
