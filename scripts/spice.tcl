@@ -74,21 +74,29 @@ proc spice::run_all {decks} {
     return $logs
 }
 
-# Read a run's log, failing on any line that voids the run
+# Read a run's log, failing on the lines that void the run
+# ngspice goes on after an ignored instance line and exits 0, so the log is the only sign of it.
 proc spice::check_log {deck} {
     set log [file rootname $deck].log
     if {![file exists $log]} { error "spice: ngspice left no log for $deck" }
     set text [read [set channel [open $log]]][close $channel]
+    set faults {}
+    set stale ""
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|unable to open} $line]} {
-            error "spice: $deck failed: [string trim $line]"
+        set line [string trim $line]
+        if {[regexp -nocase {^(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|unable to open|is not a valid .*line|undefined parameter|too (few|many) parameters for subcircuit|interrupted due to error} $line]} {
+            lappend faults $line
         }
 
         # A failed measure keeps its old value, so any later print of it would be stale
-        if {[regexp -nocase {^\s*\.?meas(ure)?\s.*failed!?\s*$} $line]} {
-            error "spice: a measure failed in $deck: [string trim $line]"
+        if {$stale eq "" && [regexp -nocase {^\.?meas(ure)?\s.*failed!?$} $line]} {
+            set stale $line
         }
     }
+    if {[llength $faults]} {
+        error "spice: $deck failed: [join [lrange $faults 0 3] { / }]"
+    }
+    if {$stale ne ""} { error "spice: a measure failed in $deck: $stale" }
     if {![regexp {Total analysis time|Simulation executed} $text] && ![regexp -nocase {transient analysis|doing analysis} $text]} {
         error "spice: $deck ran no analysis"
     }

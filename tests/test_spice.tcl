@@ -10,6 +10,13 @@ check_error "an error line fails the run" {spice::check_log [file join $cases sp
 check_error "a log with no analysis fails" {spice::check_log [file join $cases spice_idle.sp]} "*ran no analysis*"
 check_error "a missing log fails" {spice::check_log [file join $cases spice_absent.sp]} "*left no log*"
 
+# Real ngspice logs of garbled decks, kept beside the decks that wrote them
+check_error "an ignored instance line fails the run though ngspice exits 0" {spice::check_log [file join $cases spice_invalid_line.sp]} "*'rbottom out' is not a valid resistor instance line*"
+check_error "an undefined parameter fails the run" {spice::check_log [file join $cases spice_undefined_parameter.sp]} {*Undefined parameter \[rtop\]*}
+check_error "a subcircuit call short of a node fails the run" {spice::check_log [file join $cases spice_too_few_nodes.sp]} "*Too few parameters for subcircuit type \"divider\"*"
+check_error "an interrupted simulation fails the run" {spice::check_log [file join $cases spice_interrupted.sp]} "*Simulation interrupted due to error!*"
+check_error "the interruption is named beside its cause" {spice::check_log [file join $cases spice_too_few_nodes.sp]} "*Too few parameters*/ Simulation interrupted due to error!*"
+
 # A run whose ngspice exits non-zero fails even with a clean log
 set scratch [file join $root build tests spice]
 file mkdir $scratch
