@@ -21,6 +21,21 @@ puts $channel [ties::subckt [dict get $trim code_hp] [dict get $trim code_gp] [d
 close $channel
 puts "codes [dict get $trim code_hp] and [dict get $trim code_gp], bank [dict get $trim bank]"
 
+# Watch for the second rise of a clock after reset is released, to stop the run there
+# Two toggle flip-flops count the rises through an ADC bridge, which loads nothing, and the
+# count's upper bit comes out as a node that the control block's stop command reads.
+namespace eval startup {}
+proc startup::watch {clock reset vdd} {
+    return [list \
+        "awatch_inputs \[$clock $reset\] \[watch_clock watch_reset\] watch_bridge" \
+        "awatch_first watch_first_b watch_clock NULL ~watch_reset watch_first watch_first_b watch_flop" \
+        "awatch_second watch_second_b ~watch_first NULL ~watch_reset watch_second watch_second_b watch_flop" \
+        "awatch_done \[watch_second\] \[watch_done\] watch_output" \
+        [format ".model watch_bridge adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)" [expr {0.45 * $vdd}] [expr {0.55 * $vdd}]] \
+        ".model watch_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)" \
+        ".model watch_output dac_bridge(out_low=0 out_high=1)"]
+}
+
 # Ramp the supply in 1 us with the bias current following it, release reset 0.5 us later
 set release 1.5e-6
 set middle [expr {$vdd / 2}]
@@ -40,9 +55,11 @@ set lines [list "* start-up from a supply ramp" \
     "xflops vdd 0 clk_out rtl_sc rtl_chop rtl_hp rtl_gp clk_sc clk_chop pwm_hp pwm_gp pulse_flops" \
     "xanalog vdd 0 ibias rst_n [ties::bank_nodes] clk_sc clk_chop pwm_hp pwm_gp clk_out nosto_analog" \
     "cload clk_out 0 50f" \
+    {*}[startup::watch xanalog.sc_high rst_n $vdd] \
     ".control" \
-    "save v(xanalog.sc_high) v(xanalog.vctl) v(xanalog.vf) v(xanalog.vref) v(clk_out)" \
-    "tran 0.1n 5.5u uic" \
+    "save v(watch_done) v(xanalog.sc_high) v(xanalog.vctl) v(xanalog.vf) v(xanalog.vref) v(clk_out)" \
+    "stop when v(watch_done) > 0.5" \
+    "tran 1n 5.5u uic" \
     "meas tran vctl_release find v(xanalog.vctl) at=$release" \
     "meas tran vref_release find v(xanalog.vref) at=$release" \
     "meas tran vf_release find v(xanalog.vf) at=$release" \

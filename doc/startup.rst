@@ -43,10 +43,16 @@ bank are the production trim, read from ``trim/production.txt``. The logic is th
 co-simulation, and its four outputs are registered once more by the kit's ``dfxtp_1`` in
 transistors (``benches/loads/pulse_flops.spice``), so the switch drivers and the non-overlap
 generators see real cell edges at the corner. The figure ``clock_us`` is the time from the start
-of the ramp to the second rising edge of the capacitor's dump phase after the release.
+of the ramp to the second rising edge of the capacitor's dump phase (sc_high) after the release.
 
-The following figures come from the schematic, in a run outside CI, made by
-``signoff sim signoff/nosto.toml startup --corner CORNER``:
+The transient takes steps of at most 1 ns and stops at that second edge. Two XSPICE toggle
+flip-flops behind an ADC bridge count the rises of sc_high after the release, and the control
+block's ``stop when`` ends the run when the count reaches two. The bridge only reads the node and
+loads nothing in the circuit. A start-up that never reaches the second edge runs on to 5.5 us, and
+its measure then fails, which fails the bench.
+
+The following figures come from the schematic with the divider and the integrator extracted, in
+runs outside CI, made by ``signoff sim signoff/nosto.toml startup --corner CORNER``:
 
 .. list-table::
    :header-rows: 1
@@ -59,26 +65,31 @@ The following figures come from the schematic, in a run outside CI, made by
      - Ring at release (MHz)
      - clock_us (limit 5)
    * - tt_1v80_27
+     - 0.400
      - 0.878
-     - 0.881
-     - 0.882
+     - 0.879
      - 0.90
-     - 33.9
-     - 2.27
+     - 13.6
+     - 2.888
    * - ss_1v62_m40
-     - 0.740
-     - 0.751
-     - 0.754
+     - 0.262
+     - 0.744
+     - 0.749
      - 0.81
-     - 21.1
-     - 2.72
+     - 10.6
+     - 3.201
    * - ff_1v98_85
+     - 0.437
      - 0.989
-     - 0.991
-     - 0.991
+     - 0.989
      - 0.99
-     - 37.5
-     - 2.22
+     - 14.2
+     - 2.898
+
+The bench before the step limit and the stop (steps of at most 0.1 ns, a fixed 5.5 us) gave
+2.888, 3.203 and 2.897 us in the same runs, so the change moves the figure by at most 2 ns.
+``doc/cpu_time.rst`` gives the times. In these runs vctl lies 0.48 to 0.55 V below vref at the
+release, so the ring starts near 11 to 14 MHz and its rise toward lock is part of the figure.
 
 At ss, -40 C the divider's switches conduct only once the supply passes about 1.2 V, so vf is
-still 7% short of mid-supply at the release. It reaches mid-supply within about 0.3 us.
+still 8% short of mid-supply at the release. It reaches mid-supply within about 0.3 us.
