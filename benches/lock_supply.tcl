@@ -23,17 +23,11 @@ if {[lindex $argv 0] eq "bench"} {
 }
 
 # Find the lock at each end of the supply range
-# The low end starts from a coarse bracket about the design's lock, the high end from the low end's.
 set guess [openloop::predict 32768 20480 [spice::env SIGNOFF_TEMP]]
-set coarse 0.01
+set locks [openloop::supply_locks $settings {1.62 1.98} $guess 0.01]
 foreach vdd {1.62 1.98} {
-    puts "lock point at $vdd V"
-    set label [format "v%03d" [expr {round($vdd * 100)}]]
-    set here [dict merge $settings [dict create vdd $vdd label $label]]
-    set lock($vdd) [openloop::search $here $guess $coarse]
-    puts [format "f_lock_%s_mhz = %.6f" $label [expr {$lock($vdd) / 1e6}]]
-    set guess $lock($vdd)
-    set coarse 0
+    set lock($vdd) [dict get $locks $vdd]
+    puts [format "f_lock_v%03d_mhz = %.6f" [expr {round($vdd * 100)}] [expr {$lock($vdd) / 1e6}]]
 }
 
 set mean [expr {($lock(1.62) + $lock(1.98)) / 2}]

@@ -29,6 +29,31 @@ as a lock error; the earlier decks, which preset vctl alone, measured the integr
 (``doc/design_failures.rst``). The bench also gives, for each trial frequency, the starting vf
 that reaches the fixed point at the window's start, for the closed loop's presets.
 
+Lock at both supply ends
+------------------------
+
+``benches/lock_supply.tcl`` needs the lock at 1.62 and at 1.98 V, and finds both in eight runs in
+two batches (``openloop::supply_locks``). A coarse bracket 1% either side of the design's predicted
+lock runs both starting values at each frequency at 1.62 V, as above. A fine bracket 0.15% either
+side of its lock then serves both supplies at once. Each of its four runs starts from the coarse
+bracket's starting value for that frequency, interpolated in the period and, at 1.98 V, scaled by
+the ratio of the supplies, so that vf reaches the window within tens of microvolts of its fixed
+point. The run is settled with the coarse bracket's slopes of vf's map and of the net integral,
+which differ by less than 0.1% between 1.62 and 1.98 V (0.6058 against 0.6058, 6.929e-6 against
+6.930e-6 V s/V at tt). A run that lands more than 100 uV from its fixed point, or a lock outside
+the fine bracket, falls back to brackets of pairs (``openloop::search``), and the bench prints why.
+The drawn divider's configuration runs the same search with bench sources.
+
+Each run's vf at the window's end carries a scatter of its own. Runs that differ only by
+microvolts in their starting vf differ by 1 to 3 uV in vf_end and by about 1e-11 V s in the net
+integral with the drive path in place, and by up to 20 uV in vf_end with bench sources at 1.98 V,
+while the net integral stays smooth. Through the fixed point, 1 uV of vf_end moves one trial
+frequency's net integral by about 1.8e-11 V s, about 14 ppm of lock, so each lock carries a
+scatter of roughly 10 to 30 ppm with the drive path, and more with bench sources at 1.98 V,
+whichever search finds it. With bench sources the window starts and ends at a fall of clk_sc,
+where the R_hp pulse starts and the SC phases change within 3 ns, so vf is sampled across switch
+edges.
+
 Codes, bank and presets
 -----------------------
 

@@ -177,48 +177,116 @@ proc openloop::bench_sources {vdd period release code_hp code_gp} {
     return $lines
 }
 
+namespace eval openloop {
+    # each trial frequency of the last lock search, settled, with the slopes of its vf map
+    variable settled {}
+    # distance from a single start's vf to its fixed point beyond which the run is not trusted
+    # The slopes it borrows are good to a few tenths of a percent, and 1 uV at the fixed point is
+    # about 5 ppm of lock.
+    variable reach 100e-6
+}
+
 # Lock frequency of one selection at one supply
 # Two trial frequencies, each from two starting values of vf, give the fixed point of vf over the
 # window and the net charge into the integrator there. The lock is where that charge is zero.
 proc openloop::lock {settings guess spread} {
-    variable cycles
     variable points
+    variable settled
     set points {}
+    set settled {}
     set results {}
     set vdd [dict get $settings vdd]
-    set starts [list [expr {$vdd / 2 - 0.004}] [expr {$vdd / 2 + 0.004}]]
     set frequencies [list [expr {$guess * (1 - $spread)}] [expr {$guess * (1 + $spread)}]]
 
     # Both trial frequencies from both starting values at once, four ngspice processes
-    set decks {}
+    set trials {}
     foreach frequency $frequencies {
-        foreach start $starts side {down up} {
-            set name [format "%s_%.4f_%s" [dict get $settings label] [expr {$frequency / 1e6}] $side]
-            set path [file join [dict get $settings dir] $name.sp]
-            puts "  run $name"
-            openloop::deck $path [dict merge $settings [dict create frequency $frequency vf_start $start]]
-            lappend decks $path
+        foreach start [openloop::starts $vdd] side {down up} {
+            lappend trials [dict create settings $settings frequency $frequency start $start side $side]
         }
     }
-    set runs {}
-    foreach log [spice::run_all $decks] {
-        lappend runs [measure::values $log {vf_start vf_end charge}]
-    }
-
-    foreach frequency $frequencies pair [list [lrange $runs 0 1] [lrange $runs 2 3]] {
-        lassign $pair first second
-        set fixed [measure::fixed_point [dict get $first vf_start] [dict get $first vf_end] [dict get $second vf_start] [dict get $second vf_end]]
-        set charge [measure::at [dict get $first vf_start] [dict get $first charge] [dict get $second vf_start] [dict get $second charge] $fixed]
-        # The starting value that reaches the fixed point at the window's start. With the logic in
-        # place, the first cycle after reset carries a packet and no resistor pulse, because the
-        # modulators' levels load only at its end, so vf must start about one packet below it.
-        set vf_preset [measure::at [dict get $first vf_start] [lindex $starts 0] [dict get $second vf_start] [lindex $starts 1] $fixed]
-        puts [format "    %.4f MHz: vf fixed point %.6f V from a start of %.6f V, net integral %.4e V s" \
-            [expr {$frequency / 1e6}] $fixed $vf_preset $charge]
-        lappend results $frequency $charge
-        lappend points $frequency $fixed $vf_preset
+    foreach {first second} [openloop::trials $trials] {
+        set point [openloop::settle $first [openloop::fit $first $second]]
+        openloop::report $point
+        lappend settled $point
+        lappend results [dict get $point frequency] [dict get $point charge]
+        lappend points [dict get $point frequency] [dict get $point fixed] [dict get $point preset]
     }
     return [openloop::zero_in_period {*}$results]
+}
+
+# Starting values of vf for a pair of runs, either side of mid-supply
+proc openloop::starts {vdd} {
+    return [list [expr {$vdd / 2 - 0.004}] [expr {$vdd / 2 + 0.004}]]
+}
+
+# Write and run trial decks at once, and return each trial with what its run measured
+# A trial holds its settings, frequency, starting vf and a side that names its deck.
+proc openloop::trials {trials} {
+    set decks {}
+    foreach trial $trials {
+        dict with trial {}
+        set name [format "%s_%.4f_%s" [dict get $settings label] [expr {$frequency / 1e6}] $side]
+        set path [file join [dict get $settings dir] $name.sp]
+        puts "  run $name"
+        openloop::deck $path [dict merge $settings [dict create frequency $frequency vf_start $start]]
+        lappend decks $path
+    }
+    set results {}
+    foreach trial $trials log [spice::run_all $decks] {
+        lappend results [dict merge [dict remove $trial settings] [measure::values $log {vf_start vf_end charge}]]
+    }
+    return $results
+}
+
+# Affine map of a window against vf at its start, from two runs at one frequency
+# The map carries vf at the window's end, the net charge and the starting value that was set.
+proc openloop::fit {first second} {
+    set names {frequency start vf_start vf_end charge}
+    foreach run [list $first $second] {
+        foreach name $names {
+            if {![dict exists $run $name]} { error "openloop: a run for the fit has no $name" }
+        }
+        measure::numbers "vf map" [dict values [dict filter $run key {*}$names]] 5
+    }
+    if {[dict get $first frequency] != [dict get $second frequency]} {
+        error "openloop: a fit needs two runs at one frequency"
+    }
+    set step [expr {[dict get $second vf_start] - [dict get $first vf_start]}]
+    if {$step == 0} { error "openloop: both runs reached the window at the same vf, so the map can't be fitted" }
+    set fit [dict create frequency [dict get $first frequency]]
+    foreach name {vf_end charge start} {
+        dict set fit $name [expr {([dict get $second $name] - [dict get $first $name]) / $step}]
+    }
+    if {abs([dict get $fit vf_end] - 1.0) < 1e-9} { error "openloop: the vf map has a slope of 1 and no fixed point" }
+    return $fit
+}
+
+# Fixed point of vf over the window, the net charge there and the starting value that reaches it,
+# from one run and the map's slopes
+# With the logic in place, the first cycle after reset carries a packet and no resistor pulse,
+# because the modulators' levels load only at its end, so vf must start about one packet below the
+# fixed point.
+proc openloop::settle {run fit} {
+    foreach name {frequency start vf_start vf_end charge} {
+        if {![dict exists $run $name]} { error "openloop: a run to settle has no $name" }
+    }
+    measure::numbers "settled run" [dict values [dict filter $run key frequency start vf_start vf_end charge]] 5
+    measure::numbers "vf map slopes" [list [dict get $fit vf_end] [dict get $fit charge] [dict get $fit start]] 3
+    dict with run {}
+    set gain [dict get $fit vf_end]
+    set fixed [expr {($vf_end - $gain * $vf_start) / (1.0 - $gain)}]
+    set away [expr {$fixed - $vf_start}]
+    return [dict create frequency $frequency fixed $fixed away $away \
+        charge [expr {$charge + [dict get $fit charge] * $away}] preset [expr {$start + [dict get $fit start] * $away}] \
+        gain $gain charge_slope [dict get $fit charge] start_slope [dict get $fit start]]
+}
+
+# Print one settled trial frequency
+proc openloop::report {point} {
+    dict with point {}
+    puts [format "    %.4f MHz: vf fixed point %.6f V from a start of %.6f V, net integral %.4e V s" \
+        [expr {$frequency / 1e6}] $fixed $preset $charge]
 }
 
 # Frequency where the net charge crosses zero, interpolated in the period
@@ -258,6 +326,82 @@ proc openloop::search {settings guess coarse {fine 0.0015}} {
         set guess $lock
     }
     error "openloop: the lock of $label did not settle inside a bracket of [expr {$fine * 100}]%"
+}
+
+# Locks of one selection at several supplies, from a coarse bracket at the first supply and one fine
+# bracket about its result that every supply shares
+# The coarse bracket runs both starting values at each frequency. Each fine run starts from the
+# coarse bracket's preset, interpolated in the period and scaled to its supply, and is settled with
+# the coarse slopes, which hardly move with supply. A fine run therefore lands within tens of uV of
+# its fixed point, where the borrowed slopes matter little. A run that lands farther than reach, or
+# a lock outside the fine bracket, falls back to the search of pairs.
+proc openloop::supply_locks {settings supplies guess coarse {fine 0.0015}} {
+    variable reach
+    variable settled
+    set first [lindex $supplies 0]
+
+    # Coarse bracket at the first supply
+    puts "coarse lock at $first V"
+    set center [openloop::lock [openloop::at_supply $settings $first coarse] $guess $coarse]
+    lassign $settled low high
+    puts [format "  coarse lock %.6f MHz" [expr {$center / 1e6}]]
+
+    # Fine bracket at every supply at once
+    set frequencies [list [expr {$center * (1 - $fine)}] [expr {$center * (1 + $fine)}]]
+    set trials {}
+    foreach vdd $supplies {
+        foreach frequency $frequencies {
+            set preset [openloop::in_period $low $high preset $frequency]
+            lappend trials [dict create settings [openloop::at_supply $settings $vdd fine] frequency $frequency \
+                side preset start [expr {$vdd / 2 + ($preset - $first / 2) * $vdd / $first}]]
+        }
+    }
+    puts "fine bracket at [join $supplies { and }] V"
+    set runs [openloop::trials $trials]
+
+    # Settle each run with the coarse slopes and find each supply's lock
+    set locks {}
+    foreach vdd $supplies {
+        puts "  at $vdd V"
+        set results {}
+        set far 0
+        foreach run [lrange $runs 0 1] {
+            set fit [dict create]
+            foreach {name key} {vf_end gain charge charge_slope start start_slope} {
+                dict set fit $name [openloop::in_period $low $high $key [dict get $run frequency]]
+            }
+            set point [openloop::settle $run $fit]
+            openloop::report $point
+            lappend results [dict get $point frequency] [dict get $point charge]
+            if {abs([dict get $point away]) > $reach} { set far 1 }
+        }
+        set runs [lrange $runs 2 end]
+        set lock [openloop::zero_in_period {*}$results]
+
+        # Search again with pairs when a run landed far or the lock left the bracket
+        if {$far} {
+            puts [format "  a run at %s V landed more than %.0f uV from its fixed point, searching with pairs" $vdd [expr {$reach * 1e6}]]
+            set lock [openloop::search [openloop::at_supply $settings $vdd fine] $lock 0 $fine]
+        } elseif {abs($lock - $center) > $fine * $center} {
+            puts [format "  lock %.6f MHz at %s V lies outside the bracket, searching again" [expr {$lock / 1e6}] $vdd]
+            set lock [openloop::search [openloop::at_supply $settings $vdd fine] $lock 0 $fine]
+        }
+        dict set locks $vdd $lock
+    }
+    return $locks
+}
+
+# Settings at one supply for one stage of a search, labelled v162_coarse for 1.62 V
+proc openloop::at_supply {settings vdd stage} {
+    set label [format "v%03d_%s" [expr {round($vdd * 100)}] $stage]
+    if {[dict exists $settings label]} { set label [dict get $settings label]_$label }
+    return [dict merge $settings [dict create vdd $vdd label $label]]
+}
+
+# One value of two settled trial frequencies, interpolated linearly in the period
+proc openloop::in_period {low high name frequency} {
+    return [measure::at [expr {1.0 / [dict get $low frequency]}] [dict get $low $name] \
+        [expr {1.0 / [dict get $high frequency]}] [dict get $high $name] [expr {1.0 / $frequency}]]
 }
 
 # Lock plane f = a + b code_hp + c code_gp at each temperature, from three code pairs

@@ -117,3 +117,72 @@ check "a virtual ground held at vref replaces the integrator" {![string match "*
 set text [deck_text [dict merge $base {virtual_ground half}]]
 check "a virtual ground held at vdd/2 follows the supply" {[string match "*evg vg_ideal 0 vdd 0 0.5*" $text]}
 check_error "a garbled virtual ground is refused" {deck_text [dict merge $base {virtual_ground vrf}]} "*integrator, vref or half*"
+
+# Affine vf map from two runs, and a run settled with its slopes
+set first [dict create frequency 30e6 start 0.8 vf_start 0.805 vf_end 0.807 charge -1e-8]
+set second [dict create frequency 30e6 start 0.81 vf_start 0.815 vf_end 0.813 charge 6e-8]
+set fit [openloop::fit $first $second]
+check_near "vf map slope of a known pair" [dict get $fit vf_end] 0.6 1e-12
+check_near "charge slope of a known pair" [dict get $fit charge] 7e-6 1e-15
+set point [openloop::settle $first $fit]
+check_near "fixed point of a known pair" [dict get $point fixed] 0.81 1e-12
+check_near "net charge at the fixed point of a known pair" [dict get $point charge] 2.5e-8 1e-15
+check_near "preset that reaches the fixed point" [dict get $point preset] [expr {[dict get $point fixed] - 0.005}] 1e-12
+check_near "the second run settles to the same point" [dict get [openloop::settle $second $fit] charge] 2.5e-8 1e-15
+check_error "a fit of two runs at one vf fails" {openloop::fit $first $first} "*same vf*"
+check_error "a fit across two frequencies fails" {openloop::fit $first [dict replace $second frequency 31e6]} "*one frequency*"
+check_error "a run with a garbled charge fails" {openloop::settle [dict replace $first charge nan] $fit} "*not a number*"
+check_error "a run with no window end fails" {openloop::settle [dict remove $first vf_end] $fit} "*no vf_end*"
+
+# Locks at two supplies from one coarse and one shared fine bracket
+# Stand in for ngspice with a divider whose lock is 33 MHz at 1.62 V and 900 ppm lower at 1.98 V,
+# whose net charge is linear in the period with a slope of 37 V, and whose first cycle dumps a
+# packet of 2.8 mV per volt of supply before the window.
+proc stub_lock {vdd} { return [expr {33e6 * (1 - 900e-6 * ($vdd - 1.62) / 0.36)}] }
+proc stub_packet {vdd} { return [expr {2.8e-3 * $vdd}] }
+rename spice::run_all spice::real_run_all
+set decks 0
+proc spice::run_all {decks} {
+    set logs {}
+    foreach deck $decks {
+        incr ::decks
+        set text [read [set channel [open $deck]]][close $channel]
+        regexp {vclock clock_source 0 pulse\(\S+ \S+ \S+ \S+ \S+ \S+ (\S+)\)} $text -> period
+        regexp {\.ic v\(vf\)=(\S+)} $text -> preset
+        regexp {vsupply vdd 0 (\S+)} $text -> vdd
+        set start [expr {$preset + [stub_packet $vdd]}]
+        set frequency [expr {1.0 / $period}]
+        set fixed [expr {$vdd / 2 + 2e-9 * ($frequency - 33e6) / 0.4}]
+        set end [expr {$fixed + 0.6 * ($start - $fixed)}]
+        set charge [expr {7e-6 * ($start - $fixed) + 37 * (1 / [stub_lock $vdd] - $period)}]
+        lappend logs "vf_start = $start\nvf_end = $end\ncharge = $charge\n"
+    }
+    return $logs
+}
+set settings [dict create root [pwd] dir $stub_dir header h netlist n logic l code_hp 32768 code_gp 20480]
+puts "  locks at 1.62 and 1.98 V from a guess 1.5% high"
+set locks [openloop::supply_locks $settings {1.62 1.98} [expr {33e6 * 1.015}] 0.01]
+check_near "lock at 1.62 V" [dict get $locks 1.62] 33e6 1
+check_near "lock at 1.98 V, 900 ppm lower" [dict get $locks 1.98] [stub_lock 1.98] 1
+check "a lock of both supplies takes eight runs" {$decks == 8} "(took $decks)"
+
+puts "  a first-cycle packet that does not follow the supply"
+set decks 0
+proc stub_packet {vdd} { return [expr {$vdd < 1.8 ? 2.8e-3 * $vdd : 3.2e-3 * $vdd}] }
+set locks [openloop::supply_locks $settings {1.62 1.98} [expr {33e6 * 1.015}] 0.01]
+check_near "lock at 1.98 V after a far single start" [dict get $locks 1.98] [stub_lock 1.98] 1
+check "a far single start is run again in pairs" {$decks > 8} "(took $decks)"
+proc stub_packet {vdd} { return [expr {2.8e-3 * $vdd}] }
+
+puts "  a lock at 1.98 V outside the fine bracket"
+set decks 0
+proc stub_lock {vdd} { return [expr {33e6 * (1 - 4000e-6 * ($vdd - 1.62) / 0.36)}] }
+set locks [openloop::supply_locks $settings {1.62 1.98} [expr {33e6 * 1.015}] 0.01]
+check_near "lock at 1.98 V found again outside the bracket" [dict get $locks 1.98] [stub_lock 1.98] 1
+check "the lock outside the bracket takes more runs" {$decks > 8} "(took $decks)"
+
+puts "  a garbled log"
+proc spice::run_all {decks} { return [lrepeat [llength $decks] "vf_start = 0.8\nvf_end = x\ncharge = 1e-9\n"] }
+check_error "a garbled log stops the supply locks" {openloop::supply_locks $settings {1.62 1.98} 33e6 0.01} "*vf_end*"
+rename spice::run_all ""
+rename spice::real_run_all spice::run_all
