@@ -12,6 +12,96 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The start-up and supply-lock benches, commit b9980bd
+----------------------------------------------------
+
+These runs compare the benches of commit bff5dad with those of commits 32166ca (start-up) and
+b9980bd (supply lock), each alone through ``signoff sim`` on this machine, outside CI, while other
+simulations shared the cores (a load of 8 to 12). The figures come from the schematic with the
+divider and the integrator extracted. For the supply lock, ``spice::run_all`` ran the decks two at a
+time in a scratch copy, which changes no deck. ``--samples 1`` is refused by ``signoff sim``, so the
+supply lock ran two samples (``--samples 2 -j 1``).
+
+The start-up bench now steps at most 1 ns instead of 0.1 ns and stops at the second sc_high edge
+after the release instead of running to 5.5 us (``doc/startup.rst``). Made by ``signoff sim
+signoff/nosto.toml startup --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Analysis s, before
+     - Analysis s, after
+     - clock_us, before
+     - clock_us, after
+   * - tt_1v80_27
+     - 182.5
+     - 38.4
+     - 2.8876
+     - 2.8881
+   * - ss_1v62_m40
+     - 182.3
+     - 42.6
+     - 3.203
+     - 3.201
+   * - ff_1v98_85
+     - 320.6
+     - 54.7
+     - 2.8971
+     - 2.8979
+
+The user time of the whole command after the change was 45.5, 45.0 and 55.1 s at tt, ss and ff,
+against 181.4 and 224.9 s before at ss and ff. A step limit of 10 ns in place of 1 ns, tried on a
+copy of the tt deck, saved only 4% of the time points, because the ring and the logic set the
+steps, so it was not kept.
+
+The supply lock now finds both locks from a coarse bracket of pairs at 1.62 V and one fine bracket
+of single-start runs shared by both supplies (``doc/loop.rst``). Made by ``signoff sim
+signoff/nosto.toml lock_supply --corner tt_1v80_27 --samples 2 -j 1``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Runs, before
+     - Analysis s, before
+     - shift_ppm, before
+     - Runs, after
+     - Analysis s, after
+     - shift_ppm, after
+   * - 1
+     - 12
+     - 457.8
+     - 884.83
+     - 8
+     - 443.2
+     - 892.61
+   * - 2
+     - 12
+     - 690.2
+     - 939.79
+     - 8
+     - 365.5
+     - 887.71
+
+A run took 33 to 73 s of analysis time depending on the load, so the count of runs is the fair
+measure: a third fewer runs, in two batches instead of three. The locks at 1.62 V moved by 8 and
+15 ppm. Sample 2's lock at 1.98 V moved by 37 ppm: the old search's pair put vf's fixed point at
+29.3978 MHz at 0.991706 V, while a run of the new search at 29.3979 MHz that started 1.5 uV from
+its fixed point found it at 0.991699 V, and 7 uV there is about 40 ppm of lock. Runs started at the settled fixed points of sample 1 (within 5 uV of them, four
+runs outside the bench) gave 878.26 ppm, 6.6 ppm from the old search and 14.4 ppm from the new. The
+scatter of vf at the window's end (``doc/loop.rst``) limits every search to about 10 to 30 ppm a
+lock, so the two searches cannot agree more closely than that. A first version that ran the
+lower 1.98 V frequency as a pair (nine runs) gave 866.88 and 911.20 ppm, and was not kept.
+
+The same search serves ``signoff/f2v.toml`` (``signoff sim signoff/f2v.toml lock_supply --corner
+CORNER``, bench sources). At tt it took 8 runs against 12 and gave 357.22 ppm against 479.53 ppm.
+The locks at 1.62 V agree within 0.3 ppm, and the difference at 1.98 V comes from vf_end, whose
+scatter reaches 20 uV there with bench sources: two runs whose starts differ by 0.4 uV read vf_end
+20.5 uV apart and net integrals within 7e-12 V s. At ff the coarse bracket, 14% below the lock,
+put both supplies' fine runs more than 100 uV from their fixed points, so both fell back to pairs:
+16 runs and 3065.47 ppm, against 3100.3 ppm in the CI run of 252deb2.
+
 The run of commit 252deb2
 -------------------------
 
