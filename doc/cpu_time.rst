@@ -100,7 +100,8 @@ The locks at 1.62 V agree within 0.3 ppm, and the difference at 1.98 V comes fro
 scatter reaches 20 uV there with bench sources: two runs whose starts differ by 0.4 uV read vf_end
 20.5 uV apart and net integrals within 7e-12 V s. At ff the coarse bracket, 14% below the lock,
 put both supplies' fine runs more than 100 uV from their fixed points, so both fell back to pairs:
-16 runs and 3065.47 ppm, against 3100.3 ppm in the CI run of 252deb2.
+16 runs and 3065.47 ppm, against 20 runs and 3100.30 ppm for the old search (114.8 against 146.8 s
+of user time for the whole command).
 
 The run of commit 252deb2
 -------------------------

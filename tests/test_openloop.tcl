@@ -134,6 +134,13 @@ check_error "a fit across two frequencies fails" {openloop::fit $first [dict rep
 check_error "a run with a garbled charge fails" {openloop::settle [dict replace $first charge nan] $fit} "*not a number*"
 check_error "a run with no window end fails" {openloop::settle [dict remove $first vf_end] $fit} "*no vf_end*"
 
+# Values between two trial frequencies go linearly in the period
+set low [dict create frequency 30e6 preset 0.80]
+set high [dict create frequency 20e6 preset 0.90]
+check_near "preset interpolated in the period" [openloop::in_period $low $high preset 24e6] 0.85 1e-12
+check_error "a garbled preset fails" {openloop::in_period $low [dict replace $high preset x] preset 24e6} "*not a number*"
+check "settings at 1.98 V carry the supply and its label" {[dict get [openloop::at_supply {label s} 1.98 fine] label] eq "s_v198_fine"}
+
 # Locks at two supplies from one coarse and one shared fine bracket
 # Stand in for ngspice with a divider whose lock is 33 MHz at 1.62 V and 900 ppm lower at 1.98 V,
 # whose net charge is linear in the period with a slope of 37 V, and whose first cycle dumps a
