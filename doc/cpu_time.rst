@@ -51,7 +51,10 @@ signoff/nosto.toml startup --corner CORNER``:
      - 2.8979
 
 The user time of the whole command after the change was 45.5, 45.0 and 55.1 s at tt, ss and ff,
-against 181.4 and 224.9 s before at ss and ff. A step limit of 10 ns in place of 1 ns, tried on a
+against 181.4 and 224.9 s before at ss and ff. At the four crossings (``signoff sim
+benches/crossings.toml startup --corner ss_1v62_85,ff_1v62_85,ff_1v98_85_passives_high,ss_1v62_m40_passives_low``)
+the changed bench gave 2.98, 2.60, 3.32 and 2.75 us, the figures of ``doc/crossings.rst``, in 35 to
+43 s of analysis time a run. A step limit of 10 ns in place of 1 ns, tried on a
 copy of the tt deck, saved only 4% of the time points, because the ring and the logic set the
 steps, so it was not kept.
 
