@@ -52,7 +52,10 @@ frequency's net integral by about 1.8e-11 V s, about 14 ppm of lock, so each loc
 scatter of roughly 10 to 30 ppm with the drive path, and more with bench sources at 1.98 V,
 whichever search finds it. With bench sources the window starts and ends at a fall of clk_sc,
 where the R_hp pulse starts and the SC phases change within 3 ns, so vf is sampled across switch
-edges.
+edges. In two such runs at 29.0871 MHz and 1.98 V at tt, whose vf_end lay 20.5 uV apart, the
+change of vf across the window differed by 1.4 uV between the runs when vf was taken four clk32
+periods after each edge, and by 1.6 uV when it was averaged over the SC cycle that follows each
+edge (decks changed by hand, outside the bench). The bench still samples vf at the edges.
 
 Codes, bank and presets
 -----------------------
