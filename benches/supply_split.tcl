@@ -36,8 +36,9 @@ proc path {name vdd sc hp gp} {
         lappend lines [format "v%s_%s %s_%s 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)" $name $input $name $input \
             $vdd [expr {$start * $period * 1e9}] [expr {($width * $period - 100e-12) * 1e9}] [expr {$cycle * 1e9}]]
     }
-    lappend lines "vhold_$name vf_$name 0 [expr {$vdd / 2}]" \
-        "x$name vdd_[label $vdd] clk32_[label $vdd] ${name}_sc ${name}_hp ${name}_gp vf_$name edge_path"
+    lappend lines "rclock_$name clock_[label $vdd] clk32_$name 2k" "cclock_$name clk32_$name 0 5f" \
+        "vhold_$name vf_$name 0 [expr {$vdd / 2}]" \
+        "x$name vdd_[label $vdd] clk32_$name ${name}_sc ${name}_hp ${name}_gp vf_$name edge_path"
     return $lines
 }
 
@@ -58,13 +59,13 @@ proc run_paths {deckname paths} {
         "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v" \
         ".ends edge_path"]
 
-    # Clock with 100 ps edges through a small driver's output impedance, at each supply
+    # Clock with 100 ps edges at each supply, through a small driver's output impedance of its own
+    # for every path, so that its edges do not depend on how many paths share the deck
     foreach vdd $supplies {
         set tag [label $vdd]
         lappend lines "vdd_$tag vdd_$tag 0 $vdd" \
             [format "vclock_%s clock_%s 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)" $tag $tag $vdd \
-                [expr {$period / 4 * 1e9}] [expr {($period / 2 - 100e-12) * 1e9}] [expr {$period * 1e9}]] \
-            "rclock_$tag clock_$tag clk32_$tag 2k" "cclock_$tag clk32_$tag 0 5f"
+                [expr {$period / 4 * 1e9}] [expr {($period / 2 - 100e-12) * 1e9}] [expr {$period * 1e9}]]
     }
     set names {}
     foreach {name vdd sc hp gp} $paths {
