@@ -76,7 +76,7 @@ proc run_paths {deckname paths} {
     # Charge over whole SC cycles after two cycles of settling
     set start [expr {(32 + 0.125) * $period}]
     set stop [expr {$start + $cycles * 16 * $period}]
-    lappend lines ".control" "save [join [lmap name $names {string cat i(vhold_$name)}]]" \
+    lappend lines ".control" "set numdgt=12" "save [join [lmap name $names {string cat i(vhold_$name)}]]" \
         [format "tran 1n %.6gn" [expr {($stop + $period) * 1e9}]]
     foreach name $names {
         lappend lines [format "meas tran q_%s integ i(vhold_%s) from=%.6gn to=%.6gn" $name $name [expr {$start * 1e9}] [expr {$stop * 1e9}]]
