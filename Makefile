@@ -142,7 +142,8 @@ switch-ron: netlists
 	signoff sim signoff/nosto.toml switch_ron --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 --out $(BUILD)/switch-ron
 	signoff sim benches/crossings.toml switch_ron --corner $(CROSSINGS) --out $(BUILD)/switch-ron-crossings
 
-# Lock shift across supply with vf held, split by cause, at the corners and the crossings
+# Lock shift across supply with vf held, split by cause, at the corners and the crossings at 27 C,
+# as the row runs
 SPLIT_CORNERS := tt_1v80_27,ss_1v62_m40,ff_1v98_85,$(CROSSINGS)
 held-split: all
-	signoff sim benches/crossings.toml supply_split --corner $(SPLIT_CORNERS) --samples 0 --out $(BUILD)/held-split
+	signoff sim benches/crossings.toml supply_split --corner $(SPLIT_CORNERS) --at temp=27 --samples 0 --out $(BUILD)/held-split

@@ -6,10 +6,10 @@ vsupply vdd 0 {vdd}
 
 * resistor switches off through their driver, switched ends held at vf
 xbias vdd 0 vg_hp vg_gp switch_bias
-xdriver vdd 0 vg_hp vg_gp 0 0 sel_hp sel_hp_b sel_gp sel_gp_b driver
+xdriver vdd 0 vg_hp vg_gp 0 0 sel_hp sel_gp_b driver
 vhp_end hp_low 0 {vdd/2}
 vgp_end gp_high 0 {vdd/2}
-xswitch vdd 0 sel_hp sel_hp_b sel_gp sel_gp_b hp_low gp_high rswitch
+xswitch vdd 0 sel_hp sel_gp_b hp_low gp_high rswitch
 
 * dump switch off with the capacitor charged
 vcs_full cs_full 0 {vdd}
@@ -24,7 +24,7 @@ xmcharge vf_charge vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as
 * Its net current also holds the junctions on vf and both resistors' leakage paths.
 vphase_on phase_on 0 {vdd}
 vvf vf 0 {vdd/2}
-xf2v vdd 0 phase_on 0 0 phase_on sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v
+xf2v vdd 0 phase_on 0 0 phase_on sel_hp sel_gp_b vf vref f2v
 
 .control
 op

@@ -55,8 +55,8 @@ proc run_paths {deckname paths} {
         "xflop_gp clk32 gp_d vdd 0 0 vdd vdd pwm_gp sky130_fd_sc_hd__dfrtn_1" \
         "xphase vdd 0 clk_sc sc_high sc_high_b sc_low sc_low_b nonoverlap" \
         "xswitch_bias vdd 0 vg_hp vg_gp switch_bias" \
-        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_hp_b sel_gp sel_gp_b driver" \
-        "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v" \
+        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_gp_b driver" \
+        "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
         ".ends edge_path"]
 
     # Clock with 100 ps edges at each supply, through a small driver's output impedance of its own

@@ -16,8 +16,8 @@ rhp_source hp_pulse hp 2k
 rgp_source gp_pulse gp 2k
 
 * real load: driver and switches, resistors to vf at vdd/2
-xdriver vdd 0 vg_hp vg_gp hp gp sel_hp sel_hp_b sel_gp sel_gp_b driver
-xswitch vdd 0 sel_hp sel_hp_b sel_gp sel_gp_b hp_low gp_high rswitch
+xdriver vdd 0 vg_hp vg_gp hp gp sel_hp sel_gp_b driver
+xswitch vdd 0 sel_hp sel_gp_b hp_low gp_high rswitch
 evf vf 0 vdd 0 0.5
 xrhp1 vf hp1 0 sky130_fd_pr__res_high_po_0p69 L=104
 xrhp2 hp1 hp2 0 sky130_fd_pr__res_high_po_0p69 L=104
@@ -33,7 +33,7 @@ xrgp7 gp6 gp7 sky130_fd_pr__res_generic_po W=0.33 L=155
 xrgp8 gp7 vf sky130_fd_pr__res_generic_po W=0.33 L=155
 
 .control
-save vdd vg_hp vg_gp i(vbias) hp gp sel_hp sel_hp_b sel_gp sel_gp_b
+save vdd vg_hp vg_gp i(vbias) hp gp sel_hp sel_gp_b
 tran 20n 700u 0 50n uic
 
 * refer vg_gp to vdd
@@ -95,18 +95,9 @@ let switching_hp_ripple_mv = 1000 * hp_ripple
 let switching_gp_ripple_mv = 1000 * gp_ripple
 print switching_hp_shift_mv switching_hp_ripple_mv switching_gp_shift_mv switching_gp_ripple_mv
 
-* skew of each complementary pair at its mid-swing, last cycle
+* mid-swing of each gate, last cycle
 let hp_middle = hp_switching / 2
 let gp_middle = (v(vdd)[length(v(vdd)) - 1] + gp_switching) / 2
-meas tran skew_hp_on trig v(sel_hp_b) val=$&hp_middle fall=last targ v(sel_hp) val=$&hp_middle rise=last
-meas tran skew_hp_off trig v(sel_hp_b) val=$&hp_middle rise=last targ v(sel_hp) val=$&hp_middle fall=last
-meas tran skew_gp_on trig v(sel_gp) val=$&gp_middle rise=last targ v(sel_gp_b) val=$&gp_middle fall=last
-meas tran skew_gp_off trig v(sel_gp) val=$&gp_middle fall=last targ v(sel_gp_b) val=$&gp_middle rise=last
-let skew_hp_on_ps = 1e12 * skew_hp_on
-let skew_hp_off_ps = 1e12 * skew_hp_off
-let skew_gp_on_ps = 1e12 * skew_gp_on
-let skew_gp_off_ps = 1e12 * skew_gp_off
-print skew_hp_on_ps skew_hp_off_ps skew_gp_on_ps skew_gp_off_ps
 
 * pulse width at each switch gate against its input pulse, last cycle
 let input_middle = v(vdd)[length(v(vdd)) - 1] / 2

@@ -3,8 +3,8 @@
 * one copy of both branches, switched on through the driver
 .subckt branches vdd vss vf_hp vf_gp
 xbias vdd vss vg_hp vg_gp switch_bias
-xdriver vdd vss vg_hp vg_gp vdd vdd sel_hp sel_hp_b sel_gp sel_gp_b driver
-xswitch vdd vss sel_hp sel_hp_b sel_gp sel_gp_b hp_low gp_high rswitch
+xdriver vdd vss vg_hp vg_gp vdd vdd sel_hp sel_gp_b driver
+xswitch vdd vss sel_hp sel_gp_b hp_low gp_high rswitch
 xrhp1 vf_hp hp1 vss sky130_fd_pr__res_high_po_0p69 L=104
 xrhp2 hp1 hp2 vss sky130_fd_pr__res_high_po_0p69 L=104
 xrhp3 hp2 hp3 vss sky130_fd_pr__res_high_po_0p69 L=104
@@ -37,7 +37,7 @@ xrgp8 gp7 vf_gp sky130_fd_pr__res_generic_po W=0.33 L=155
 
 * both branches with each switch gate 1 mV weaker than its loop sets it
 .subckt nudged vdd vss vf_hp vf_gp sel_hp sel_gp_b
-xswitch vdd vss sel_hp 0 vdd sel_gp_b hp_low gp_high rswitch
+xswitch vdd vss sel_hp sel_gp_b hp_low gp_high rswitch
 xrhp1 vf_hp hp1 vss sky130_fd_pr__res_high_po_0p69 L=104
 xrhp2 hp1 hp2 vss sky130_fd_pr__res_high_po_0p69 L=104
 xrhp3 hp2 hp3 vss sky130_fd_pr__res_high_po_0p69 L=104

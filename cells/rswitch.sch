@@ -8,12 +8,10 @@ T {resistor switches} -300 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=sel_hp}
-C {devices/ipin.sym} -300 -210 0 0 {name=p4 lab=sel_hp_b}
-C {devices/ipin.sym} -300 -180 0 0 {name=p5 lab=sel_gp}
 C {devices/ipin.sym} -300 -150 0 0 {name=p6 lab=sel_gp_b}
 C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=hp_low}
 C {devices/iopin.sym} -300 -90 0 0 {name=p8 lab=gp_high}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=6 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.5 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 20 -30 20 -50 {lab=hp_low}
@@ -24,20 +22,8 @@ N 20 30 20 50 {lab=vss}
 C {devices/lab_pin.sym} 20 50 0 0 {name=l3 sig_type=std_logic lab=vss}
 N 20 0 40 0 {lab=vss}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {W 6 in 12 fingers of 0.5 um: 344 ohm, 0.17% of R_hp, at the gate level set by the replica of one finger} 60 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2 L=0.15 W=3 nf=6 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-N 20 270 20 250 {lab=hp_low}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l5 sig_type=std_logic lab=hp_low}
-N -20 300 -40 300 {lab=sel_hp_b}
-C {devices/lab_pin.sym} -40 300 0 0 {name=l6 sig_type=std_logic lab=sel_hp_b}
-N 20 330 20 350 {lab=hp_low}
-C {devices/lab_pin.sym} 20 350 0 0 {name=l7 sig_type=std_logic lab=hp_low}
-N 20 300 40 300 {lab=vss}
-C {devices/lab_pin.sym} 40 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {half-width dummy, takes back the switch's channel charge} 60 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M3 L=0.25 W=20 nf=20 mult=1
+T {W 1.5 in 3 fingers of 0.5 um: about 1.4 kohm, 0.7% of R_hp, at the gate level set by the replica of one finger. Small, because its channel and overlap charge do not follow the supply once the gate level is fixed, and no dummy, because that charge leaves mostly through the source} 60 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M3 L=0.25 W=5 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 N 1020 -30 1020 -50 {lab=vdd}
@@ -48,16 +34,4 @@ N 1020 30 1020 50 {lab=gp_high}
 C {devices/lab_pin.sym} 1020 50 0 0 {name=l11 sig_type=std_logic lab=gp_high}
 N 1020 0 1040 0 {lab=vdd}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {W 20 L 0.25 in 20 fingers: 680 ohm, 0.31% of R_gp, wide enough that the replica needs at most 1.45 V of gate drive at ss, -40 C, passives low. Standard Vt at L 0.25 leaks under 0.05 nA with its dummy at ff, 85 C, 1.98 V, and its ff model is stronger than its tt} 1060 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M4 L=0.25 W=10 nf=10 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-N 1020 270 1020 250 {lab=gp_high}
-C {devices/lab_pin.sym} 1020 250 0 0 {name=l13 sig_type=std_logic lab=gp_high}
-N 980 300 960 300 {lab=sel_gp}
-C {devices/lab_pin.sym} 960 300 0 0 {name=l14 sig_type=std_logic lab=sel_gp}
-N 1020 330 1020 350 {lab=gp_high}
-C {devices/lab_pin.sym} 1020 350 0 0 {name=l15 sig_type=std_logic lab=gp_high}
-N 1020 300 1040 300 {lab=vdd}
-C {devices/lab_pin.sym} 1040 300 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {half-width dummy} 1060 280 0 0 0.15 0.15 {}
+T {W 5 L 0.25 in 5 fingers: about 2.7 kohm, 1.25% of R_gp, sized as the R_hp switch. The replica needs at most 1.45 V of gate drive at ss, -40 C, passives low. Standard Vt at L 0.25 leaks under 0.05 nA at ff, 85 C, 1.98 V, and its ff model is stronger than its tt} 1060 -20 0 0 0.15 0.15 {}

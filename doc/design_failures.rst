@@ -695,3 +695,53 @@ Cause
 Fix
    The steps stop within 50 ppm of both goals, about one LSB, or when the next step rounds to no
    change of either code. The trim of tt then ends 42 and 39 ppm from its goals.
+
+Charge phase too short for the transmission gate
+------------------------------------------------
+
+Seen
+   Moving the SC phase edges to sixteenths 15 and 1 leaves the capacitor two sixteenths to charge,
+   about 50 ns after the dead times. With the charge transmission gate of the first cut (pfet_01v8
+   W 0.42 L 0.3 beside an nfet_01v8_lvt W 0.5 L 0.5), the held-vf split at tt on the schematic put
+   the packet's share of the lock's move across supply at -3146 ppm, against -125 ppm with the
+   switch below (``signoff sim`` of ``supply_split`` at commits 1f42323 and 859543a, first version of
+   the bench, schematic divider).
+Cause
+   Only the PMOS passes vdd, and at 0.42 um its resistance settles Cs with a time constant of
+   several ns, so 50 ns is not enough at the low supply.
+Fix
+   The divider has its own charge switch, a pfet_01v8 W 1 L 0.3 with a half-width dummy on cs
+   gated by phi1 (``spice/f2v.spice``). The dump switch, which has 14 sixteenths, stays the
+   transmission gate.
+
+Logic bench lock equation without vf's ripple
+---------------------------------------------
+
+Seen
+   After R_gp's pulse moved half a clk32 period and the capacitor's dump moved to sixteenth 1,
+   ``logic_bench`` failed its lock check: 32.1153 MHz in the model against 31.9897 MHz from the
+   bench's equation, 0.39% apart against the 0.2% allowed. The model's own open-loop test in
+   ``tests/test_model.tcl`` missed by 0.45% in the same way.
+Cause
+   The equation took vf at its mean during both pulses and when the capacitor leaves. The packet
+   lifts vf by about 4.6 mV at sixteenth 1 and the pulses pull it back, so each branch sees a
+   different vf, and the new timing changed that by a few tenths of a percent.
+Fix
+   Both equations now draw vf's ripple inside a cycle to first order and take each branch's mean vf
+   and the vf at which the capacitor leaves (``ripple_lock`` in the bench and ``model::ripple_lock``,
+   tested on a case without ripple). The model then locks 0.055% from the equation
+   (``tclsh benches/logic_bench.tcl``, model).
+
+Held-vf split that depended on its deck
+---------------------------------------
+
+Seen
+   The same capacitor-only path read different packets in decks that differed only in their
+   resistor switches: 355.90, 356.10 and 355.99 fC a cycle at ff, 1.62 V (``supply_split`` at
+   commits 859543a and 2138fcd, schematic divider), about 1000 ppm of the lock's share apart.
+Cause
+   Every path of a supply shared one clock node behind 2 kohm, so the clock's edges depended on how
+   many flip-flops a deck held, and ngspice printed the charges to five digits, 0.025 fC a cycle.
+Fix
+   Each path has its own clock drive, and the charges are printed to twelve digits. The split's
+   tables in ``doc/supply_split.rst`` come from runs of the bench after both changes.

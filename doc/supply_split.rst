@@ -36,16 +36,16 @@ typical trim's ratio of codes, and rounds them. A width of one sixteenth more or
 held-vf lock by several percent, because the lock is the difference of the two branches, and the
 shares are in ppm of that lock.
 
-Each corner runs at its own temperature, as ``lock_supply`` does.
+Every corner runs at 27 C, the row's temperature, as ``lock_supply`` does.
 
 Before the repairs
 ------------------
 
 The design of commit 26dbdcc (rail-to-rail switch gates, no dummies, R_gp's pulse on the same clk32
 edge as R_hp's, the SC phases on sixteenths 0 and 8, a transmission gate as the charge switch,
-gp_high and hp_low coupled by 13.2 fF in the layout) with the bench of commit 859543a, on the
-extracted divider. The runs are ``signoff sim benches/crossings.toml supply_split --corner NAME
---samples 0`` at that design. Shares in ppm of the lock, 1.62 to 1.98 V.
+gp_high and hp_low coupled by 13.2 fF in the layout) with the bench of commit 4887836, on the
+extracted divider at 27 C: ``signoff sim benches/crossings.toml supply_split --corner NAME --at
+temp=27 --samples 0`` at that design. Shares in ppm of the lock, 1.62 to 1.98 V.
 
 .. list-table::
    :header-rows: 1
@@ -61,68 +61,68 @@ extracted divider. The runs are ``signoff sim benches/crossings.toml supply_spli
      - shift
    * - tt_1v80_27
      - 9, 5
-     - 739.2
-     - -449.3
-     - 15.9
-     - -277.1
-     - -67.4
-     - -127.9
-     - -166.6
+     - 730.2
+     - -448.8
+     - 86.5
+     - -197.6
+     - -90.3
+     - -245.2
+     - -165.2
    * - ss_1v62_m40
      - 11, 8
-     - 773.9
-     - -848.5
-     - -0.6
-     - -595.4
-     - -940.6
-     - 19.6
-     - -1591.7
+     - 1091.2
+     - -642.5
+     - -156.6
+     - -307.8
+     - -206.8
+     - -14.7
+     - -237.3
    * - ff_1v98_85
      - 7, 4
-     - 849.0
-     - -1395.0
-     - 14.9
-     - -618.0
-     - -778.6
-     - -809.0
-     - -2736.8
+     - 666.9
+     - -1842.4
+     - 129.7
+     - -1148.6
+     - 602.0
+     - -1041.3
+     - -2633.6
    * - ss_1v62_85
      - 9, 6
-     - 903.5
-     - -439.1
-     - 219.8
-     - -107.8
-     - -80.5
-     - 0.6
-     - 496.5
+     - 974.7
+     - -526.1
+     - -156.6
+     - -308.0
+     - -206.9
+     - 365.5
+     - 142.6
    * - ff_1v62_85
      - 7, 5
-     - 1208.7
-     - -2482.6
-     - 14.9
-     - -618.0
-     - -778.5
-     - -191.9
-     - -2847.5
+     - 967.7
+     - -3341.7
+     - 129.8
+     - -1149.2
+     - 602.3
+     - -3185.9
+     - -5976.9
    * - ff_1v98_85_passives_high
      - 12, 8
-     - 804.7
-     - -1590.7
-     - 10.1
-     - -382.1
-     - -23.7
-     - -353.4
-     - -1535.0
+     - 424.7
+     - -2135.9
+     - 128.9
+     - -783.9
+     - -82.1
+     - -52.8
+     - -2501.1
    * - ss_1v62_m40_passives_low
      - 6, 4
-     - 934.8
-     - -894.2
-     - 22.4
-     - -841.9
-     - -250.9
-     - -260.1
-     - -1290.0
+     - 1235.6
+     - -664.8
+     - -184.3
+     - -511.4
+     - -154.9
+     - 62.3
+     - -217.5
 
 Both switches' Ron moved by hundreds of ppm at every corner, with opposite signs, and only at tt
-did they nearly cancel. R_gp's edges, the packet at ss and ff, and the interaction through the
-coupling of gp_high and hp_low came next. These are the findings E1 to E4 of the design review.
+did they nearly cancel. R_gp's edges, the packet at ff, and the interaction through the coupling of
+gp_high and hp_low came next. These are the findings E1 to E4 of the design review.

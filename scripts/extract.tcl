@@ -92,8 +92,8 @@ proc extract::toggling_deck {settings temperature part} {
         "xbias vdd 0 ibias vdd ib_ota bias" \
         "xphase_sc vdd 0 clk_sc sc_high sc_high_b sc_low sc_low_b nonoverlap" \
         "xswitch_bias vdd 0 vg_hp vg_gp switch_bias" \
-        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_hp_b sel_gp sel_gp_b driver" \
-        "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v" \
+        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_gp_b driver" \
+        "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
         "vhold vf 0 $hold"
 
     # The integrator, for its offset, in the first deck only; with vf held its current is a few
@@ -151,8 +151,8 @@ proc extract::integrator_deck {settings temperature} {
         "rclock2 clk_sc2 0 2k" "rhp2 pwm_hp2 0 2k" "rgp2 pwm_gp2 0 2k" \
         "xphase2 vdd 0 clk_sc2 sc_high2 sc_high_b2 sc_low2 sc_low_b2 nonoverlap" \
         "xswitch_bias2 vdd 0 vg_hp2 vg_gp2 switch_bias" \
-        "xdriver2 vdd 0 vg_hp2 vg_gp2 pwm_hp2 pwm_gp2 sel_hp2 sel_hp_b2 sel_gp2 sel_gp_b2 driver" \
-        "xf2v2 vdd 0 sc_low2 sc_low_b2 sc_high2 sc_high_b2 sel_hp2 sel_hp_b2 sel_gp2 sel_gp_b2 vf2 vref2 f2v" \
+        "xdriver2 vdd 0 vg_hp2 vg_gp2 pwm_hp2 pwm_gp2 sel_hp2 sel_gp_b2 driver" \
+        "xf2v2 vdd 0 sc_low2 sc_low_b2 sc_high2 sc_high_b2 sel_hp2 sel_gp_b2 vf2 vref2 f2v" \
         "vprobe vf2 0 dc [expr {$vdd / 2}] ac 1" \
         ".control" "set numdgt=12" "op" "let r_in = 0.05 / abs(i(vbottom))" "print r_in" \
         "ac lin 1 1k 1k" \

@@ -54,8 +54,8 @@ proc openloop::deck {path settings} {
     if {[info exists bench_clocks] && $bench_clocks} {
         lappend lines {*}[openloop::bench_sources $vdd $period $release $code_hp $code_gp] \
             "xswitch_bias vdd 0 vg_hp vg_gp switch_bias" \
-            "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_hp_b sel_gp sel_gp_b driver" \
-            "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v"
+            "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_gp_b driver" \
+            "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v"
         if {![info exists virtual_ground]} { set virtual_ground integrator }
         switch -- $virtual_ground {
             integrator {
@@ -112,8 +112,8 @@ proc openloop::deck {path settings} {
         "xphase_sc vdd 0 clk_sc sc_high sc_high_b sc_low sc_low_b nonoverlap" \
         "xphase_chop vdd 0 clk_chop ch1 ch1_b ch2 ch2_b nonoverlap" \
         "xswitch_bias vdd 0 vg_hp vg_gp switch_bias" \
-        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_hp_b sel_gp sel_gp_b driver" \
-        "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v" \
+        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_gp_b driver" \
+        "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
         "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
         "cring vctl 0 20f" \
         ".ic v(vf)=$vf_start" {*}[openloop::integrator_start vctl $vg_node 0]

@@ -1,6 +1,6 @@
 * frequency-to-voltage divider
 
-.subckt f2v vdd vss phi1 phi1_b phi2 phi2_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref
+.subckt f2v vdd vss phi1 phi1_b phi2 phi2_b sel_hp sel_gp_b vf vref
 
 * switched capacitor, charged to vdd in phi1 and dumped into vf in phi2
 * 15.6 um square MIM: 0.5 pF, one packet of about 0.45 pC at 1.8 V
@@ -31,7 +31,7 @@ xrgp7 gp6 gp7 sky130_fd_pr__res_generic_po W=0.33 L=155
 xrgp8 gp7 vf sky130_fd_pr__res_generic_po W=0.33 L=155
 
 * switches at the rail ends, so vf sees no switch junction
-xswitch vdd vss sel_hp sel_hp_b sel_gp sel_gp_b hp_low gp_high rswitch
+xswitch vdd vss sel_hp sel_gp_b hp_low gp_high rswitch
 
 * reference at vdd/2
 * 2 x 8 x 131.25 um of 0.69 um res_high_po: 500 kohm each arm, the same material as R_hp,

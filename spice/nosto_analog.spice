@@ -16,10 +16,10 @@ xphase_chop vdd vss clk_chop ch1 ch1_b ch2 ch2_b nonoverlap
 
 * resistor switch drivers, between the rails and the gate levels that hold each Ron to its poly
 xswitch_bias vdd vss vg_hp vg_gp switch_bias
-xdriver vdd vss vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_hp_b sel_gp sel_gp_b driver
+xdriver vdd vss vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_gp_b driver
 
 * divider and integrator
-xf2v vdd vss sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v
+xf2v vdd vss sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v
 xintegrator vdd vss ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator
 
 * vf and vref held at mid-supply while reset is asserted

@@ -8,6 +8,6 @@ rhp pwm_hp vss 2k
 rgp pwm_gp vss 2k
 xphase_sc vdd vss clk_sc sc_high sc_high_b sc_low sc_low_b nonoverlap
 xswitch_bias vdd vss vg_hp vg_gp switch_bias
-xdriver vdd vss vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_hp_b sel_gp sel_gp_b driver
-xf2v vdd vss sc_low sc_low_b sc_high sc_high_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref f2v
+xdriver vdd vss vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_gp_b driver
+xf2v vdd vss sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v
 .ends f2v_source

@@ -1,6 +1,6 @@
 * frequency-to-voltage divider, head-rich R_hp (attempt against the bow)
 
-.subckt f2v vdd vss phi1 phi1_b phi2 phi2_b sel_hp sel_hp_b sel_gp sel_gp_b vf vref
+.subckt f2v vdd vss phi1 phi1_b phi2 phi2_b sel_hp sel_gp_b vf vref
 
 * switched capacitor, charged to vdd in phi1 and dumped into vf in phi2
 * 15.6 um square MIM: 0.5 pF, one packet of about 0.45 pC at 1.8 V
@@ -144,7 +144,7 @@ csub_gp8a gp7 vss 11.1f
 csub_gp8b vf vss 11.1f
 
 * switches at the rail ends, so vf sees no switch junction
-xswitch vdd vss sel_hp sel_hp_b sel_gp sel_gp_b hp_low gp_high rswitch
+xswitch vdd vss sel_hp sel_gp_b hp_low gp_high rswitch
 
 * reference at vdd/2
 * 2 x 2 x 525 um of 0.69 um res_high_po: 500 kohm each arm, the same material as R_hp

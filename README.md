@@ -96,7 +96,7 @@ specification, with the drawn divider and integrator simulated from their extrac
 the other blocks from their schematics, and `f2v.toml` and `integrator.toml` hold the drawn cells
 alone, with DRC, LVS and one row each. The limits are copied unchanged into the `*.limits.toml`
 files. A row runs only when a bench of it exists, so benches that no row reads (`trim`,
-`model_trim`, `corner_codes`, `branches`, `selections`, `edge_charge`, `integrator_rc`,
+`model_trim`, `corner_codes`, `branches`, `selections`, `supply_split`, `integrator_rc`,
 `ring_noise`, `switch_bias`, `switch_ron`) are make targets outside CI. The real-number model's rows (`model_loop`,
 `model_agreement`, `logic_bench`) run in CI: each model bench makes its own block runs at its corner
 and temperature (`doc/model.rst`). Only a last
@@ -144,7 +144,7 @@ OpenROAD flow scripts under `FLOW_HOME`, tclsh with tcllib, the SKY130 kit under
 | `make corner-codes` | the code pair and bank that the loop bench runs at ss and ff, written to `trim/corner_CORNER.txt` |
 | `make branches CORNER=NAME` | the open-loop lock of each resistor branch at -40, 27 and 85 C, and the trim solved at that corner |
 | `make supply-split` | the drawn divider's lock across supply at tt and ff with R_in into a node held at vref, then at vdd/2, in place of the integrator |
-| `make edge-charge` | the charge of each pulse edge at both supply ends, at every corner |
+| `make held-split` | the open-loop lock's move across supply with vf held, split into each branch's Ron and edges, the packet and their interaction, at the corners and crossings (`doc/supply_split.rst`) |
 | `make crossings` | each block's shortest bench at the four crossing corners of `benches/crossings.toml` |
 | `make switch-bias` | start-up, load step and switching of the resistor switches' gate levels at every corner and crossing (`doc/switch_bias.rst`) |
 | `make switch-ron` | each resistor branch with its switch at 1.62 and 1.98 V, at every corner and crossing |
