@@ -10,20 +10,21 @@ snap internal
 load f2v -silent
 
 # Set the switch sizes: device, W, L and single-finger copies
-set charge_n {nfet_01v8_lvt 0.5 0.5 1}
-set charge_p {pfet_01v8 0.42 0.3 1}
+set charge {pfet_01v8 1 0.3 1}
+set charge_dummy {pfet_01v8 0.5 0.3 1}
 set dump_n {nfet_01v8_lvt 0.5 0.5 1}
 set dump_p {pfet_01v8 0.42 0.3 1}
-set hp_switch {nfet_01v8 1.1 0.15 2}
-set gp_switch {pfet_01v8_hvt 5 0.15 2}
+set hp_switch {nfet_01v8 0.5 0.15 12}
+set hp_dummy {nfet_01v8 0.5 0.15 6}
+set gp_switch {pfet_01v8 1 0.25 20}
+set gp_dummy {pfet_01v8 1 0.25 10}
 
 # Set the left edge of the switch groups and of the resistor field
-# Each resistor switch keeps free copies on its left for a dummy of half its width.
+# Each resistor switch has its dummy on its left, in the same row and well.
 set sc_x 17.5
-set field_x 38.0
-set gp_x [expr {$field_x - 6.5}]
-set hp_x [expr {$field_x + 41.5}]
-set dummy_share 0.5
+set field_x 80.0
+set gp_x [expr {$field_x - 48.7}]
+set hp_x [expr {$field_x + 39.2}]
 
 # Set the segment lengths
 set hp_length 104
@@ -61,14 +62,22 @@ proc tie {instance terminal net} {
     reach $net [place::drop $instance $terminal $line($net)]
 }
 
-# Place a switch group in the row, gates below, after any slots kept for its dummy
-proc switch_group {name size x {dummy 0}} {
-    global row_y dummy_share
+# Tie a dummy's source to its drain over the channel, and its drain to a line
+# Both contacts carry one net, and two vias side by side would break the metal spacing.
+proc short {instance net} {
+    lassign [lindex [place::terminal $instance s] 0] x1 y1 x2 y2
+    lassign [lindex [place::terminal $instance d] 0] x3 y3 x4 y4
+    place::wire metal1 0.23 [expr {($x1 + $x2) / 2.0}] $y2 [expr {($x3 + $x4) / 2.0}] $y2
+    tie $instance d $net
+}
+
+# Place a switch group in the row, gates below
+proc switch_group {name size x} {
+    global row_y
     lassign $size device w l copies
     set width [expr {$l + 0.6}]
-    set slots [expr {$dummy ? max(1, int(ceil($copies * $dummy_share))) : 0}]
     set names {}
-    set x [expr {$x + 0.7 + $slots * ($width + 0.7) + $width / 2.0}]
+    set x [expr {$x + 0.7 + $width / 2.0}]
     for {set copy 1} {$copy <= $copies} {incr copy} {
         set instance [expr {$copies > 1 ? "$name$copy" : $name}]
         place::mos $instance $device $w $l $x $row_y below
@@ -121,17 +130,17 @@ proc group_tap {names kind} {
 # Place the switched capacitor in the lowest left slot of the grid
 place::device XCS sky130_fd_pr__cap_mim_m3_1 $grid_x $grid_y origin w 15.6 l 15.6 bconnect 0
 
-# Place the charge and dump switches
-set charge_nmos [switch_group CHARGEN $charge_n $sc_x]
-set dump_nmos [switch_group DUMPN $dump_n [expr {[right_edge $charge_nmos] + 0.9}]]
-set charge_pmos [switch_group CHARGEP $charge_p [expr {[right_edge $dump_nmos] + 2.1}]]
-set dump_pmos [switch_group DUMPP $dump_p [expr {[right_edge $charge_pmos] + 0.9}]]
-foreach name $charge_nmos { tie $name d vdd; tie $name s cs }
-foreach name $dump_nmos { tie $name d cs; tie $name s vf }
+# Place the charge switch with its dummy, and the dump switch
+set charge_pmos [switch_group CHARGE $charge $sc_x]
+set charge_dummies [switch_group CHARGED $charge_dummy [right_edge $charge_pmos]]
+set dump_pmos [switch_group DUMPP $dump_p [expr {[right_edge $charge_dummies] + 0.9}]]
+set dump_nmos [switch_group DUMPN $dump_n [expr {[right_edge $dump_pmos] + 2.1}]]
 foreach name $charge_pmos { tie $name d cs; tie $name s vdd }
+foreach name $charge_dummies { short $name cs }
 foreach name $dump_pmos { tie $name d vf; tie $name s cs }
-group_tap [concat $charge_nmos $dump_nmos] n
-group_tap [concat $charge_pmos $dump_pmos] p
+foreach name $dump_nmos { tie $name d cs; tie $name s vf }
+group_tap [concat $charge_pmos $charge_dummies $dump_pmos] p
+group_tap $dump_nmos n
 
 # Draw segments, dummies and the links between segments
 # Every segment's lower end sits near y = 0, so that both ends of each run face the lines.
@@ -193,13 +202,17 @@ series $gp
 tie RGP1 b gp_high
 tie RGP8 b vf
 
-# Place R_hp's switch under the reference and R_gp's left of R_gp
-set hp_nmos [switch_group SWHP $hp_switch $hp_x 1]
+# Place R_hp's switch under the reference and R_gp's left of R_gp, each after its dummy
+set hp_dummies [switch_group SWHPD $hp_dummy $hp_x]
+set hp_nmos [switch_group SWHP $hp_switch [right_edge $hp_dummies]]
 foreach name $hp_nmos { tie $name d hp_low; tie $name s vss }
-group_tap $hp_nmos n
-set gp_pmos [switch_group SWGP $gp_switch $gp_x 1]
+foreach name $hp_dummies { short $name hp_low }
+group_tap [concat $hp_dummies $hp_nmos] n
+set gp_dummies [switch_group SWGPD $gp_dummy $gp_x]
+set gp_pmos [switch_group SWGP $gp_switch [right_edge $gp_dummies]]
 foreach name $gp_pmos { tie $name d gp_high; tie $name s vdd }
-group_tap $gp_pmos p
+foreach name $gp_dummies { short $name gp_high }
+group_tap [concat $gp_dummies $gp_pmos] p
 
 # Place the reference arms in common centroid, A B B A four times, upper arm A
 # Arm A turns on metal 2 at the top and on metal 1 at the bottom, and arm B the other
@@ -314,14 +327,16 @@ proc line_port {net x index} {
 }
 line_port vdd 12.0 1
 line_port vss 10.0 2
-gate_port $charge_nmos phi1 3
+gate_port $charge_dummies phi1 3
 gate_port $charge_pmos phi1_b 4
 gate_port $dump_nmos phi2 5
 gate_port $dump_pmos phi2_b 6
 gate_port $hp_nmos sel_hp 7
-gate_port $gp_pmos sel_gp_b 8
-place::pin vf metal2 [expr {$vf_x - 0.15}] $bottom [expr {$vf_x + 0.15}] [expr {$bottom + 0.5}] 9
-line_port vref 8.0 10
+gate_port $hp_dummies sel_hp_b 8
+gate_port $gp_dummies sel_gp 9
+gate_port $gp_pmos sel_gp_b 10
+place::pin vf metal2 [expr {$vf_x - 0.15}] $bottom [expr {$vf_x + 0.15}] [expr {$bottom + 0.5}] 11
+line_port vref 8.0 12
 
 # Draw the lines
 foreach net [array names reached] {
