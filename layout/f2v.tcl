@@ -24,6 +24,9 @@ set gp_dummy {pfet_01v8 1 0.25 10}
 set sc_x 17.5
 set field_x 80.0
 set gp_x [expr {$field_x - 48.7}]
+
+# R_hp's group must end short of the reference's vss drop at field_x + 66.6, because the
+# drop and the group's metal 1 cross the same lines.
 set hp_x [expr {$field_x + 39.2}]
 
 # Set the segment lengths
