@@ -14,13 +14,10 @@ set charge {pfet_01v8 1 0.3 1}
 set charge_dummy {pfet_01v8 0.5 0.3 1}
 set dump_n {nfet_01v8_lvt 0.5 0.5 1}
 set dump_p {pfet_01v8 0.42 0.3 1}
-set hp_switch {nfet_01v8 0.5 0.15 12}
-set hp_dummy {nfet_01v8 0.5 0.15 6}
-set gp_switch {pfet_01v8 1 0.25 20}
-set gp_dummy {pfet_01v8 1 0.25 10}
+set hp_switch {nfet_01v8 0.5 0.15 3}
+set gp_switch {pfet_01v8 1 0.25 5}
 
 # Set the left edge of the switch groups and of the resistor field
-# Each resistor switch has its dummy on its left, in the same row and well.
 set sc_x 17.5
 set field_x 80.0
 set gp_x [expr {$field_x - 48.7}]
@@ -205,17 +202,13 @@ series $gp
 tie RGP1 b gp_high
 tie RGP8 b vf
 
-# Place R_hp's switch under the reference and R_gp's left of R_gp, each after its dummy
-set hp_dummies [switch_group SWHPD $hp_dummy $hp_x]
-set hp_nmos [switch_group SWHP $hp_switch [right_edge $hp_dummies]]
+# Place R_hp's switch under the reference and R_gp's left of R_gp
+set hp_nmos [switch_group SWHP $hp_switch $hp_x]
 foreach name $hp_nmos { tie $name d hp_low; tie $name s vss }
-foreach name $hp_dummies { short $name hp_low }
-group_tap [concat $hp_dummies $hp_nmos] n
-set gp_dummies [switch_group SWGPD $gp_dummy $gp_x]
-set gp_pmos [switch_group SWGP $gp_switch [right_edge $gp_dummies]]
+group_tap $hp_nmos n
+set gp_pmos [switch_group SWGP $gp_switch $gp_x]
 foreach name $gp_pmos { tie $name d gp_high; tie $name s vdd }
-foreach name $gp_dummies { short $name gp_high }
-group_tap [concat $gp_dummies $gp_pmos] p
+group_tap $gp_pmos p
 
 # Place the reference arms in common centroid, A B B A four times, upper arm A
 # Arm A turns on metal 2 at the top and on metal 1 at the bottom, and arm B the other
@@ -335,11 +328,9 @@ gate_port $charge_pmos phi1_b 4
 gate_port $dump_nmos phi2 5
 gate_port $dump_pmos phi2_b 6
 gate_port $hp_nmos sel_hp 7
-gate_port $hp_dummies sel_hp_b 8
-gate_port $gp_dummies sel_gp 9
-gate_port $gp_pmos sel_gp_b 10
-place::pin vf metal2 [expr {$vf_x - 0.15}] $bottom [expr {$vf_x + 0.15}] [expr {$bottom + 0.5}] 11
-line_port vref 8.0 12
+gate_port $gp_pmos sel_gp_b 8
+place::pin vf metal2 [expr {$vf_x - 0.15}] $bottom [expr {$vf_x + 0.15}] [expr {$bottom + 0.5}] 9
+line_port vref 8.0 10
 
 # Draw the lines
 foreach net [array names reached] {
