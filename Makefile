@@ -146,4 +146,4 @@ switch-ron: netlists
 # as the row runs
 SPLIT_CORNERS := tt_1v80_27,ss_1v62_m40,ff_1v98_85,$(CROSSINGS)
 held-split: all
-	signoff sim benches/crossings.toml supply_split --corner $(SPLIT_CORNERS) --at temp=27 --samples 0 --out $(BUILD)/held-split
+	signoff sim benches/crossings.toml supply_split --corner $(SPLIT_CORNERS) --at temp=27 --samples 0 -j 4 --out $(BUILD)/held-split

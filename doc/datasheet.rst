@@ -172,13 +172,13 @@ runs on those same netlists in the same run.
      - an estimate from .noise on the ring schematic, ``make ring-noise`` at tt, 2026-12-23, outside CI
    * - divider area
      - 
-     - 0.099
+     - 0.064
      - 
      - mm2
      - signoff's LVS of the drawn divider
    * - integrator area
      - 
-     - 0.207
+     - 0.133
      - 
      - mm2
      - signoff's LVS of the drawn integrator

@@ -745,3 +745,25 @@ Cause
 Fix
    Each path has its own clock drive, and the charges are printed to twelve digits. The split's
    tables in ``doc/supply_split.rst`` come from runs of the bench after both changes.
+
+Switch dummies that added the charge they were to take back
+-----------------------------------------------------------
+
+Seen
+   With each switch's gate level set by its replica loop, the held-vf split at ff, 27 C on the
+   schematic put R_hp's edges at -2860 ppm and R_gp's at +2403 ppm of the lock's move across supply
+   with the switches of W 6 and W 20 and their half-width dummies. Without the dummies, at a quarter
+   of the size, they read -447 and +645 ppm, and the same quarter-size switches with dummies -1213
+   and +717 ppm (``supply_split`` at ff_1v98_85 with ``--at temp=27``, bench of commit 4887836,
+   schematic divider, the switches changed in the netlist of each run).
+Cause
+   A fixed gate level makes the charge that a gate and its channel move at each edge independent
+   of the supply, while the packet and the resistors' charges follow it, so every such femtocoulomb
+   moves the lock by several hundred ppm across supply. The switched node sits behind 200 kohm of
+   poly, so most of the switch's channel charge leaves through its source when it opens, and the
+   dummy, which forms its own channel from the switched node at the same moment, is not cancelled
+   but added.
+Fix
+   The switches are a quarter of their first size (W 1.5 and W 5) and carry no dummy. Their Ron,
+   about 0.7% and 1.3% of their branches, still moves by under 10 ppm across supply at ff
+   (``switch_ron``), and the two branches' edge charges, of opposite sign, partly cancel.

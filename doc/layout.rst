@@ -35,9 +35,8 @@ where a turn has to pass the other arm's turn it jumps on metal 2. Every run has
 bottom, facing a band of metal 2 lines (vf, vdd, vref, vss and cs).
 
 The switches stand in one row below the lines, with their gates facing the bottom edge, where every
-port is. Each switch is drawn as single-finger copies, and each dummy stands on the left of its
-switch in the same row and well. A dummy's source is strapped to its drain over the channel on
-metal 1, and its drain drops to the line of the switched node. Its gate runs to a port of its own.
+port is. Each switch is drawn as single-finger copies. The charge switch's dummy stands on its
+right in the same well, with its source strapped to its drain over the channel on metal 1.
 
 .. list-table::
    :header-rows: 1
@@ -64,36 +63,28 @@ metal 1, and its drain drops to the line of the switched node. Its gate runs to 
      - cs, vf
    * - R_hp
      - nfet_01v8
-     - 12 x 0.5 / 0.15
+     - 3 x 0.5 / 0.15
      - sel_hp
      - hp_low, vss
-   * - R_hp dummy
-     - nfet_01v8
-     - 6 x 0.5 / 0.15
-     - sel_hp_b
-     - hp_low
    * - R_gp
      - pfet_01v8
-     - 20 x 1 / 0.25
+     - 5 x 1 / 0.25
      - sel_gp_b
      - vdd, gp_high
-   * - R_gp dummy
-     - pfet_01v8
-     - 10 x 1 / 0.25
-     - sel_gp
-     - gp_high
 
 The switched capacitor's switches sit at the left end of the row, above the switched capacitor, with
-the charge switch, its dummy and the dump PMOS in one n-well. R_gp's switch and its dummy take 46 um of
-the row and end just left of gp_high. R_hp's switch and its dummy take 25 um under the reference,
-right of hp_low. The two switched ends therefore lie 27.6 um apart under the grounded plate. The
+the charge switch, its dummy and the dump PMOS in one n-well. R_gp's switch stands left of the field
+and R_hp's under the reference, right of hp_low, at the places that the earlier, larger switches
+with their dummies took, so the row has room to spare. The two switched ends lie about 28 um apart
+under the grounded plate. The
 switch sizes, the left edges of the switch groups and the left edge of the resistor field are
 variables at the top of ``layout/f2v.tcl``.
 
 The coupling of gp_high to hp_low is read from Magic's extraction (``build/extracted/f2v.spice``) by
 ``layout/coupling.tcl``, which ``make layout`` runs and which fails above 1 fF. On the present layout
-it prints 0.000 fF from 0 capacitors. The extraction holds no capacitor between the two nets, and
-the smallest capacitor that it writes is 0.0024 fF, so the coupling lies below that.
+it prints 0.000 fF from 0 capacitors (``make layout`` at commit 349dd54). The extraction
+holds no capacitor between the two nets, and the smallest capacitor that it writes is 0.0022 fF, so
+the coupling lies below that.
 
 Integrator
 ----------

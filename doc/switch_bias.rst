@@ -30,8 +30,9 @@ Each switch type has a replica loop of the same form:
   outputs then sit at the same voltage, so their ratio holds at any supply, and the replica's Ron
   is the poly piece divided by the mirror ratio.
 
-With R_hp at four segments and R_gp at eight, this puts the R_hp switch at 1/576 of R_hp (0.17%)
-and the R_gp switch at 1/320 of R_gp (0.31%). The R_hp amplifier has a PMOS input pair, because
+With R_hp at four segments and R_gp at eight, one finger of the R_hp switch is 1/48 of R_hp and one
+finger of the R_gp switch 1/16 of R_gp, so the switches of three and five fingers are 1/144 of R_hp
+(0.69%) and 1/80 of R_gp (1.25%). The R_hp amplifier has a PMOS input pair, because
 both inputs sit about 8 mV above vss, and the R_gp amplifier an NMOS pair with low-Vt PMOS loads,
 because its inputs sit about 10 mV below vdd. Each second stage has the current density of the
 mirror load, so the pair sees no systematic offset, and four units of output current, because the
@@ -48,18 +49,19 @@ tt, 1.62 and 1.98 V), that difference stays nearly fixed and the trim absorbs it
 Drivers and switches
 --------------------
 
-The driver buffers each input on vdd and splits it into two phases of equal delay, an inverter on
-one side and an always-on pass gate on the other, with a weak cross-coupled pair that pulls both
-crossings together. Two output inverters then drive the switch and its dummy. For R_hp they run
-between vss and vg_hp, and for R_gp between vg_gp and vdd. The output device whose gate sees the
-whole supply (the NMOS pull-down for R_hp, the PMOS pull-up for R_gp) is made wide, so that the part
-of each edge that follows the supply is short. The device that turns each switch on (the PMOS
-pull-up from vg_hp, the NMOS pull-down to vg_gp) is low-Vt. Its gate starts at the far rail, and a
-low threshold lets it turn on early in that edge, whose length follows the supply.
+The driver buffers each input on vdd and drives one output inverter. For R_hp it runs between vss
+and vg_hp, and for R_gp between vg_gp and vdd. The output device whose gate sees the whole supply
+(the NMOS pull-down for R_hp, the PMOS pull-up for R_gp) is made wide, so that the part of each edge
+that follows the supply is short. The device that turns each switch on (the PMOS pull-up from vg_hp,
+the NMOS pull-down to vg_gp) is low-Vt. Its gate starts at the far rail, and a low threshold lets it
+turn on early in that edge, whose length follows the supply.
 
-Each switch has a half-width dummy on its switched node, with source and drain both on that node,
-driven from the complementary output. The dummy turns on as the switch turns off and takes back
-the switch's channel charge.
+Once the gate levels are fixed, the charge that each switch's gate and channel move at an edge does
+not follow the supply, and every other charge into vf does. That charge is the largest cause of the
+lock's move across supply that is left (``doc/supply_split.rst``), so the switches are small and
+carry no dummy. A half-width dummy driven from a complementary output was tried and made it worse,
+because the switched node sits behind its resistor and most of the switch's channel charge leaves
+through the source, so the dummy's own channel charge is not cancelled (``doc/design_failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -68,21 +70,18 @@ the switch's channel charge.
      - size
      - reason
    * - R_hp switch
-     - nfet_01v8, W 6 (12 fingers of 0.5 um), L 0.15
-     - 0.17% of R_hp at vg_hp of 1.03 to 1.31 V
-   * - R_hp dummy
-     - nfet_01v8, W 3 (6 fingers), L 0.15
-     - half the switch's channel charge
+     - nfet_01v8, W 1.5 (3 fingers of 0.5 um), L 0.15
+     - about 0.7% of R_hp at vg_hp of 1.03 to 1.31 V, small for its gate charge
    * - R_gp switch
-     - pfet_01v8, W 20 (20 fingers of 1 um), L 0.25
-     - 0.31% of R_gp with at most 1.38 V of gate drive (ss, -40 C, passives low). Standard Vt at
-       L 0.25 leaks little at ff, 85 C, and its ff model is stronger than its tt
-   * - R_gp dummy
-     - pfet_01v8, W 10 (10 fingers), L 0.25
-     - half the switch's channel charge
+     - pfet_01v8, W 5 (5 fingers of 1 um), L 0.25
+     - about 1.3% of R_gp, small for its gate charge. Standard Vt at L 0.25 leaks little at
+       ff, 85 C, and its ff model is stronger than its tt
    * - replica and amplifier devices
      - L 4 for mirrors, pairs and loads
      - gain and matching, since 0.1 mV of offset is about 1% of the replica's Ron
+
+The loops set the resistance of one finger, so each switch's share of its branch is set by its number
+of fingers alone.
 
 Ports
 -----
@@ -98,19 +97,21 @@ Ports
      - vg_hp is the on-level of the R_hp switch's gate, referred to vss. vg_gp is the on-level
        of the R_gp switch's gate, referred to vdd.
    * - ``driver``
-     - vdd vss vg_hp vg_gp hp gp sel_hp sel_hp_b sel_gp sel_gp_b
-     - hp high makes R_hp conduct (sel_hp at vg_hp). gp high makes R_gp conduct (sel_gp_b at
-       vg_gp). sel_hp and sel_hp_b swing between vss and vg_hp, sel_gp and sel_gp_b between
-       vg_gp and vdd.
+     - vdd vss vg_hp vg_gp hp gp sel_hp sel_gp_b
+     - hp high makes R_hp conduct (sel_hp at vg_hp, else vss). gp high makes R_gp conduct
+       (sel_gp_b at vg_gp, else vdd).
    * - ``rswitch``
-     - vdd vss sel_hp sel_hp_b sel_gp sel_gp_b hp_low gp_high
-     - The two switches and their dummies.
+     - vdd vss sel_hp sel_gp_b hp_low gp_high
+     - The two switches.
 
 Results
 -------
 
 Every figure below comes from the schematics of ``switch_bias``, ``driver`` and ``rswitch`` with
-no wire loads. The corners are those of the limits file and the four crossings of
+no wire loads. The branch resistances are those of the present switches. The gate level, start-up,
+load step and switching figures further down were made with the earlier switches (W 6 and W 20 with
+their dummies, at commit f1c7c2e), whose gates load the levels four times as much, and have not
+been run again. The corners are those of the limits file and the four crossings of
 ``benches/crossings.toml``.
 
 Branch resistance across supply

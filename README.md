@@ -78,7 +78,7 @@ start and how that was mended, which moved every open-loop figure, and how the m
 became a table; `doc/model.rst` describes the model, its block runs and its trim;
 `doc/branches.rst` records the branch runs and the three attempts against the bow,
 `doc/crossings.rst` the crossing runs, `doc/logic.rst` the logic's flow and bench, `doc/layout.rst`
-the drawn cells (area 0.099 mm2 for the divider and 0.207 mm2 for the integrator, from signoff's
+the drawn cells (area 0.064 mm2 for the divider and 0.133 mm2 for the integrator, from signoff's
 LVS), and `doc/cpu_time.rst` the time of each bench in that run.
 
 Plots, made by `make plots` from that run's folders (`scripts/plots.tcl`): the model's frequency
