@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work began, by reading and hand calculation, against the
 specification alone. A second reading of the plan added the cases marked S1 to S3, a review of the
-first cut the cases C1 to C8, and a review of the temperature and layout changes T1 to T6. Each finding is
+first cut the cases C1 to C8, a review of the temperature and layout changes T1 to T6, and a review
+of the built specification E1 to E17, of which E1 to E5 and E14 to E16 are repaired here. Each finding is
 listed with the case that shows it, its severity, the fix that went into the design, and the test or
 run that covers it. A cover marked *not built yet* stands in ``signoff/pending``.
 
@@ -223,3 +224,56 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - ``signoff/f2v.toml`` carries lock_point_supply on the drawn divider and integrator at tt, ss
        and ff at 27 C.
      - ``signoff run signoff/f2v.toml``.
+   * - E1
+     - The R_gp switch's Ron moves with the supply (pfet_01v8_hvt W 10 L 0.15 at ff reads 960 to
+       700 ohm from 1.62 to 1.98 V), and nothing cancels it: -2263 ppm of the lock at ff, 27 C.
+     - serious
+     - ``switch_bias`` sets each switch's on-gate level from a replica loop on a segment of its own
+       poly, so that Ron is a fixed share of its resistor (``doc/switch_bias.rst``). No hvt device
+       at L 0.15.
+     - ``make switch-ron``: at most 14.4 ppm (R_hp) and 23.5 ppm (R_gp) of each branch across
+       supply at the corners and crossings, schematic.
+       ``make held-split``: each branch's Ron share under 25 ppm (``doc/supply_split.rst``).
+   * - E2
+     - gp_high and hp_low couple by 13.2 fF and switch at the same clk32 edge.
+     - serious
+     - R_gp's pulse starts half a clk32 period after R_hp's, and the SC phase edges fall on
+       sixteenths 15 and 1, so no two edges coincide. The two switched ends are drawn 28 um apart.
+     - The logic tests and ``logic_bench`` (clk_sc, clk_chop and both pulses sixteenth by
+       sixteenth), ``layout/coupling.tcl`` in ``make layout`` (no capacitor between the nets).
+   * - E3
+     - Switch edge charge moves the lock by -150 to -304 ppm (R_hp) and +715 ppm (R_gp).
+     - serious
+     - Half-width dummies were built and measured, and removed: with fixed gate levels they added
+       to the edge charge (``doc/design_failures.rst``). The switches are small instead.
+     - ``make held-split``. The edges are now the largest open cause of ``lock_point_supply``
+       (``signoff/pending``).
+   * - E4
+     - The SC charge switch is weak at ss, -40 C, 1.62 V (packet -951 ppm across supply).
+     - serious
+     - A PMOS charge switch of W 1 L 0.3 with a half-width dummy, sized for the two-sixteenth charge
+       phase.
+     - ``make held-split``, packet column.
+   * - E5
+     - vref's arms are AABB between dummies.
+     - minor
+     - The arms are drawn A B B A four times, with R_hp beside them.
+     - ``signoff run signoff/f2v.toml`` (LVS), ``doc/layout.rst``.
+   * - E14
+     - The start-up bench takes about 1550 s a corner and CI sits on signoff's 30-minute time-out.
+     - serious
+     - The start-up run stops at the second SC clock edge after release with steps of at most
+       1 ns, and ``lock_supply`` shares one fine bracket between both supplies.
+     - ``doc/cpu_time.rst``.
+   * - E15
+     - ``layout/place.tcl`` was a two-row placer with track assignment.
+     - rules
+     - Each layout script places and wires its own devices, with helpers for a device, a wire, a
+       via and a pin only.
+     - ``signoff run signoff/f2v.toml`` and ``signoff/integrator.toml`` (DRC, LVS, faults).
+   * - E16
+     - The log check let "is not a valid ... line", "Undefined parameter", "Too few parameters for
+       subcircuit" and "interrupted due to error" pass.
+     - serious
+     - ``spice::check_log`` fails on each.
+     - ``tests/test_spice.tcl``, one garbled deck and its log for each pattern in ``tests/cases``.

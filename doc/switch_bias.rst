@@ -123,7 +123,7 @@ turned on through the driver from its own ``switch_bias``, and vf held at vdd/2.
 resistance is vf over its current. The switch's share is the branch less the resistor alone. The
 move is the change of branch resistance from 1.62 to 1.98 V, in ppm of the branch, and the target
 is at most 50 ppm. Note that ff_1v62_85 and ff_1v98_85 differ only in the supply, which the deck
-sets itself, so their figures are the same run.
+sets itself, so their figures are the same run. The table is ``make switch-ron`` at commit d185201.
 
 .. list-table::
    :header-rows: 1
@@ -134,46 +134,46 @@ sets itself, so their figures are the same run.
      - R_gp switch at 1.62 V, ohm (share)
      - R_gp move, ppm
    * - tt_1v80_27
-     - 341.6 (0.172%)
-     - -0.19
-     - 677.0 (0.309%)
-     - -2.39
+     - 1374.6 (0.689%)
+     - +8.48
+     - 2734.9 (1.238%)
+     - +17.93
    * - ss_1v62_m40
-     - 338.2 (0.157%)
-     - -0.57
-     - 753.3 (0.291%)
-     - -3.02
+     - 1388.1 (0.640%)
+     - +7.27
+     - 3056.8 (1.170%)
+     - +19.28
    * - ff_1v98_85
-     - 326.6 (0.184%)
-     - +0.18
-     - 609.4 (0.327%)
-     - -6.67
+     - 1294.4 (0.725%)
+     - +9.10
+     - 2454.7 (1.303%)
+     - -1.88
    * - ss_1v62_85
-     - 371.6 (0.162%)
-     - -0.64
-     - 847.5 (0.293%)
-     - -0.64
+     - 1512.4 (0.655%)
+     - +3.70
+     - 3430.7 (1.175%)
+     - +23.53
    * - ff_1v62_85
-     - 326.6 (0.184%)
-     - +0.18
-     - 609.4 (0.327%)
-     - -6.67
+     - 1294.4 (0.725%)
+     - +9.10
+     - 2454.7 (1.303%)
+     - -1.88
    * - ff_1v98_85_passives_high
-     - 448.5 (0.189%)
-     - +0.42
-     - 808.3 (0.328%)
-     - -7.30
+     - 1768.1 (0.741%)
+     - +14.38
+     - 3263.3 (1.311%)
+     - +4.31
    * - ss_1v62_m40_passives_low
-     - 262.0 (0.162%)
-     - -0.60
-     - 577.3 (0.294%)
-     - -5.12
+     - 1066.4 (0.656%)
+     - +4.62
+     - 2334.2 (1.179%)
+     - +2.97
 
 Both branches meet the 50 ppm target at every corner and crossing, with the switches held still.
 
 The same deck also weakens each gate of the 1.62 V copy by 1 mV from the level that its loop sets
-and prints the change of the branch. R_hp moves by 2.1 to 5.2 ppm per mV and R_gp by 6.5 to
-9.4 ppm per mV across the corners and crossings.
+and prints the change of the branch. R_hp moves by 8.9 to 20.0 ppm per mV and R_gp by 26.3 to
+38.7 ppm per mV across the corners and crossings.
 
 Start-up, stability and current
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
