@@ -14,6 +14,11 @@ with C_s the capacitor together with its switches' edge charge, and every curren
 the supply. The two codes set the frequency and its first-order temperature coefficient, and a
 5-bit bank centres the ring's tuning range on the lock.
 
+Within each cycle R_hp's pulse starts on sixteenth 0 and R_gp's half a clk32 period later, and the
+capacitor charges in sixteenths 15 and 0 and dumps in 1 to 14, so no two switch edges coincide.
+Each resistor's switch turns on to a gate level that a replica loop (``switch_bias``) sets, so that
+its resistance is a fixed share of a segment of its own poly and does not follow the supply.
+
 Every row of the specification is built. The figures come from the runs named beside them: the
 transistor rows from the blocks with the divider and the integrator extracted from their layouts,
 the deviation and settling rows from the real-number model (``doc/model.rst``), whose block figures

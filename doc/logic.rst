@@ -88,17 +88,19 @@ Self-checking bench and its fault
   30000 and 16610, the production trim's codes, code_hp twice code_gp, and four pairs drawn from a
   fixed seed;
 - every cycle carries one pulse on each resistor, from the cycle's first sixteenth, n or n + 1
-  sixteenths long with n the code's top four bits, and between 2 and 14 sixteenths;
-- clk_sc is high for the second half of each cycle, and clk_chop changes only where clk_sc falls,
-  every fourth cycle, 1024 times in the period;
+  sixteenths long with n the code's top four bits, and between 2 and 14 sixteenths; pwm_hp moves
+  on the rising clk32 edge and pwm_gp, from a falling-edge flip-flop, half a period later;
+- clk_sc is high from the second to the fifteenth sixteenth of each cycle, and clk_chop changes
+  only where clk_sc falls, every fourth cycle, 1024 times in the period;
 - a reset during operation takes every output low within one clk32 period and holds them low, and
   after its release the outputs start again within 40 periods with no unknown value;
 - with the ring in place and C_int empty, the loop locks within 0.2% of the frequency that the
-  model's own equation gives, and every 32 us window from 6 to 8 ms lies within 500 ppm of their
+  model's own equation gives with vf's ripple inside a cycle, and every 32 us window from 6 to 8 ms lies within 500 ppm of their
   mean.
 
-A run outside CI on 2026-12-23 gave ``failures = 0`` in 19 s, the loop locking at 31.9732 MHz
-against 31.9897 MHz from the equation with windows within 3.6 ppm of their mean.
+A run outside CI at commit 1f42323 (``tclsh benches/logic_bench.tcl``, model) gave ``failures = 0``
+in 21 s, the loop locking at 32.1153 MHz against 32.1329 MHz from the equation with vf's ripple,
+with windows within 2.2 ppm of their mean.
 
 The planted fault ``tests/faults/accumulator_carry_dropped.patch`` drops the accumulator's carry
 from the level, a slip in one line. The same bench on a copy with the patch printed failed density

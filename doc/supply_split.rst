@@ -126,3 +126,118 @@ temp=27 --samples 0`` at that design. Shares in ppm of the lock, 1.62 to 1.98 V.
 Both switches' Ron moved by hundreds of ppm at every corner, with opposite signs, and only at tt
 did they nearly cancel. R_gp's edges, the packet at ff, and the interaction through the coupling of
 gp_high and hp_low came next. These are the findings E1 to E4 of the design review.
+
+After the repairs
+-----------------
+
+The design of commit 349dd54 with the same bench, on the extracted divider at 27 C, ``make
+held-split`` (the same command at every corner): the switches' gate levels come from
+``switch_bias`` (``doc/switch_bias.rst``), the switches are W 1.5 and W 5 without dummies, R_gp's
+pulse starts half a clk32 period after R_hp's, the SC phases turn at sixteenths 15 and 1, the
+charge switch is a PMOS with a half-width dummy, and gp_high and hp_low are drawn 28 um apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - widths
+     - R_hp Ron
+     - R_gp Ron
+     - R_hp edges
+     - R_gp edges
+     - packet
+     - interaction
+     - shift
+   * - tt_1v80_27
+     - 9, 5
+     - -22.9
+     - 21.4
+     - -622.9
+     - 1415.5
+     - -132.1
+     - 226.0
+     - 885.1
+   * - ss_1v62_m40
+     - 11, 8
+     - -1.8
+     - 19.4
+     - -616.5
+     - 1109.8
+     - -233.3
+     - 118.7
+     - 396.3
+   * - ff_1v98_85
+     - 7, 4
+     - -8.2
+     - 7.7
+     - -625.2
+     - 1528.8
+     - -4023.6
+     - 2702.7
+     - -417.8
+   * - ss_1v62_85
+     - 10, 6
+     - -1.5
+     - 12.8
+     - -616.7
+     - 1110.1
+     - -233.3
+     - 105.0
+     - 376.4
+   * - ff_1v62_85
+     - 8, 5
+     - -9.3
+     - 9.5
+     - -625.2
+     - 1528.8
+     - -4023.6
+     - 2727.4
+     - -392.3
+   * - ff_1v98_85_passives_high
+     - 13, 8
+     - -15.6
+     - 22.0
+     - -536.8
+     - 1447.8
+     - -114.8
+     - -94.7
+     - 707.9
+   * - ss_1v62_m40_passives_low
+     - 6, 4
+     - 20.8
+     - 14.2
+     - -815.7
+     - 1374.6
+     - -234.0
+     - -33.8
+     - 326.0
+
+Each switch's Ron now moves the lock by at most 23 ppm. What remains is the charge that each
+switch's gate and channel move at its edges, which no longer follows the supply now that the gate
+levels are fixed, R_gp's above all, and at ff the packet and the interaction, which largely cancel
+each other there. ``signoff/pending`` keeps the row open.
+
+Attempts against the row
+------------------------
+
+The row is ``lock_point_supply``: the open-loop lock across supply at 27 C, at most 1000 ppm, on
+``lock_supply`` with the drawn divider and integrator.
+
+1. Replica gate levels with the switches of W 6 and W 20 and half-width dummies (commit f1c7c2e
+   of the switch cells, in the tree of commit bf04d7c). Held-vf split at ff, 27 C on the
+   schematic divider: -665 ppm, of which R_hp's edges -2860 and R_gp's +2403 ppm. Without the
+   dummies at a quarter of the size the same run gave -124 ppm, so the dummies were removed
+   (``doc/design_failures.rst``). ``lock_supply`` was not run on this design.
+2. Quarter-size switches without dummies (commit 349dd54). Held-vf split above, 885 ppm at tt.
+   ``signoff sim signoff/f2v.toml lock_supply --corner tt_1v80_27`` gave 1265.3 ppm (bench
+   sources for the logic and the phase cells, the real drivers and gate levels, extracted divider
+   and integrator), and 1262.7 ppm with the integrator replaced by a virtual ground held at vdd/2
+   (``LOCK_SUPPLY_VIRTUAL_GROUND=half``), so the integrator and vref do not cause it.
+3. The R_gp switch cut to two fingers (W 2, about 3% of R_gp), the largest cause of attempt 2's
+   split, on a copy of commit d185201 with the layout redrawn to match: ``signoff sim
+   signoff/f2v.toml lock_supply --corner tt_1v80_27`` gave 1277.5 ppm, no better. The held-vf
+   split of this attempt was stopped before it finished.
+
+The held-vf split and the open-loop lock of attempts 2 and 3 differ by about 400 ppm at tt, so a
+cause that the held-vf bench does not see (vf's ripple and its own move across supply, or the
+drivers' pulse widths with vf free) is still to be found; the row stays in ``signoff/pending``.

@@ -5,7 +5,9 @@ macro with its production trim and the make target that sets it. A current-starv
 oscillator is frequency-locked to the time constant of a switched capacitor and two poly resistors.
 A frequency-to-voltage divider compares them, a chopped integrator moves the ring's control voltage
 until they balance, and two first-order delta-sigma modulators set how long each resistor conducts
-in every 2 MHz cycle.
+in every 2 MHz cycle. R_gp's pulse starts half a clk32 period after R_hp's, the switched capacitor
+turns at sixteenths 15 and 1, and each switch turns on to a gate level that a replica loop on its
+own poly sets, so that no edges coincide and no switch resistance follows the supply.
 
 ```
                       code_hp[15:0] code_gp[15:0]        rst_n
