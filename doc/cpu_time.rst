@@ -12,6 +12,30 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit 315b72d
+-------------------------
+
+``.ci/run`` on a clean clone of commit 315b72d, with a copy of the shared lock beside it and an
+empty HOME, ran for 3070 s of wall time (51 minutes), over the specification's 30, and exited 1
+(``README.md`` gives the verdicts). It was the first run with the switches' gate levels
+(``switch_bias``) in every open-loop and closed-loop deck. Every ``lock_supply`` sample fell back to
+pairs at 1.98 V, so each took three batches of four runs, and its runs, at niceness 10, had
+little of the cores until the loop and model benches were done: 20 minutes into the run they had
+used 85 s of processor time each. The start-up bench, which now stops at the second SC clock edge,
+read 637 to 710 s of analysis time beside the other runs, against about 1550 s before.
+
+::
+
+   bench            run                                      analysis s
+   lock_supply      5 samples at tt                           9416.2 to 9452.5
+   loop             tt, ss, ff                                4679.7, 4700.8, 4686.8
+   model_loop       tt, ss, ff                                2208.2, 2155.7, 2221.3
+   model_agreement  tt, ss, ff at -40 and 85 C                1933.9 to 3788.4
+   supply_current   tt                                        1781.2
+   startup          tt, ss, ff                                668.1, 637.4, 710.3
+   integrator_chop  5 samples at tt                           339.0 to 410.2
+   ring_tuning      tt, ss, ff                                279.3, 247.1, 299.8
+
 The start-up and supply-lock benches, commit b9980bd
 ----------------------------------------------------
 
