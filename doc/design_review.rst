@@ -264,7 +264,8 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - serious
      - The start-up run stops at the second SC clock edge after release with steps of at most
        1 ns, and ``lock_supply`` shares one fine bracket between both supplies.
-     - ``doc/cpu_time.rst``.
+     - ``doc/cpu_time.rst``. The whole CI still took 51 minutes at commit 315b72d, and
+       ``review_ci_time`` in ``signoff/pending`` keeps it open.
    * - E15
      - ``layout/place.tcl`` was a two-row placer with track assignment.
      - rules
