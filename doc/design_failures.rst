@@ -738,7 +738,7 @@ Held-vf split that depended on its deck
 Seen
    The same capacitor-only path read different packets in decks that differed only in their
    resistor switches: 355.90, 356.10 and 355.99 fC a cycle at ff, 1.62 V (``supply_split`` at
-   commits 859543a and 2138fcd, schematic divider), about 1000 ppm of the lock's share apart.
+   commits 859543a and 605b50c, schematic divider), about 1000 ppm of the lock's share apart.
 Cause
    Every path of a supply shared one clock node behind 2 kohm, so the clock's edges depended on how
    many flip-flops a deck held, and ngspice printed the charges to five digits, 0.025 fC a cycle.
@@ -754,7 +754,7 @@ Seen
    schematic put R_hp's edges at -2860 ppm and R_gp's at +2403 ppm of the lock's move across supply
    with the switches of W 6 and W 20 and their half-width dummies. Without the dummies, at a quarter
    of the size, they read -447 and +645 ppm, and the same quarter-size switches with dummies -1213
-   and +717 ppm (``supply_split`` at ff_1v98_85 with ``--at temp=27``, bench of commit 4887836,
+   and +717 ppm (``supply_split`` at ff_1v98_85 with ``--at temp=27``, bench of commit bf04d7c,
    schematic divider, the switches changed in the netlist of each run).
 Cause
    A fixed gate level makes the charge that a gate and its channel move at each edge independent

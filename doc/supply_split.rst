@@ -43,7 +43,8 @@ Before the repairs
 
 The design of commit 26dbdcc (rail-to-rail switch gates, no dummies, R_gp's pulse on the same clk32
 edge as R_hp's, the SC phases on sixteenths 0 and 8, a transmission gate as the charge switch,
-gp_high and hp_low coupled by 13.2 fF in the layout) with the bench of commit 4887836, on the
+gp_high and hp_low coupled by 13.2 fF in the layout) with the bench of that commit and the fixes of
+commits 859543a, 605b50c and bf04d7c applied to it, on the
 extracted divider at 27 C: ``signoff sim benches/crossings.toml supply_split --corner NAME --at
 temp=27 --samples 0`` at that design. Shares in ppm of the lock, 1.62 to 1.98 V.
 
