@@ -14,7 +14,9 @@ set spice::niceness 5
 set model::niceness 5
 set dir [spice::env SIGNOFF_DIR]
 set temperature [spice::env SIGNOFF_TEMP]
-set base [spice::bench_settings $root code_hp 32768 code_gp 20480 flops 0 temperature $temperature]
+# The transistors' windows are one chopper period: the codes are multiples of 4096, so every SC
+# cycle is the same, and the model's window of two chopper periods gives the same lock
+set base [spice::bench_settings $root code_hp 32768 code_gp 20480 flops 0 temperature $temperature window_cycles 8]
 
 # Block figures at this temperature; the ring plays no part in the open loop
 set decks [list [extract::toggling_deck $base $temperature hp] [extract::toggling_deck $base $temperature gp] \

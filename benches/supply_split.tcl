@@ -7,7 +7,10 @@ source [file join $root scripts split.tcl]
 set dir [spice::env SIGNOFF_DIR]
 set corner [spice::env SIGNOFF_CORNER]
 set supplies {1.62 1.98}
-set period 31.25e-9
+# The bench clock is 32 MHz; SPLIT_CLOCK_HZ sets another, for a comparison with an open-loop lock
+set clock 32e6
+if {[info exists env(SPLIT_CLOCK_HZ)] && $env(SPLIT_CLOCK_HZ) ne ""} { set clock $env(SPLIT_CLOCK_HZ) }
+set period [expr {1.0 / $clock}]
 set cycles 4
 
 # Trim widths in sixteenths: each corner's own model trim rounded (model_loop in the .ci/run of
@@ -104,7 +107,11 @@ foreach vdd $supplies {
 set parts [run_paths split_parts $paths]
 
 # Take the corner's trim widths, or solve them for 32 MHz with the typical trim's ratio of codes
-if {[dict exists $trims $corner]} {
+if {[info exists env(SPLIT_WIDTHS)] && $env(SPLIT_WIDTHS) ne ""} {
+    # Widths given in sixteenths, for a comparison with the open-loop bench's selection
+    lassign $env(SPLIT_WIDTHS) n_hp n_gp
+    puts "widths given by SPLIT_WIDTHS"
+} elseif {[dict exists $trims $corner]} {
     lassign [dict get $trims $corner] code_hp code_gp
     set n_hp [expr {round($code_hp / 4096.0)}]
     set n_gp [expr {round($code_gp / 4096.0)}]
@@ -142,7 +149,7 @@ foreach vdd $supplies {
     set piece($vdd) [split::parts $charges $cycles $n_hp $n_gp]
     dict for {name value} $piece($vdd) { puts [format "%s_%s_fc = %.4f" $name $tag [expr {$value * 1e15}]] }
 }
-set causes [split::causes $piece(1.62) $piece(1.98) 1.62 1.98 $n_hp $n_gp 32e6]
+set causes [split::causes $piece(1.62) $piece(1.98) 1.62 1.98 $n_hp $n_gp $clock]
 puts [format "f_low_mhz = %.6f" [expr {[dict get $causes f_low] / 1e6}]]
 puts [format "f_high_mhz = %.6f" [expr {[dict get $causes f_high] / 1e6}]]
 foreach name {hp_ron_ppm gp_ron_ppm hp_edge_ppm gp_edge_ppm packet_ppm interaction_ppm sum_ppm shift_ppm} {

@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval openloop {
-    # SC cycles in one window: two chopper periods
+    # SC cycles in one window: two chopper periods, unless the settings' window_cycles gives another
+    # whole number of chopper periods (8 SC cycles each)
     variable cycles 16
     # clk32 cycles from reset release to past the window's start, the second fall of clk_sc
     variable lead 40
@@ -33,9 +34,13 @@ proc openloop::deck {path settings} {
     variable lead
     variable vg_node
     dict with settings {}
+    set window [expr {[info exists window_cycles] ? $window_cycles : $cycles}]
+    if {![string is integer -strict $window] || $window <= 0 || $window % 8} {
+        error "openloop: a window holds whole chopper periods of 8 SC cycles, not $window cycles"
+    }
     set period [expr {1.0 / $frequency}]
     set release 200e-9
-    set stop [expr {$release + ($lead + 16 * $cycles + 8) * $period}]
+    set stop [expr {$release + ($lead + 16 * $window + 8) * $period}]
 
     # A divider netlist named for an attempt comes before the signoff netlist, so that its
     # definition of f2v is the one ngspice keeps, since it ignores a later one.
@@ -63,12 +68,12 @@ proc openloop::deck {path settings} {
                     "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
                     "cring vctl 0 20f" \
                     ".ic v(vf)=$vf_start" {*}[openloop::integrator_start vctl $vg_node 0]
-                openloop::measures lines $vdd $period $stop
+                openloop::measures lines $vdd $period $stop $window
             }
             vref - half {
                 set held [expr {$virtual_ground eq "vref" ? "vref 0 1" : "vdd 0 0.5"}]
                 lappend lines "rin vf vg_ideal 1.5meg" "evg vg_ideal 0 $held" ".ic v(vf)=$vf_start"
-                openloop::measures lines $vdd $period $stop vg_ideal
+                openloop::measures lines $vdd $period $stop $window vg_ideal
             }
             default { error "openloop: virtual_ground is integrator, vref or half, not $virtual_ground" }
         }
@@ -108,25 +113,87 @@ proc openloop::deck {path settings} {
     } else {
         lappend lines "xlogic vdd 0 clk32 rst_n $codes clk_sc clk_chop pwm_hp pwm_gp logic_rtl"
     }
+    # With ideal_drive set, for a diagnosis of the drive path under mismatch, the switches' gates
+    # take the logic's pulses scaled between each rail and its gate level, with no delay of their
+    # own. The driver stays in the deck with its outputs unloaded, so that every other device
+    # draws the same mismatch from a sample's seed as in the deck with the driver in place.
+    # With ideal_phases set, the SC and chopper phases come from bench sources timed as the logic
+    # times them, and the phase cells stay in the deck with their outputs unloaded, for the same
+    # reason.
+    set driven [expr {[info exists ideal_drive] && $ideal_drive ? {sel_hp_idle sel_gp_b_idle} : {sel_hp sel_gp_b}}]
+    set phased [expr {[info exists ideal_phases] && $ideal_phases}]
+    # With ideal_integrator set, R_in runs from vf into a node held at vdd/2, as in the bench
+    # sources' virtual ground, and the integrator stays in the deck on an input of its own.
+    set held [expr {[info exists ideal_integrator] && $ideal_integrator}]
+    set integrated [expr {$held ? "vf_idle" : "vf"}]
+    # With ideal_levels set to a pair {vg_hp vdd-vg_gp}, sources hold the switches' gate levels, and
+    # switch_bias stays in the deck on outputs of its own.
+    set fixed_levels [expr {[info exists ideal_levels] && [llength $ideal_levels] == 2}]
+    set levels [expr {$fixed_levels ? "vg_hp_idle vg_gp_idle" : "vg_hp vg_gp"}]
+    set sc_outputs [expr {$phased ? {sc_high_idle sc_high_b_idle sc_low_idle sc_low_b_idle} : {sc_high sc_high_b sc_low sc_low_b}}]
+    set chop_outputs [expr {$phased ? {ch1_idle ch1_b_idle ch2_idle ch2_b_idle} : {ch1 ch1_b ch2 ch2_b}}]
     lappend lines "xbias vdd 0 ibias vdd ib_ota bias" \
-        "xphase_sc vdd 0 clk_sc sc_high sc_high_b sc_low sc_low_b nonoverlap" \
-        "xphase_chop vdd 0 clk_chop ch1 ch1_b ch2 ch2_b nonoverlap" \
-        "xswitch_bias vdd 0 vg_hp vg_gp switch_bias" \
-        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_gp_b driver" \
+        "xphase_sc vdd 0 clk_sc $sc_outputs nonoverlap" \
+        "xphase_chop vdd 0 clk_chop $chop_outputs nonoverlap" \
+        "xswitch_bias vdd 0 $levels switch_bias" \
+        "xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp $driven driver" \
         "xf2v vdd 0 sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v" \
-        "xintegrator vdd 0 ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator" \
+        "xintegrator vdd 0 ib_ota $integrated vref ch1 ch1_b ch2 ch2_b vctl integrator" \
         "cring vctl 0 20f" \
         ".ic v(vf)=$vf_start" {*}[openloop::integrator_start vctl $vg_node 0]
+    if {$fixed_levels} {
+        lassign $ideal_levels level_hp level_gp
+        lappend lines "vlevel_hp vg_hp 0 $level_hp" "vlevel_gp vdd vg_gp $level_gp"
+    }
+    if {$held} {
+        lappend lines "vf_idle vf_idle 0 [expr {$vdd / 2}]" "rin vf vg_ideal 1.5meg" "evg vg_ideal 0 vdd 0 0.5"
+    }
+    if {$phased} {
+        foreach line [openloop::bench_sources $vdd $period $release 32768 20480] {
+            if {[regexp {^[vr](sc_low|sc_high|ch1|ch2)} $line]} { lappend lines $line }
+        }
+    }
+    if {[info exists ideal_drive] && $ideal_drive} {
+        lappend lines "bsel_hp sel_hp 0 v=v(vg_hp)*v(pwm_hp)/$vdd" \
+            "bsel_gp sel_gp_b 0 v=$vdd-($vdd-v(vg_gp))*v(pwm_gp)/$vdd"
+    }
 
-    openloop::measures lines $vdd $period $stop
+    openloop::measures lines $vdd $period $stop $window [expr {$held ? "vg_ideal" : ""}]
+    if {[info exists widths] && $widths} { openloop::width_measures lines $vdd }
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
 }
 
+# Measure the first pulse of each switch in the window, where its gate crosses 0.5 V from its
+# source's rail, about where the switch starts to conduct, and the logic's pulse at mid-supply,
+# with the mean gate levels over the window; the lines go before the measures' end
+proc openloop::width_measures {name vdd} {
+    upvar 1 $name lines
+    set end [lsearch -exact $lines "rusage time"]
+    if {$end < 0} { error "openloop: the measures have no end to put the widths before" }
+    set middle [expr {$vdd / 2}]
+    set gp_level [expr {$vdd - 0.5}]
+    set added [list \
+        "meas tran hp_on when v(sel_hp)=0.5 rise=1 td=\$&window_start" \
+        "meas tran hp_off when v(sel_hp)=0.5 fall=1 td=\$&hp_on" \
+        "let hp_width = hp_off - hp_on" "print hp_width" \
+        "meas tran gp_on when v(sel_gp_b)=$gp_level fall=1 td=\$&window_start" \
+        "meas tran gp_off when v(sel_gp_b)=$gp_level rise=1 td=\$&gp_on" \
+        "let gp_width = gp_off - gp_on" "print gp_width" \
+        "meas tran pwm_hp_on when v(pwm_hp)=$middle rise=1 td=\$&window_start" \
+        "meas tran pwm_hp_off when v(pwm_hp)=$middle fall=1 td=\$&pwm_hp_on" \
+        "let pwm_hp_width = pwm_hp_off - pwm_hp_on" "print pwm_hp_width" \
+        "meas tran pwm_gp_on when v(pwm_gp)=$middle rise=1 td=\$&window_start" \
+        "meas tran pwm_gp_off when v(pwm_gp)=$middle fall=1 td=\$&pwm_gp_on" \
+        "let pwm_gp_width = pwm_gp_off - pwm_gp_on" "print pwm_gp_width" \
+        "meas tran vg_hp_mean avg v(vg_hp) from=\$&window_start to=\$&window_end" \
+        "meas tran vg_gp_mean avg v(vg_gp) from=\$&window_start to=\$&window_end"]
+    set lines [linsert $lines $end {*}$added]
+}
+
 # Measure over whole windows from the second SC cycle after reset
-proc openloop::measures {name vdd period stop {ground ""}} {
-    variable cycles
+proc openloop::measures {name vdd period stop cycles {ground ""}} {
     variable vg_node
     upvar 1 $name lines
     if {$ground eq ""} { set ground $vg_node }
@@ -337,11 +404,13 @@ proc openloop::search {settings guess coarse {fine 0.0015}} {
 
 # Locks of one selection at several supplies, from a coarse bracket at the first supply and one fine
 # bracket about its result that every supply shares
-# The coarse bracket runs both starting values at each frequency. Each fine run starts from the
-# coarse bracket's preset, interpolated in the period and scaled to its supply, and is settled with
-# the coarse slopes, which hardly move with supply. A fine run therefore lands within tens of uV of
-# its fixed point, where the borrowed slopes matter little. A run that lands farther than reach, or
-# a lock outside the fine bracket, falls back to the search of pairs.
+# The coarse bracket runs both starting values at each frequency. The first supply's fine runs each
+# start from the coarse bracket's preset, interpolated in the period, and are settled with the coarse
+# slopes. The other supplies' fine runs are pairs, both starting values at each frequency, because
+# vf's fixed point does not scale with the supply closely enough for a single start: at 1.98 V the
+# scaled preset landed 0.3 to 0.7 mV from it in every run of the CI of 315b72d, so that every
+# single start was run again. All fine runs go at once. A first-supply run that lands farther than
+# reach, or a lock outside the fine bracket, is searched again in pairs.
 proc openloop::supply_locks {settings supplies guess coarse {fine 0.0015}} {
     variable reach
     variable settled
@@ -358,31 +427,46 @@ proc openloop::supply_locks {settings supplies guess coarse {fine 0.0015}} {
     set trials {}
     foreach vdd $supplies {
         foreach frequency $frequencies {
-            set preset [openloop::in_period $low $high preset $frequency]
-            lappend trials [dict create settings [openloop::at_supply $settings $vdd fine] frequency $frequency \
-                side preset start [expr {$vdd / 2 + ($preset - $first / 2) * $vdd / $first}]]
+            if {$vdd == $first} {
+                set preset [openloop::in_period $low $high preset $frequency]
+                lappend trials [dict create settings [openloop::at_supply $settings $vdd fine] frequency $frequency \
+                    side preset start $preset]
+                continue
+            }
+            foreach start [openloop::starts $vdd] side {down up} {
+                lappend trials [dict create settings [openloop::at_supply $settings $vdd fine] frequency $frequency \
+                    side $side start $start]
+            }
         }
     }
     puts "fine bracket at [join $supplies { and }] V"
     set runs [openloop::trials $trials]
 
-    # Settle each run with the coarse slopes and find each supply's lock
+    # Settle each run and find each supply's lock: the first supply's with the coarse slopes, the
+    # others' with the slopes of their own pairs
     set locks {}
     foreach vdd $supplies {
         puts "  at $vdd V"
         set results {}
         set far 0
-        foreach run [lrange $runs 0 1] {
-            set fit [dict create]
-            foreach {name key} {vf_end gain charge charge_slope start start_slope} {
-                dict set fit $name [openloop::in_period $low $high $key [dict get $run frequency]]
+        foreach frequency $frequencies {
+            if {$vdd == $first} {
+                set run [lindex $runs 0]
+                set runs [lrange $runs 1 end]
+                set fit [dict create]
+                foreach {name key} {vf_end gain charge charge_slope start start_slope} {
+                    dict set fit $name [openloop::in_period $low $high $key [dict get $run frequency]]
+                }
+                set point [openloop::settle $run $fit]
+                if {abs([dict get $point away]) > $reach} { set far 1 }
+            } else {
+                lassign [lrange $runs 0 1] down up
+                set runs [lrange $runs 2 end]
+                set point [openloop::settle $down [openloop::fit $down $up]]
             }
-            set point [openloop::settle $run $fit]
             openloop::report $point
             lappend results [dict get $point frequency] [dict get $point charge]
-            if {abs([dict get $point away]) > $reach} { set far 1 }
         }
-        set runs [lrange $runs 2 end]
         set lock [openloop::zero_in_period {*}$results]
 
         # Search again with pairs when a run landed far or the lock left the bracket

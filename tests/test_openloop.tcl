@@ -118,6 +118,23 @@ set text [deck_text [dict merge $base {virtual_ground half}]]
 check "a virtual ground held at vdd/2 follows the supply" {[string match "*evg vg_ideal 0 vdd 0 0.5*" $text]}
 check_error "a garbled virtual ground is refused" {deck_text [dict merge $base {virtual_ground vrf}]} "*integrator, vref or half*"
 
+# The logic's deck and its diagnostic replacements, each keeping every cell in the deck
+set logic_base [dict remove $base bench_clocks]
+set plain [deck_text $logic_base]
+check "the logic's deck drives the switches from the driver" {[string match "*xdriver vdd 0 vg_hp vg_gp pwm_hp pwm_gp sel_hp sel_gp_b driver*" $plain] && ![string match "*bsel_hp*" $plain]}
+check "a window of two chopper periods by default" {[regexp {window_end = window_start \+ (\S+)} $plain -> span] && abs($span - 256 / 32e6) < 1e-15}
+set text [deck_text [dict merge $logic_base {window_cycles 8}]]
+check "a window of one chopper period" {[regexp {window_end = window_start \+ (\S+)} $text -> span] && abs($span - 128 / 32e6) < 1e-15}
+check_error "a window of part of a chopper period is refused" {deck_text [dict merge $logic_base {window_cycles 4}]} "*whole chopper periods*"
+set text [deck_text [dict merge $logic_base {ideal_drive 1}]]
+check "ideal drive leaves the driver unloaded and drives the gates" {[string match "*pwm_hp pwm_gp sel_hp_idle sel_gp_b_idle driver*" $text] && [string match "*bsel_hp sel_hp 0 v=v(vg_hp)*v(pwm_hp)/1.8*" $text] && [string match "*bsel_gp sel_gp_b 0 v=1.8-(1.8-v(vg_gp))*v(pwm_gp)/1.8*" $text]}
+set text [deck_text [dict merge $logic_base {ideal_phases 1}]]
+check "ideal phases leave both phase cells unloaded and drive the phases" {[string match "*clk_sc sc_high_idle sc_high_b_idle sc_low_idle sc_low_b_idle nonoverlap*" $text] && [string match "*clk_chop ch1_idle ch1_b_idle ch2_idle ch2_b_idle nonoverlap*" $text] && [regexp -line {^vsc_low } $text] && [regexp -line {^vch2_b } $text] && ![regexp -line {^vpwm_hp } $text]}
+set text [deck_text [dict merge $logic_base {ideal_levels {1.15 1.21}}]]
+check "ideal gate levels keep switch_bias on outputs of its own" {[string match "*xswitch_bias vdd 0 vg_hp_idle vg_gp_idle switch_bias*" $text] && [string match "*vlevel_hp vg_hp 0 1.15*" $text] && [string match "*vlevel_gp vdd vg_gp 1.21*" $text]}
+set text [deck_text [dict merge $logic_base {ideal_integrator 1}]]
+check "an ideal integrator input keeps the integrator on a held node" {[string match "*xintegrator vdd 0 ib_ota vf_idle vref*" $text] && [string match "*rin vf vg_ideal 1.5meg*" $text] && [string match "*v(vf) - v(vg_ideal)*" $text]}
+
 # Affine vf map from two runs, and a run settled with its slopes
 set first [dict create frequency 30e6 start 0.8 vf_start 0.805 vf_end 0.807 charge -1e-8]
 set second [dict create frequency 30e6 start 0.81 vf_start 0.815 vf_end 0.813 charge 6e-8]
@@ -146,7 +163,7 @@ check "settings at 1.98 V carry the supply and its label" {[dict get [openloop::
 # whose net charge is linear in the period with a slope of 37 V, and whose first cycle dumps a
 # packet of 2.8 mV per volt of supply before the window.
 proc stub_lock {vdd} { return [expr {33e6 * (1 - 900e-6 * ($vdd - 1.62) / 0.36)}] }
-proc stub_packet {vdd} { return [expr {2.8e-3 * $vdd}] }
+proc stub_packet {vdd period} { return [expr {2.8e-3 * $vdd}] }
 rename spice::run_all spice::real_run_all
 set decks 0
 proc spice::run_all {decks} {
@@ -157,7 +174,7 @@ proc spice::run_all {decks} {
         regexp {vclock clock_source 0 pulse\(\S+ \S+ \S+ \S+ \S+ \S+ (\S+)\)} $text -> period
         regexp {\.ic v\(vf\)=(\S+)} $text -> preset
         regexp {vsupply vdd 0 (\S+)} $text -> vdd
-        set start [expr {$preset + [stub_packet $vdd]}]
+        set start [expr {$preset + [stub_packet $vdd $period]}]
         set frequency [expr {1.0 / $period}]
         set fixed [expr {$vdd / 2 + 2e-9 * ($frequency - 33e6) / 0.4}]
         set end [expr {$fixed + 0.6 * ($start - $fixed)}]
@@ -171,22 +188,29 @@ puts "  locks at 1.62 and 1.98 V from a guess 1.5% high"
 set locks [openloop::supply_locks $settings {1.62 1.98} [expr {33e6 * 1.015}] 0.01]
 check_near "lock at 1.62 V" [dict get $locks 1.62] 33e6 1
 check_near "lock at 1.98 V, 900 ppm lower" [dict get $locks 1.98] [stub_lock 1.98] 1
-check "a lock of both supplies takes eight runs" {$decks == 8} "(took $decks)"
+check "a lock of both supplies takes ten runs" {$decks == 10} "(took $decks)"
 
 puts "  a first-cycle packet that does not follow the supply"
 set decks 0
-proc stub_packet {vdd} { return [expr {$vdd < 1.8 ? 2.8e-3 * $vdd : 3.2e-3 * $vdd}] }
+proc stub_packet {vdd period} { return [expr {$vdd < 1.8 ? 2.8e-3 * $vdd : 3.2e-3 * $vdd}] }
 set locks [openloop::supply_locks $settings {1.62 1.98} [expr {33e6 * 1.015}] 0.01]
-check_near "lock at 1.98 V after a far single start" [dict get $locks 1.98] [stub_lock 1.98] 1
-check "a far single start is run again in pairs" {$decks > 8} "(took $decks)"
-proc stub_packet {vdd} { return [expr {2.8e-3 * $vdd}] }
+check_near "lock at 1.98 V from pairs, whatever the packet does" [dict get $locks 1.98] [stub_lock 1.98] 1
+check "pairs at 1.98 V need no second search" {$decks == 10} "(took $decks)"
+
+puts "  a first-cycle packet that is curved in the period"
+set decks 0
+proc stub_packet {vdd period} { return [expr {2.8e-3 * $vdd + 4.4e15 * ($period - 30e-9) ** 2}] }
+set locks [openloop::supply_locks $settings {1.62 1.98} [expr {33e6 * 1.015}] 0.01]
+check_near "lock at 1.62 V after a far single start" [dict get $locks 1.62] 33e6 1
+check "a far single start is run again in pairs" {$decks > 10} "(took $decks)"
+proc stub_packet {vdd period} { return [expr {2.8e-3 * $vdd}] }
 
 puts "  a lock at 1.98 V outside the fine bracket"
 set decks 0
 proc stub_lock {vdd} { return [expr {33e6 * (1 - 4000e-6 * ($vdd - 1.62) / 0.36)}] }
 set locks [openloop::supply_locks $settings {1.62 1.98} [expr {33e6 * 1.015}] 0.01]
 check_near "lock at 1.98 V found again outside the bracket" [dict get $locks 1.98] [stub_lock 1.98] 1
-check "the lock outside the bracket takes more runs" {$decks > 8} "(took $decks)"
+check "the lock outside the bracket takes more runs" {$decks > 10} "(took $decks)"
 
 puts "  a garbled log"
 proc spice::run_all {decks} { return [lrepeat [llength $decks] "vf_start = 0.8\nvf_end = x\ncharge = 1e-9\n"] }
