@@ -11,7 +11,7 @@ C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=sel_hp}
 C {devices/ipin.sym} -300 -150 0 0 {name=p6 lab=sel_gp_b}
 C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=hp_low}
 C {devices/iopin.sym} -300 -90 0 0 {name=p8 lab=gp_high}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.5 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4.5 nf=9 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 20 -30 20 -50 {lab=hp_low}
@@ -22,7 +22,7 @@ N 20 30 20 50 {lab=vss}
 C {devices/lab_pin.sym} 20 50 0 0 {name=l3 sig_type=std_logic lab=vss}
 N 20 0 40 0 {lab=vss}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {W 1.5 in 3 fingers of 0.5 um: about 1.4 kohm, 0.7% of R_hp, at the gate level set by the replica of one finger. Small, because its channel and overlap charge do not follow the supply once the gate level is fixed, and no dummy, because that charge leaves mostly through the source} 60 -20 0 0 0.15 0.15 {}
+T {W 4.5 in 9 fingers of 0.5 um: about 0.46 kohm, 0.23% of R_hp, at the gate level set by the replica of one finger. Its channel and overlap charge do not follow the supply once the gate level is fixed and pull the lock down across supply, against R_gp's switch, which pushes it up: nine fingers in place of three took the drawn divider's lock shift from 1252-1265 to 865-937 ppm (doc/supply_split.rst, attempt 4). No dummy, because that charge leaves mostly through the source} 60 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M3 L=0.25 W=5 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}

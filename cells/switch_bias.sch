@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} -980 1250 0 0 {name=l46 sig_type=std_logic lab=vss}
 N -980 1200 -960 1200 {lab=vss}
 C {devices/lab_pin.sym} -960 1200 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {W 0.42 L 1: pulls pbias down until the reference carries current} -940 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP1 L=4 W=8 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP1 L=4 W=32 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 N 1020 30 1020 50 {lab=rep_hp}
@@ -157,7 +157,7 @@ N 1020 -30 1020 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l50 sig_type=std_logic lab=vdd}
 N 1020 0 1040 0 {lab=vdd}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l51 sig_type=std_logic lab=vdd}
-T {W 8 L 4, 4 units, about 0.75 uA into the replica} 1060 -20 0 0 0.15 0.15 {}
+T {W 32 L 4, 16 units, about 3 uA into the replica} 1060 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MR1 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -169,7 +169,7 @@ N 1020 230 1020 250 {lab=rep_hp1}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l54 sig_type=std_logic lab=rep_hp1}
 N 1020 200 1040 200 {lab=vss}
 C {devices/lab_pin.sym} 1040 200 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {replica: three fingers of the R_hp switch in series, 36 times its Ron} 1060 180 0 0 0.15 0.15 {}
+T {replica: three fingers of the R_hp switch in series, 27 times its Ron} 1060 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MR2 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -203,15 +203,15 @@ N 1020 770 1020 750 {lab=vdd}
 C {devices/lab_pin.sym} 1020 750 0 0 {name=l66 sig_type=std_logic lab=vdd}
 N 1020 800 1040 800 {lab=vdd}
 C {devices/lab_pin.sym} 1040 800 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {W 2 L 4, one unit into the segment, a quarter of the replica's current} 1060 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 1000 0 0 {name=RS1 L=104 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {W 2 L 4, one unit into the poly piece, a sixteenth of the replica's current} 1060 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 1000 0 0 {name=RS1 L=416 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 1000 970 1000 950 {lab=seg_hp}
 C {devices/lab_pin.sym} 1000 950 0 0 {name=l68 sig_type=std_logic lab=seg_hp}
 N 1000 1030 1000 1050 {lab=vss}
 C {devices/lab_pin.sym} 1000 1050 0 0 {name=l69 sig_type=std_logic lab=vss}
 N 980 1000 960 1000 {lab=vss}
 C {devices/lab_pin.sym} 960 1000 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {one segment of R_hp, 49.5 kohm: the loop holds the replica at a quarter of it, so the switch sits at 0.17% of R_hp} 1060 980 0 0 0.15 0.15 {}
+T {four segments of R_hp in one piece, 198 kohm: the loop holds the replica at a sixteenth of it, one finger at 1/48 of R_hp. The piece sits at about 35 mV, so that the pair's offset of a few mV under mismatch moves Ron by a tenth at most; on one segment at 9 mV one of five mismatch samples put vg_hp at the rail (doc/switch_bias.rst)} 1060 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP3 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -235,7 +235,7 @@ N 2020 170 2020 150 {lab=tail_hp}
 C {devices/lab_pin.sym} 2020 150 0 0 {name=l77 sig_type=std_logic lab=tail_hp}
 N 2020 200 2040 200 {lab=vdd}
 C {devices/lab_pin.sym} 2040 200 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {W 4 L 4: PMOS pair, because both inputs sit about 8 mV above vss. Long L for gain, since an offset of 0.1 mV is 1% of the replica's Ron} 2060 180 0 0 0.15 0.15 {}
+T {W 4 L 4: PMOS pair, because both inputs sit about 35 mV above vss. Long L for gain and matching, since an offset of 0.35 mV is 1% of the replica's Ron} 2060 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MA2 L=4 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -293,20 +293,20 @@ N 2020 1170 2020 1150 {lab=vdd}
 C {devices/lab_pin.sym} 2020 1150 0 0 {name=l97 sig_type=std_logic lab=vdd}
 N 2020 1200 2040 1200 {lab=vdd}
 C {devices/lab_pin.sym} 2040 1200 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {W 8 L 4: output pull-up, four units, because it also feeds the gate charge of the switch, its dummy and the driver's output stages} 2060 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1400 0 0 {name=CCH model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {W 8 L 4: output pull-up, four units, because it also feeds the gate charge of the switch and the driver's output stages} 2060 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1400 0 0 {name=CCH model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 N 2200 1370 2200 1350 {lab=vg_hp}
 C {devices/lab_pin.sym} 2200 1350 0 0 {name=l99 sig_type=std_logic lab=vg_hp}
 N 2200 1430 2200 1450 {lab=out_hp}
 C {devices/lab_pin.sym} 2200 1450 0 0 {name=l100 sig_type=std_logic lab=out_hp}
-T {16 um square, 0.5 pF Miller capacitor: moves the dominant pole to the amplifier, because the replica's gain would otherwise put the crossing past the second pole} 2260 1380 0 0 0.15 0.15 {}
+T {32 um square, 2 pF Miller capacitor: moves the dominant pole to the amplifier, because the replica's gain would otherwise put the crossing past the second pole; four times the first cut's, as the replica's current and gain are} 2260 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=CH model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 N 2000 1570 2000 1550 {lab=vg_hp}
 C {devices/lab_pin.sym} 2000 1550 0 0 {name=l101 sig_type=std_logic lab=vg_hp}
 N 2000 1630 2000 1650 {lab=vss}
 C {devices/lab_pin.sym} 2000 1650 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {5 MIM units of 30 um square, 9 pF: about 1 mV per switch edge} 2060 1580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MN2 L=4 W=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MN2 L=4 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 3020 -30 3020 -50 {lab=rep_gp}
@@ -317,7 +317,7 @@ N 3020 30 3020 50 {lab=vss}
 C {devices/lab_pin.sym} 3020 50 0 0 {name=l105 sig_type=std_logic lab=vss}
 N 3020 0 3040 0 {lab=vss}
 C {devices/lab_pin.sym} 3040 0 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {W 2 L 4, 2 units, about 0.4 uA out of the replica} 3060 -20 0 0 0.15 0.15 {}
+T {W 8 L 4, 8 units, about 1.5 uA out of the replica} 3060 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MR4 L=0.25 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -329,7 +329,7 @@ N 3020 230 3020 250 {lab=rep_gp1}
 C {devices/lab_pin.sym} 3020 250 0 0 {name=l109 sig_type=std_logic lab=rep_gp1}
 N 3020 200 3040 200 {lab=vdd}
 C {devices/lab_pin.sym} 3040 200 0 0 {name=l110 sig_type=std_logic lab=vdd}
-T {replica: two fingers of the R_gp switch in series, 40 times its Ron} 3060 180 0 0 0.15 0.15 {}
+T {replica: two fingers of the R_gp switch in series, 10 times its Ron} 3060 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 400 0 0 {name=MR5 L=0.25 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -353,13 +353,13 @@ C {devices/lab_pin.sym} 3020 650 0 0 {name=l117 sig_type=std_logic lab=vss}
 N 3020 600 3040 600 {lab=vss}
 C {devices/lab_pin.sym} 3040 600 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {W 1 L 4, one unit out of the segments} 3060 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 3000 800 0 0 {name=RS2 W=0.33 L=155 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 3000 800 0 0 {name=RS2 W=0.33 L=620 model=res_generic_po spiceprefix=X mult=1}
 N 3000 770 3000 750 {lab=vdd}
 C {devices/lab_pin.sym} 3000 750 0 0 {name=l119 sig_type=std_logic lab=vdd}
 N 3000 830 3000 850 {lab=seg_gp1}
 C {devices/lab_pin.sym} 3000 850 0 0 {name=l120 sig_type=std_logic lab=seg_gp1}
-T {two segments of R_gp, 55 kohm: the loop holds the replica at half of it, so the switch sits at 0.31% of R_gp} 3060 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 3000 1000 0 0 {name=RS3 W=0.33 L=155 model=res_generic_po spiceprefix=X mult=1}
+T {eight segments of R_gp in two pieces, 218 kohm: the loop holds the replica at an eighth of it, one finger at 1/16 of R_gp, at about 39 mV below vdd, so that the pair's offset moves Ron by a tenth at most} 3060 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 3000 1000 0 0 {name=RS3 W=0.33 L=620 model=res_generic_po spiceprefix=X mult=1}
 N 3000 970 3000 950 {lab=seg_gp1}
 C {devices/lab_pin.sym} 3000 950 0 0 {name=l121 sig_type=std_logic lab=seg_gp1}
 N 3000 1030 3000 1050 {lab=seg_gp}
@@ -387,7 +387,7 @@ N 4020 230 4020 250 {lab=tail_gp}
 C {devices/lab_pin.sym} 4020 250 0 0 {name=l129 sig_type=std_logic lab=tail_gp}
 N 4020 200 4040 200 {lab=vss}
 C {devices/lab_pin.sym} 4040 200 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {W 1 L 4: NMOS pair, both inputs sit about 10 mV below vdd. Narrow, so its Vgs leaves the pair's drain 0.15 V at ss, -40 C, 1.62 V} 4060 180 0 0 0.15 0.15 {}
+T {W 1 L 4: NMOS pair, both inputs sit about 39 mV below vdd. Narrow, so its Vgs leaves the pair's drain headroom at ss, -40 C, 1.62 V} 4060 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=MA7 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
@@ -445,16 +445,16 @@ N 4020 1230 4020 1250 {lab=vss}
 C {devices/lab_pin.sym} 4020 1250 0 0 {name=l149 sig_type=std_logic lab=vss}
 N 4020 1200 4040 1200 {lab=vss}
 C {devices/lab_pin.sym} 4040 1200 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {W 4 L 4: output pull-down, four units, because the switch and dummy gates return about 0.2 uA into vg_gp at 2 MHz} 4060 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 1400 0 0 {name=CCG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {W 4 L 4: output pull-down, four units, because the switch's gate returns its charge into vg_gp at each edge} 4060 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 1400 0 0 {name=CCG model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 N 4200 1370 4200 1350 {lab=vg_gp}
 C {devices/lab_pin.sym} 4200 1350 0 0 {name=l151 sig_type=std_logic lab=vg_gp}
 N 4200 1430 4200 1450 {lab=out_gp}
 C {devices/lab_pin.sym} 4200 1450 0 0 {name=l152 sig_type=std_logic lab=out_gp}
-T {22 um square, 1 pF Miller capacitor: the PMOS replica has more loop gain than the NMOS one} 4260 1380 0 0 0.15 0.15 {}
+T {44 um square, 4 pF Miller capacitor: the PMOS replica has more loop gain than the NMOS one, and four times the first cut's current} 4260 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1600 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 N 4000 1570 4000 1550 {lab=vdd}
 C {devices/lab_pin.sym} 4000 1550 0 0 {name=l153 sig_type=std_logic lab=vdd}
 N 4000 1630 4000 1650 {lab=vg_gp}
 C {devices/lab_pin.sym} 4000 1650 0 0 {name=l154 sig_type=std_logic lab=vg_gp}
-T {10 MIM units to vdd, 18 pF: each turn-on edge of the 20 um switch moves vg_gp by about 4 mV, and the capacitor to vdd makes vg_gp follow a supply step} 4060 1580 0 0 0.15 0.15 {}
+T {10 MIM units to vdd, 18 pF: each turn-on edge of the switch moves vg_gp by about 1 mV, and the capacitor to vdd makes vg_gp follow a supply step} 4060 1580 0 0 0.15 0.15 {}

@@ -14,7 +14,7 @@ set charge {pfet_01v8 1 0.3 1}
 set charge_dummy {pfet_01v8 0.5 0.3 1}
 set dump_n {nfet_01v8_lvt 0.5 0.5 1}
 set dump_p {pfet_01v8 0.42 0.3 1}
-set hp_switch {nfet_01v8 0.5 0.15 3}
+set hp_switch {nfet_01v8 0.5 0.15 9}
 set gp_switch {pfet_01v8 1 0.25 5}
 
 # Set the left edge of the switch groups and of the resistor field
@@ -22,9 +22,10 @@ set sc_x 17.5
 set field_x 80.0
 set gp_x [expr {$field_x - 48.7}]
 
-# R_hp's group must end short of the reference's vss drop at field_x + 66.6, because the
-# drop and the group's metal 1 cross the same lines.
-set hp_x [expr {$field_x + 39.2}]
+# R_hp's group starts right of the plate's vss drop at field_x + 46.9 and must end short of the
+# reference's vss drop at field_x + 66.6, because the drops and the group's metal 1 cross the same
+# lines.
+set hp_x [expr {$field_x + 48.0}]
 
 # Set the segment lengths
 set hp_length 104
