@@ -7,7 +7,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout plots rtl test trim trim-transistors ring-noise corner-codes supply-split branches selections crossings integrator-rc switch-bias switch-ron clean held-split
+.PHONY: all netlists layout plots rtl test trim trim-transistors ring-noise corner-codes supply-split branches selections crossings integrator-rc switch-bias switch-ron clean held-split drive-path
 
 all: netlists layout rtl logic-spice
 
@@ -147,3 +147,13 @@ switch-ron: netlists
 SPLIT_CORNERS := tt_1v80_27,ss_1v62_m40,ff_1v98_85,$(CROSSINGS)
 held-split: all
 	signoff sim benches/crossings.toml supply_split --corner $(SPLIT_CORNERS) --at temp=27 --samples 0 -j 4 --out $(BUILD)/held-split
+
+# Lock shift across supply of the five mismatch samples at tt as built, then with the phase cells,
+# the driver as well, and the integrator's input each replaced by ideal sources, every cell kept in
+# the deck so that each sample draws the same deviations (doc/supply_split.rst)
+DRIVE_PATH := signoff sim signoff/nosto.toml lock_supply --corner tt_1v80_27 --samples 5 -j 5
+drive-path: all
+	$(DRIVE_PATH) --out $(BUILD)/drive-path/built
+	LOCK_SUPPLY_IDEAL_PHASES=1 $(DRIVE_PATH) --out $(BUILD)/drive-path/phases
+	LOCK_SUPPLY_IDEAL_PHASES=1 LOCK_SUPPLY_IDEAL_DRIVE=1 $(DRIVE_PATH) --out $(BUILD)/drive-path/phases-drive
+	LOCK_SUPPLY_IDEAL_INTEGRATOR=1 $(DRIVE_PATH) --out $(BUILD)/drive-path/integrator

@@ -231,7 +231,7 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - ``switch_bias`` sets each switch's on-gate level from a replica loop on a segment of its own
        poly, so that Ron is a fixed share of its resistor (``doc/switch_bias.rst``). No hvt device
        at L 0.15.
-     - ``make switch-ron``: at most 14.4 ppm (R_hp) and 23.5 ppm (R_gp) of each branch across
+     - ``make switch-ron``: at most 2.4 ppm (R_hp) and 11.3 ppm (R_gp) of each branch across
        supply at the corners and crossings, schematic.
        ``make held-split``: each branch's Ron share under 25 ppm (``doc/supply_split.rst``).
    * - E2
@@ -245,7 +245,9 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - Switch edge charge moves the lock by -150 to -304 ppm (R_hp) and +715 ppm (R_gp).
      - serious
      - Half-width dummies were built and measured, and removed: with fixed gate levels they added
-       to the edge charge (``doc/design_failures.rst``). The switches are small instead.
+       to the edge charge (``doc/design_failures.rst``). The switches are small instead, and the
+       R_hp switch has nine fingers, so that its edge charge offsets part of R_gp's (attempt 4 of
+       ``doc/supply_split.rst``).
      - ``make held-split``. The edges are now the largest open cause of ``lock_point_supply``
        (``signoff/pending``).
    * - E4

@@ -239,6 +239,117 @@ The row is ``lock_point_supply``: the open-loop lock across supply at 27 C, at m
    signoff/f2v.toml lock_supply --corner tt_1v80_27`` gave 1277.5 ppm, no better. The held-vf
    split of this attempt was stopped before it finished.
 
-The held-vf split and the open-loop lock of attempts 2 and 3 differ by about 400 ppm at tt, so a
-cause that the held-vf bench does not see (vf's ripple and its own move across supply, or the
-drivers' pulse widths with vf free) is still to be found; the row stays in ``signoff/pending``.
+4. The R_hp switch enlarged from three to nine fingers of 0.5 um (W 4.5, 0.23% of R_hp), whose
+   gate and channel charge pull the lock the other way from R_gp's, with the group moved right of
+   the plate's vss drop in the layout (DRC and LVS clean in ``signoff run signoff/f2v.toml --only
+   drawn``). The cancellation rests on the two switches' edge charges, which the held-vf split
+   after the repairs found nearly the same at every corner (R_hp's -617 to -625 ppm, R_gp's +1110
+   to +1529 ppm at the three corners). On the extracted divider, ``signoff sim signoff/f2v.toml
+   lock_supply --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85``, six fingers gave 1086.3, 1109.8 and
+   1087.6 ppm, and nine fingers, with the gate levels of attempt 5, gave 864.9, 864.6 and 937.1
+   ppm. Nine fingers is as many as fit between the plate's vss drop and the reference's. On the
+   schematic divider, with no wiring or body capacitance, three, six and nine fingers gave 854.8,
+   295.4 and 467.2 ppm at tt: the schematic alone is no guide to the drawn divider here.
+5. The gate-level loops of ``switch_bias`` run four times the signal (the poly piece of R_hp four
+   segments instead of one, that of R_gp eight instead of two, the mirror ratios and the Miller
+   capacitors four times), because under mismatch one of five samples put vg_hp at the rail (next
+   section). With nine fingers the five mismatch samples of ``signoff sim signoff/nosto.toml
+   lock_supply --corner tt_1v80_27 --samples 5`` gave 575.4, 698.9, 816.0, 699.8 and 711.0 ppm.
+
+Attempts 4 and 5 meet the row in these runs, outside CI; the CI figures are in ``README.md``.
+
+The drive path under mismatch
+-----------------------------
+
+Each mismatch sample draws its devices' deviations from its own seed in the order of the devices in
+the deck, so the 1.62 and 1.98 V runs of a sample hold the same circuit. The diagnosis runs of
+``lock_supply`` take one block at a time out of the path and keep its cell in the deck with its
+outputs unloaded, so that every other device draws the same deviation:
+
+* ``LOCK_SUPPLY_IDEAL_DRIVE=1``: the switches' gates take the logic's pulses scaled between each
+  rail and its gate level, with no delay, in place of the driver's outputs;
+* ``LOCK_SUPPLY_IDEAL_PHASES=1``: the SC and chopper phases come from bench sources, in place of
+  the phase cells;
+* ``LOCK_SUPPLY_IDEAL_INTEGRATOR=1``: R_in runs into a node held at vdd/2;
+* ``LOCK_SUPPLY_IDEAL_LEVELS="VG_HP VSG_GP"``: sources hold the gate levels, in place of
+  ``switch_bias``'s outputs (built, not run for this table).
+
+Every run also prints each switch's pulse width where its gate crosses 0.5 V from its source's
+rail, the logic's pulse width at mid-supply and the mean gate levels. The same five samples at tt,
+``signoff sim signoff/nosto.toml lock_supply --corner tt_1v80_27 --samples 5`` with each setting,
+on the extracted divider with the R_hp switch at six fingers and the first gate-level loops, in ppm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - as built
+     - ideal phases
+     - ideal phases and drive
+     - ideal integrator input
+     - vg_hp at 1.62 / 1.98 V
+   * - 1
+     - 2280.3
+     - 2085.0
+     - 1777.8
+     - 2124.5
+     - 1.615 / 1.974
+   * - 2
+     - 1054.9
+     - 997.1
+     - 1097.6
+     - 1077.9
+     - 1.042 / 1.046
+   * - 3
+     - 657.8
+     - 690.1
+     - 718.5
+     - 683.4
+     - 1.135 / 1.131
+   * - 4
+     - 847.4
+     - 794.7
+     - 598.6
+     - 880.7
+     - 1.356 / 1.341
+   * - 5
+     - 891.9
+     - 883.5
+     - 932.3
+     - 991.4
+     - 0.952 / 0.957
+
+An earlier placement of the same switch (whose extraction lists the devices in another order, so
+the samples differ) gave 2059.7, 1016.0, 862.2, 1067.8 and 961.6 ppm as built and 1704.7, 1110.4,
+857.2, 861.0 and 1022.6 with the ideal drive alone.
+
+What the runs show:
+
+* Sample 1 held vg_hp at the rail at both supplies: its gate-level loop had run out of range, so
+  the R_hp switch's gate swung rail to rail and its Ron followed the supply. With every drive
+  block ideal it still read 1777.8 ppm. The levels of the other samples spread from 0.95 to
+  1.36 V against 1.157 V without mismatch: the loop held the replica at 9 mV, where the amplifier's
+  offset under mismatch, a few mV, is a large share. That is the phase that moved with the supply,
+  and attempt 5 is its mend: at four times the signal the five samples' levels lie from 1.09 to
+  1.46 V, none at the rail, and each moves by at most 19 mV across supply.
+* The phase cells and the driver together moved the samples by -61 to +502 ppm, most in sample 1;
+  the integrator's input by -99 to +156 ppm.
+* Every sample's pulses narrow from 1.62 to 1.98 V, by 6 to 31 ps at R_hp's gate and 9 to 23 ps
+  at R_gp's, against the logic's pulses. The driver's output stage runs from the gate level while
+  its input swings the whole supply, so the device that turns the switch on meets a longer edge at
+  1.98 V. At about 9 ppm of lock per ps for R_hp and 8 for R_gp, the two narrow pulses move the
+  lock by about -130 ppm, against the rest of the shift, so they are left as they are.
+Why the held-vf split reads under the open-loop lock
+----------------------------------------------------
+
+The split's runs clock the divider at 32 MHz and take each corner's own widths (9 and 5 sixteenths
+at tt), while ``lock_supply`` runs 8 and 5 sixteenths, which lock near 29.1 MHz at tt. With the
+row's widths (``SPLIT_WIDTHS="8 5"``) the split read 910 ppm at 32 MHz, and with the bench clock at
+29.1 MHz as well (``SPLIT_CLOCK_HZ=29.1e6``) it read 1411.6 ppm, against 1265.3 ppm from
+``lock_supply`` on the same design (three-finger R_hp switch, extracted, tt, 27 C). Between the two
+clocks the packet's share moved from -132.1 to -908.5 ppm, R_gp's edges from +1415.4 to +2162.6 and
+the interaction from +248.1 to +693.8: the charges that the split takes as charges per pulse still
+depend on the clock period, so a split at 32 MHz does not describe a lock at 29 MHz, and the split
+is best read at the lock's own clock. What is left between the split at 29.1 MHz and the open-loop
+lock, about 150 ppm, has not been isolated: the open-loop run has vf's ripple, which the held
+source removes, and bench sources where the split has the kit's flip-flops and the phase cell.

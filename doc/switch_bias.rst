@@ -21,27 +21,33 @@ is low, and let go once the reference carries current.
 Each switch type has a replica loop of the same form:
 
 * The replica is a few fingers of the switch in series, at the switch's finger width and length,
-  with its gate on the loop's output. The R_hp replica is three 0.5 um fingers (36 times the
-  switch's Ron), and the R_gp replica two 1 um fingers (40 times).
+  with its gate on the loop's output. The R_hp replica is three 0.5 um fingers (27 times the
+  switch's Ron), and the R_gp replica two 1 um fingers (10 times).
 * A mirror drives several units into the replica and one unit into a piece of the branch's own
-  poly: one 104 um segment of res_high_po_0p69 for R_hp (four units against one), two 155 um
-  segments of res_generic_po W 0.33 for R_gp (two against one).
+  poly: four 104 um segments of res_high_po_0p69 in one piece for R_hp (sixteen units against
+  one), eight 155 um segments of res_generic_po W 0.33 in two pieces for R_gp (eight against one).
+  The pieces sit at about 35 mV (R_hp, above vss) and 39 mV (R_gp, below vdd), so that the
+  amplifier's offset under mismatch, a few mV, moves Ron by a tenth at most. The first cut ran
+  one and two segments at 9 and 10 mV, and under mismatch its levels spread by 0.4 V across five
+  samples, one of which put vg_hp at the rail (``doc/supply_split.rst``, the drive path under
+  mismatch).
 * A two-stage amplifier holds the replica's drain at the voltage of the poly piece. The mirror's
   outputs then sit at the same voltage, so their ratio holds at any supply, and the replica's Ron
   is the poly piece divided by the mirror ratio.
 
 With R_hp at four segments and R_gp at eight, one finger of the R_hp switch is 1/48 of R_hp and one
-finger of the R_gp switch 1/16 of R_gp, so the switches of three and five fingers are 1/144 of R_hp
-(0.69%) and 1/80 of R_gp (1.25%). The R_hp amplifier has a PMOS input pair, because
-both inputs sit about 8 mV above vss, and the R_gp amplifier an NMOS pair with low-Vt PMOS loads,
-because its inputs sit about 10 mV below vdd. Each second stage has the current density of the
+finger of the R_gp switch 1/16 of R_gp, so the switches of nine and five fingers are 1/432 of R_hp
+(0.23%) and 1/80 of R_gp (1.25%). The R_hp amplifier has a PMOS input pair, because
+both inputs sit about 35 mV above vss, and the R_gp amplifier an NMOS pair with low-Vt PMOS loads,
+because its inputs sit about 39 mV below vdd. Each second stage has the current density of the
 mirror load, so the pair sees no systematic offset, and four units of output current, because the
 gates that the driver charges from each level draw up to about 0.2 uA at 2 MHz. A Miller
-capacitor (0.5 pF for R_hp, 1 pF for R_gp) makes the amplifier's first stage the dominant pole.
+capacitor (2 pF for R_hp, 4 pF for R_gp, four times the first cut's, as the replica's current and
+so its loop gain are) makes the amplifier's first stage the dominant pole.
 vg_hp is held by 9 pF of MIM to vss and vg_gp by 18 pF to vdd, so that vg_gp follows a step of
 the supply.
 
-What remains of the supply is the replica's drain voltage. The replica runs at 8 to 10 mV where the
+What remains of the supply is the replica's drain voltage. The replica runs at 35 to 39 mV where the
 switch runs at 1 to 3 mV, and its Ron differs from the switch's by the curvature of the triode
 region. Because the unit current barely follows the supply (3.54 and 3.77 uA for the whole block at
 tt, 1.62 and 1.98 V), that difference stays nearly fixed and the trim absorbs it.
@@ -70,8 +76,10 @@ through the source, so the dummy's own channel charge is not cancelled (``doc/de
      - size
      - reason
    * - R_hp switch
-     - nfet_01v8, W 1.5 (3 fingers of 0.5 um), L 0.15
-     - about 0.7% of R_hp at vg_hp of 1.03 to 1.31 V, small for its gate charge
+     - nfet_01v8, W 4.5 (9 fingers of 0.5 um), L 0.15
+     - about 0.23% of R_hp at vg_hp of 1.05 to 1.34 V. Its gate and channel charge pull the
+       lock down across supply where R_gp's switch pushes it up, so it is three times the size of
+       its first cut (``doc/supply_split.rst``, attempt 4)
    * - R_gp switch
      - pfet_01v8, W 5 (5 fingers of 1 um), L 0.25
      - about 1.3% of R_gp, small for its gate charge. Standard Vt at L 0.25 leaks little at
@@ -123,7 +131,8 @@ turned on through the driver from its own ``switch_bias``, and vf held at vdd/2.
 resistance is vf over its current. The switch's share is the branch less the resistor alone. The
 move is the change of branch resistance from 1.62 to 1.98 V, in ppm of the branch, and the target
 is at most 50 ppm. Note that ff_1v62_85 and ff_1v98_85 differ only in the supply, which the deck
-sets itself, so their figures are the same run. The table is ``make switch-ron`` at commit d185201.
+sets itself, so their figures are the same run. The table is ``make switch-ron`` at commit 82459a5, with the
+R_hp switch of nine fingers (attempt 4 of ``doc/supply_split.rst``) and the loops at four times the signal.
 
 .. list-table::
    :header-rows: 1
@@ -134,46 +143,46 @@ sets itself, so their figures are the same run. The table is ``make switch-ron``
      - R_gp switch at 1.62 V, ohm (share)
      - R_gp move, ppm
    * - tt_1v80_27
-     - 1374.6 (0.689%)
-     - +8.48
-     - 2734.9 (1.238%)
-     - +17.93
+     - 437.7 (0.221%)
+     - -1.77
+     - 2614.3 (1.184%)
+     - -4.50
    * - ss_1v62_m40
-     - 1388.1 (0.640%)
-     - +7.27
-     - 3056.8 (1.170%)
-     - +19.28
+     - 431.3 (0.200%)
+     - -2.04
+     - 2812.8 (1.077%)
+     - -3.85
    * - ff_1v98_85
-     - 1294.4 (0.725%)
-     - +9.10
-     - 2454.7 (1.303%)
-     - -1.88
+     - 420.9 (0.237%)
+     - -1.49
+     - 2392.7 (1.270%)
+     - -10.01
    * - ss_1v62_85
-     - 1512.4 (0.655%)
-     - +3.70
-     - 3430.7 (1.175%)
-     - +23.53
+     - 476.1 (0.207%)
+     - -1.29
+     - 3155.3 (1.082%)
+     - -5.44
    * - ff_1v62_85
-     - 1294.4 (0.725%)
-     - +9.10
-     - 2454.7 (1.303%)
-     - -1.88
+     - 420.9 (0.237%)
+     - -1.49
+     - 2392.7 (1.270%)
+     - -10.01
    * - ff_1v98_85_passives_high
-     - 1768.1 (0.741%)
-     - +14.38
-     - 3263.3 (1.311%)
-     - +4.31
+     - 569.2 (0.240%)
+     - -2.43
+     - 3145.7 (1.265%)
+     - -11.34
    * - ss_1v62_m40_passives_low
-     - 1066.4 (0.656%)
-     - +4.62
-     - 2334.2 (1.179%)
-     - +2.97
+     - 337.1 (0.208%)
+     - -1.30
+     - 2175.1 (1.100%)
+     - -0.56
 
 Both branches meet the 50 ppm target at every corner and crossing, with the switches held still.
 
 The same deck also weakens each gate of the 1.62 V copy by 1 mV from the level that its loop sets
-and prints the change of the branch. R_hp moves by 8.9 to 20.0 ppm per mV and R_gp by 26.3 to
-38.7 ppm per mV across the corners and crossings.
+and prints the change of the branch. R_hp moves by 2.5 to 6.1 ppm per mV and R_gp by 23.7 to
+34.5 ppm per mV across the corners and crossings.
 
 Start-up, stability and current
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

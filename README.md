@@ -151,8 +151,9 @@ OpenROAD flow scripts under `FLOW_HOME`, tclsh with tcllib, the SKY130 kit under
 | `make corner-codes` | the code pair and bank that the loop bench runs at ss and ff, written to `trim/corner_CORNER.txt` |
 | `make branches CORNER=NAME` | the open-loop lock of each resistor branch at -40, 27 and 85 C, and the trim solved at that corner |
 | `make supply-split` | the drawn divider's lock across supply at tt and ff with R_in into a node held at vref, then at vdd/2, in place of the integrator |
-| `make held-split` | the open-loop lock's move across supply with vf held, split into each branch's Ron and edges, the packet and their interaction, at the corners and crossings (`doc/supply_split.rst`) |
-| `make crossings` | each block's shortest bench at the four crossing corners of `benches/crossings.toml` |
+| `make held-split` | the open-loop lock's move across supply with vf held, split into each branch's Ron and edges, the packet and their interaction, at the corners and crossings (`doc/supply_split.rst`); `SPLIT_WIDTHS="8 5"` and `SPLIT_CLOCK_HZ=29.1e6` set the widths and the bench clock |
+| `make crossings` | each block's shortest bench at the four crossing corners of `benches/crossings.toml`, the open-loop lock across supply with each crossing's own trim |
+| `make drive-path` | the lock across supply of the five mismatch samples as built and with the phase cells, the driver and the integrator's input each replaced by ideal sources (`doc/supply_split.rst`) |
 | `make switch-bias` | start-up, load step and switching of the resistor switches' gate levels at every corner and crossing (`doc/switch_bias.rst`) |
 | `make switch-ron` | each resistor branch with its switch at 1.62 and 1.98 V, at every corner and crossing |
 | `make plots` | pictures of the two layouts in `doc/` |
