@@ -767,3 +767,25 @@ Fix
    The switches are a quarter of their first size (W 1.5 and W 5) and carry no dummy. Their Ron,
    about 0.7% and 1.3% of their branches, still moves by under 10 ppm across supply at ff
    (``switch_ron``), and the two branches' edge charges, of opposite sign, partly cancel.
+
+Gate-level loops that ran out of range under mismatch
+-----------------------------------------------------
+
+Seen
+   Under mismatch one of the five samples of ``lock_supply`` moved by 2280 ppm across supply, and
+   still by 1778 ppm with the phase cells and the driver replaced by ideal sources. Its vg_hp sat at
+   the rail at both supplies, and the other samples' vg_hp spread from 0.95 to 1.36 V against
+   1.157 V without mismatch (``make drive-path`` settings, six-finger R_hp switch, extracted divider,
+   ``doc/supply_split.rst``).
+Cause
+   Each loop of ``switch_bias`` held its replica at the voltage of one or two poly segments at one
+   unit of current, 9 to 10 mV, while its amplifier's offset under mismatch is a few mV. The offset
+   moved the replica's target by tens of percent, and in one sample past what the gate could reach,
+   so the R_hp switch's gate swung rail to rail and its Ron followed the supply.
+Fix
+   Each loop runs four times the signal: R_hp's poly piece is four segments and R_gp's eight, the
+   mirrors drive sixteen and eight units into the replicas, and the Miller capacitors are four times
+   larger to keep the loops' crossing where it was. The five samples' levels then lie from 1.09 to
+   1.46 V and move by at most 19 mV across supply, and the samples' lock moves by 764 to 1055 ppm
+   with the six-finger switch and 575 to 816 ppm with nine fingers. The loops settle in 88 to
+   212 us with no ringing at the three corners and draw 5.6 to 8.5 uA in all.

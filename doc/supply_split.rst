@@ -216,7 +216,7 @@ charge switch is a PMOS with a half-width dummy, and gp_high and hp_low are draw
 Each switch's Ron now moves the lock by at most 23 ppm. What remains is the charge that each
 switch's gate and channel move at its edges, which no longer follows the supply now that the gate
 levels are fixed, R_gp's above all, and at ff the packet and the interaction, which largely cancel
-each other there. ``signoff/pending`` keeps the row open.
+each other there. Attempts 4 and 5 below were made on this finding.
 
 Attempts against the row
 ------------------------
