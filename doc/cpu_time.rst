@@ -12,6 +12,45 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit ce75d17
+-------------------------
+
+``.ci/run`` on a clean clone of commit ce75d17, which changed only ``signoff/pending`` after
+b1c87ec, exited 0 after 2603 s of wall time (43.4 minutes) with 18553 s of user and 273 s of
+system time. nosto's spec check took 2324 s and its faults 248 s. Every figure equals that of the
+run of b1c87ec below.
+
+The run of commit b1c87ec
+-------------------------
+
+``.ci/run`` on a clean clone of commit b1c87ec, with a copy of the shared lock beside it and an
+empty HOME, ran for 2853 s of wall time (47.6 minutes) with 20415 s of user and 297 s of system
+time (``/usr/bin/time -v`` around it), over the specification's 30 minutes. The signoff runs took
+2539 s for nosto's spec check and 271 s for its faults, which ran ``model_loop`` again at every
+corner before they ended in the error of ``nosto:spec:run``. Since 315b72d the open-loop windows
+are one chopper period instead of two, and the supply lock finds both supplies' locks in ten runs
+a sample in two batches, against eight to twelve in up to three batches; every sample's first
+supply needed no second search. Alone on the machine the five samples took about six minutes
+(``signoff sim signoff/nosto.toml lock_supply --corner tt_1v80_27 --samples 5 -j 5``, outside CI).
+The 20415 s of processor time alone fill 42.5 minutes of the 8 cores, so the loop, model and
+model-agreement benches must lose processor time, not only wait less, for the run to fit 30
+minutes; that is open (``review_ci_time``).
+
+::
+
+   bench            run                                      analysis s
+   lock_supply      5 samples at tt                           7836.6 to 8705.6
+   loop             tt, ss, ff                                4154.8, 4180.3, 4155.9
+   model_loop       tt, ss, ff                                2366.7, 2083.9, 2551.2
+   model_agreement  tt, ss, ff at -40 and 85 C                1401.3 to 2593.9
+   supply_current   tt                                        1947.3
+   startup          tt, ss, ff                                682.2, 642.3, 725.4
+   integrator_chop  5 samples at tt                           403.7 to 458.4
+   ring_tuning      tt, ss, ff                                315.4, 279.7, 329.9
+
+The analysis times are ngspice's own, beside up to 70 other processes: ``lock_supply``'s runs, at
+niceness 10, waited behind the others, so its figure is mostly waiting.
+
 The run of commit 315b72d
 -------------------------
 

@@ -117,7 +117,9 @@ The integrator, the ring and start-up meet their rows at every crossing. vref an
 near mid-supply at release is not met at these crossings; the start-up row, which times the SC
 clock, does not judge it. The lock moves with supply by 423 to 848 ppm at three crossings, and by
 1918 ppm at slow transistors with low passives at -40 C, the one crossing that misses 1000 ppm; it
-stays open in ``signoff/pending`` as ``review_crossings``, with its cause not isolated. Before the
+stays open in ``signoff/pending`` as ``review_crossings``. Its cause is not isolated by a run; its
+widths (6 and 4 sixteenths) leave the smallest net charge of the two resistors, against which the
+switches' fixed edge charges weigh most, which is the likely cause. Before the
 nine-finger R_hp switch and the gate-level loops of four times the signal, with the row's widths at
 every crossing, the earlier run of this page, with the trim of that time (codes 35870 and 22321),
 gave 307, 2141, 1554 and 5242 ppm. The

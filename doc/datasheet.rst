@@ -110,17 +110,18 @@ runs on those same netlists in the same run.
      - ms
      - ``model_loop``, model
    * - open-loop lock shift, 1.62 to 1.98 V, drawn cells with bench sources
-     - 465.8 (ss)
-     - 479.5 (tt)
-     - 3100.3 (ff)
+     - 864.6 (ss)
+     - 864.9 (tt)
+     - 937.1 (ff)
      - ppm
-     - ``lock_supply`` of ``signoff/f2v.toml``
+     - ``lock_supply`` of ``signoff/f2v.toml``, CI of b1c87ec, with the switch drivers and their
+       gate levels on the schematic
    * - open-loop lock shift with the real drive path, five mismatch samples, tt
-     - 734.8
+     - 575.4
      - 
-     - 1034.9
+     - 816.0
      - ppm
-     - ``lock_supply``
+     - ``lock_supply``, CI of b1c87ec
    * - loop time constant
      - 0.4875 (ff)
      - 0.6753 (tt)
@@ -158,17 +159,17 @@ runs on those same netlists in the same run.
      - deg
      - ``integrator_ac``
    * - leakage into vf, switches off
-     - 0.0016 (ss)
-     - 0.0021 (tt)
-     - 0.0599 (ff)
+     - 0.0024 (ss)
+     - 0.0030 (tt)
+     - 0.0338 (ff)
      - nA
-     - ``leakage``, schematic
+     - ``leakage``, schematic, CI of b1c87ec
    * - supply current, tt, logic as kit cells
      - 
-     - 37.43
+     - 45.04
      - 
      - uA
-     - ``supply_current``
+     - ``supply_current``, CI of b1c87ec, with the switches' gate levels (5.6 to 8.5 uA of it)
    * - frequency noise of 32 us windows from the ring's control path, tt
      - 
      - 860

@@ -265,9 +265,12 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - The start-up bench takes about 1550 s a corner and CI sits on signoff's 30-minute time-out.
      - serious
      - The start-up run stops at the second SC clock edge after release with steps of at most
-       1 ns, and ``lock_supply`` shares one fine bracket between both supplies.
-     - ``doc/cpu_time.rst``. The whole CI still took 51 minutes at commit 315b72d, and
-       ``review_ci_time`` in ``signoff/pending`` keeps it open.
+       1 ns, and ``lock_supply`` shares one fine bracket between both supplies, in windows of one
+       chopper period.
+     - ``doc/cpu_time.rst``. The open-loop windows are one chopper period and the supply lock
+       takes ten runs a sample. The whole CI still took 43.4 minutes at commit ce75d17 (51 at
+       315b72d), with 18553 s of processor time, and ``review_ci_time`` in ``signoff/pending``
+       keeps it open.
    * - E15
      - ``layout/place.tcl`` was a two-row placer with track assignment.
      - rules

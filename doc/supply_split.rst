@@ -256,7 +256,12 @@ The row is ``lock_point_supply``: the open-loop lock across supply at 27 C, at m
    section). With nine fingers the five mismatch samples of ``signoff sim signoff/nosto.toml
    lock_supply --corner tt_1v80_27 --samples 5`` gave 575.4, 698.9, 816.0, 699.8 and 711.0 ppm.
 
-Attempts 4 and 5 meet the row in these runs, outside CI; the CI figures are in ``README.md``.
+Attempts 4 and 5 meet the row in these runs, outside CI, and in the clean-clone CI of commit
+b1c87ec: 864.9, 864.6 and 937.1 ppm at tt, ss and ff in ``signoff/f2v.toml``, where signoff keeps
+the row open on the schematic while the switch drivers and their gate levels are not drawn, and
+575.4, 698.9, 816.0, 699.8 and 711.0 ppm over the five samples in ``signoff/nosto.toml``. At the
+four crossings, each with its own trim and temperature, ``make crossings`` gave 467.9, 848.4,
+422.9 and 1918.3 ppm (``doc/crossings.rst``); the cold, slow, passives-low crossing stays open.
 
 The drive path under mismatch
 -----------------------------

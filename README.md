@@ -39,32 +39,34 @@ of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives
 and 85 C with passives low.
 
 The last whole `.ci/run` on a clean clone, with a copy of the shared lock beside it and an empty
-HOME, ran at commit 315b72d on this 8-core machine. It exited 1 after 3070 s, over the
-specification's 30 minutes. `signoff run signoff/integrator.toml` ended **SIGNOFF PASS
-integrator**. `signoff run signoff/f2v.toml` ended SIGNOFF FAIL, because its row was now judged
-on the schematic (the switch drivers and their gate levels are not drawn) under a key that the open
-list did not hold yet, and `signoff run signoff/nosto.toml` ended SIGNOFF FAIL, because signoff
-stops its spec check at the deviation row's locked out-of-reach records (`signoff/pending`,
-`nosto:spec:run`, a tool fault) and so runs no fault. Both are listed in `signoff/pending` since;
-no configuration but the integrator's is signed off. The figures below come from that run unless
-said otherwise; rows after the deviation row were read from the bench logs, not judged by signoff.
+HOME, ran at commit ce75d17 on this 8-core machine and exited 0 after 2603 s (43.4 minutes,
+18553 s of user time), over the specification's 30 minutes. `signoff run signoff/integrator.toml`
+ended **SIGNOFF PASS integrator**. `signoff run signoff/f2v.toml` ended SIGNOFF OPEN: its one open
+item is the supply row, met on the schematic and kept open by signoff while the switch drivers and
+their gate levels have no layout (`f2v:spec:lock_point_supply`). `signoff run signoff/nosto.toml`
+ended SIGNOFF OPEN: signoff stops its spec check at the deviation row's locked out-of-reach
+records (`nosto:spec:run`, a tool fault), so it judges no row after it and both faults end in an
+error. No configuration but the integrator's is signed off. The figures below come from that run,
+which gave the same figures as the run of b1c87ec before it (47.6 minutes, exit 1, because its open
+list lacked the f2v item); rows after the deviation row were read from the bench logs, not judged
+by signoff.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
 |---|---|---|---|---|---|---|
-| integrator DC gain | at least 80 dB | 134.1 | 132.5 | 134.8 | `integrator_ac` | met, extracted |
+| integrator DC gain | at least 80 dB | 134.0 | 132.5 | 134.8 | `integrator_ac` | met, extracted |
 | integrator phase margin in its loop | at least 55 deg | 69.6 | 79.1 | 59.7 | `integrator_ac` | met, extracted |
-| open-loop lock shift, 1.62 to 1.98 V, 27 C, drawn cells with the undrawn drivers | at most 1000 ppm | 1265.4 | 1262.0 | 1251.6 | `f2v.toml` | unmet, extracted divider and integrator |
-| open-loop lock shift with the real drive path, five samples | at most 1000 ppm | 984.2 to 2993.3 | | | `lock_supply` | unmet in four samples, extracted divider and integrator |
-| integrator offset after chopping, five samples | at most 50 uV | 4.7 to 34.8 | | | `integrator_chop` | met (bench log), extracted |
-| leakage into vf, switches off | at most 0.2 nA | 0.0028 | 0.0024 | 0.0227 | `leakage` | met (bench log), schematic |
+| open-loop lock shift, 1.62 to 1.98 V, 27 C, drawn cells with the undrawn drivers | at most 1000 ppm | 864.9 | 864.6 | 937.1 | `f2v.toml` | met on the schematic, extracted divider and integrator; open until the drivers are drawn |
+| open-loop lock shift with the real drive path, five samples | at most 1000 ppm | 575.4 to 816.0 | | | `lock_supply` | met, extracted divider and integrator |
+| integrator offset after chopping, five samples | at most 50 uV | 5.2 to 59.3 | | | `integrator_chop` | unmet in one sample (bench log), extracted |
+| leakage into vf, switches off | at most 0.2 nA | 0.0030 | 0.0024 | 0.0338 | `leakage` | met (bench log), schematic |
 | start-up to a running SC clock | at most 5 us | 2.66 | 2.88 | 2.67 | `startup` | met |
 | ring tuning below / above 32 MHz | at least 25 % | 57.9 / 69.6 | 51.8 / 61.0 | 60.2 / 74.2 | `ring_tuning` | met, schematic |
-| closed-loop lock with the production trim | at most 1000 ppm | 6767.4 (extrapolated) | | | `loop` | unmet, trim of the earlier divider |
-| closed-loop time constant | 0.4 to 1.6 ms | 0.66 | 0.76 | 0.48 | `loop`, codes at ss and ff from `make corner-codes` | met |
-| supply current | at most 100 uA | 41.82 | | | `supply_current` | met |
-| deviation, -40 to 85 C, after each corner's own trim | at most 4000 ppm (stretch 2000) | 8170.2 | 8165.0 | 8236.2 | `model_loop`, model | out of reach with this pair of resistors (floor about 8200 ppm) |
-| settling from 1% either side, 32 us windows after 5 ms | at most 500 ppm | 18.5 | 59.4 | 29.6 | `model_loop`, model | met (bench log) |
-| model against transistors, open-loop lock at 8/16 and 5/16, -40 / 85 C | at most 500 ppm | 3708.7 / 3592.1 | 7237.8 / 7308.6 | 736.3 / 245.7 | `model_agreement` | unmet at five points |
+| closed-loop lock with the production trim | at most 1000 ppm | 41371.3 (extrapolated) | | | `loop` | unmet, trim of an earlier divider |
+| closed-loop time constant | 0.4 to 1.6 ms | 0.66 | 0.75 | 0.49 | `loop`, codes at ss and ff from `make corner-codes` | met |
+| supply current | at most 100 uA | 45.04 | | | `supply_current` | met |
+| deviation, -40 to 85 C, after each corner's own trim | at most 4000 ppm (stretch 2000) | 8203.0 | 8160.4 | 8142.3 | `model_loop`, model | out of reach with this pair of resistors (floor about 8200 ppm) |
+| settling from 1% either side, 32 us windows after 5 ms | at most 500 ppm | 25.9 | 60.4 | 30.1 | `model_loop`, model | met (bench log) |
+| model against transistors, open-loop lock at 8/16 and 5/16, -40 / 85 C | at most 500 ppm | 4850.0 / 4037.6 | 7579.4 / 8532.2 | 943.9 / 302.9 | `model_agreement` | unmet at five points |
 | trim codes: code_hp, code_gp, bank | 8192 to 57344 | 35925, 22388, 15 | 44701, 31320, 10 | 28604, 16975, 17 | `make trim` (tt), `model_loop` (each corner's own trim) | met, model, in the run of 252deb2 |
 | logic bench around the model | no failure | 0 | | | `logic_bench` | met (bench log) |
 | logic reset, unknown outputs | none | 0 | | | `logic_reset` | met (bench log) |
@@ -74,7 +76,7 @@ said otherwise; rows after the deviation row were read from the bench logs, not 
 The rows on the schematic are judged with the divider and the integrator extracted and the other
 blocks on the schematic. The model's rows take their block figures from transistor runs with the
 same netlists, made by each model bench at its own corner and temperature (`doc/model.rst`). The
-time constant at ff, 0.48 ms, meets the row but lies just under the 0.5 ms that the design aims
+time constant at ff, 0.49 ms, meets the row but lies just under the 0.5 ms that the design aims
 for. The settling row holds on the noiseless model; `make ring-noise` estimates from .noise that
 the ring's control path alone moves 32 us windows by about 860 ppm rms at tt, which stays open in
 `signoff/pending`. Every open row stands in `signoff/pending` with its cause.
@@ -82,7 +84,7 @@ the ring's control path alone moves 32 us windows by about 860 ppm rms at tt, wh
 start and how that was mended, which moved every open-loop figure, and how the model's edge charge
 became a table; `doc/model.rst` describes the model, its block runs and its trim;
 `doc/supply_split.rst` the lock's move across supply split by cause before and after the repairs of
-the switches, with three attempts against that row, `doc/switch_bias.rst` the switches' gate levels,
+the switches, the five attempts against that row and the drive path under mismatch, `doc/switch_bias.rst` the switches' gate levels,
 `doc/branches.rst` records the branch runs and the three attempts against the bow,
 `doc/crossings.rst` the crossing runs, `doc/logic.rst` the logic's flow and bench, `doc/layout.rst`
 the drawn cells (area 0.064 mm2 for the divider and 0.133 mm2 for the integrator, from signoff's
