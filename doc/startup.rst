@@ -7,8 +7,8 @@ start-up time is therefore where vctl sits when reset is released, and that is s
 integrator's virtual ground and vf.
 
 The switches' gate levels (``switch_bias``) do bias themselves, through a start-up circuit, and
-settle within 1 mV 157 and 159 us after a 10 us supply ramp at tt (``signoff sim
-signoff/nosto.toml switch_bias --corner tt_1v80_27`` at commit 817aba8, schematic). They do not set
+settle within 1 mV 157 and 155 us after a 10 us supply ramp at tt (``make switch-bias`` at
+commit 82459a5, schematic). They do not set
 the start-up time, because the ring and the SC clock run whatever the switches' gate levels are:
 the start-up row read 2.66 to 2.88 us with them in place (.ci/run on a clean clone of 315b72d).
 

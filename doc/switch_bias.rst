@@ -116,11 +116,9 @@ Results
 -------
 
 Every figure below comes from the schematics of ``switch_bias``, ``driver`` and ``rswitch`` with
-no wire loads. The branch resistances are those of the present switches. The gate level, start-up,
-load step and switching figures further down were made with the earlier switches (W 6 and W 20 with
-their dummies, at commit f1c7c2e), whose gates load the levels four times as much, and have not
-been run again. The corners are those of the limits file and the four crossings of
-``benches/crossings.toml``.
+no wire loads, with the nine-finger R_hp switch and the loops at four times the signal (commit
+82459a5; ``make switch-ron`` and ``make switch-bias`` outside CI). The corners are those of the
+limits file and the four crossings of ``benches/crossings.toml``.
 
 Branch resistance across supply
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -205,68 +203,66 @@ final level as a share of the peak (ringing). The block current is the mean from
      - step gp: peak / left / ringing
      - current, uA
    * - tt_1v80_27
-     - 1.157
-     - 1.214
-     - 156.8 / 159.1
-     - 1.75 / 0.68 mV / 0%
-     - 2.06 / 0.58 mV / 0%
-     - 3.65
+     - 1.179
+     - 1.232
+     - 157.2 / 154.5
+     - 1.56 / 0.18 mV / 0%
+     - 1.68 / 0.14 mV / 0%
+     - 6.89
    * - ss_1v62_m40
-     - 1.161
-     - 1.276
-     - 177.8 / 211.6
-     - 1.79 / 0.62 mV / 0%
-     - 1.95 / 0.77 mV / 0%
-     - 2.92
+     - 1.183
+     - 1.303
+     - 180.8 / 211.7
+     - 1.61 / 0.16 mV / 0%
+     - 1.64 / 0.16 mV / 0%
+     - 5.59
    * - ff_1v98_85
-     - 1.187
-     - 1.160
-     - 131.5 / 86.6
-     - 1.66 / 0.74 mV / 0%
-     - 2.15 / 0.95 mV / 0%
-     - 4.55
+     - 1.210
+     - 1.172
+     - 130.7 / 87.9
+     - 1.46 / 0.19 mV / 0%
+     - 1.63 / 0.22 mV / 0%
+     - 8.53
    * - ss_1v62_85
-     - 1.262
-     - 1.121
-     - 187.8 / 137.4
-     - 1.90 / 0.90 mV / 0%
-     - 1.94 / 0.43 mV / 0%
-     - 3.83
+     - 1.295
+     - 1.153
+     - 190.9 / 134.5
+     - 1.71 / 0.27 mV / 0%
+     - 1.62 / 0.10 mV / 0%
+     - 7.30
    * - ff_1v62_85
-     - 1.187
-     - 1.159
-     - 139.9 / 87.3
-     - 1.71 / 0.81 mV / 0%
-     - 2.26 / 1.06 mV / 0%
-     - 4.30
+     - 1.209
+     - 1.170
+     - 139.6 / 91.8
+     - 1.50 / 0.21 mV / 0%
+     - 1.70 / 0.25 mV / 0%
+     - 8.16
    * - ff_1v98_85_passives_high
-     - 1.033
-     - 1.045
-     - 159.1 / 126.6
-     - 2.01 / 0.63 mV / 0%
-     - 2.54 / 1.02 mV / 0%
-     - 3.34
+     - 1.052
+     - 1.058
+     - 156.0 / 129.2
+     - 1.82 / 0.16 mV / 0%
+     - 2.02 / 0.24 mV / 0%
+     - 6.22
    * - ss_1v62_m40_passives_low
-     - 1.308
-     - 1.374
-     - 144.5 / 154.3
-     - 1.48 / 0.71 mV / 0%
-     - 1.62 / 0.85 mV / 0%
-     - 4.05
+     - 1.337
+     - 1.406
+     - 149.8 / 157.2
+     - 1.29 / 0.19 mV / 0%
+     - 1.28 / 0.17 mV / 0%
+     - 7.79
 
 The same target then runs the deck with a 400 us ramp (``--at ramp=400u``) at the three corners
-and the four crossings. Every level starts and settles within 1 mV by 305 to 497 us, that is at
-most 97 us after the ramp ends.
+and the four crossings. Every level settles within 1 mV by 308 to 512 us, that is at most 112 us
+after the ramp ends.
 
 Under switching
 ^^^^^^^^^^^^^^^
 
 From 650 us the deck drives hp and gp with 2 MHz pulses of 250 ns through 2 kohm, the gp pulse
 15.6 ns after the hp pulse. It reports the mean move of each level between 680 and 700 us against
-its level before switching, the pulse width at each switch gate against the input's, and the
-skew between the switch turning off and its dummy turning on (negative when the switch goes
-first). The third run of ``make switch-bias`` gives both supply ends of each corner
-(``--at vdd=1.62,1.98``).
+its level before switching, and the pulse width at each switch gate against the input's. The third
+run of ``make switch-bias`` gives both supply ends of each corner (``--at vdd=1.62,1.98``).
 
 .. list-table::
    :header-rows: 1
@@ -275,75 +271,65 @@ first). The third run of ``make switch-bias`` gives both supply ends of each cor
      - vg_hp move, mV
      - vg_gp move, mV
      - width hp / gp, ps
-     - turn-off skew hp / gp, ps
    * - tt_1v80_27, 1.62 V
-     - -1.96
-     - +4.80
-     - -34.6 / -129.4
-     - -3.0 / -89.0
+     - -0.63
+     - +0.69
+     - +7.0 / -30.0
    * - tt_1v80_27, 1.98 V
-     - -1.82
-     - +4.07
-     - -43.1 / -141.5
-     - -36.8 / -111.7
+     - -0.59
+     - +0.57
+     - +3.2 / -43.3
    * - ss_1v62_m40, 1.62 V
-     - -1.68
-     - +5.07
-     - -37.6 / -156.6
-     - -3.8 / -97.3
+     - -0.54
+     - +0.68
+     - -5.8 / -24.4
    * - ss_1v62_m40, 1.98 V
-     - -1.53
-     - +3.61
-     - -50.4 / -147.3
-     - -49.2 / -115.3
+     - -0.48
+     - +0.49
+     - -37.5 / -38.3
    * - ff_1v98_85, 1.62 V
-     - -2.22
-     - +7.76
-     - -29.7 / -125.6
-     - +6.4 / -89.3
+     - -0.64
+     - +1.45
+     - -8.9 / -34.9
    * - ff_1v98_85, 1.98 V
-     - -2.06
-     - +6.88
-     - -40.7 / -135.3
-     - -23.8 / -109.5
+     - -0.60
+     - +1.24
+     - -22.9 / -44.2
 
-The ripple on vg_hp is 2.2 to 3.1 mV and on vg_gp 3.2 to 4.0 mV peak to peak at every corner and
-crossing.
-
-The move of vg_gp under switching is larger at 1.62 V than at 1.98 V by 0.73 mV at tt, 1.46 mV at
-ss and 0.88 mV at ff, and that of vg_hp by 0.14 to 0.16 mV. With the gate sensitivities above,
-that adds about 5.7, 13.7 and 5.7 ppm to the R_gp move and about 0.5 ppm to the R_hp move, each
-raising the branch at 1.62 V. This is an estimate from the two benches, not a run of a switching
-branch. Added to the held figures, it gives about -8, -17 and -12 ppm for R_gp at tt, ss and ff.
+The ripple on vg_hp is 2.1 to 3.0 mV and on vg_gp 1.4 to 2.0 mV peak to peak at the three corners.
+The levels move under switching by under 1.5 mV, and by at most 0.21 mV more at 1.62 V than at
+1.98 V, which with the gate sensitivities above is under 7 ppm of either branch. The pulses narrow
+from 1.62 to 1.98 V by 4 to 32 ps (R_hp) and 9 to 14 ps (R_gp), as in the divider's own runs
+(``doc/supply_split.rst``).
 
 Leakage
 ^^^^^^^
 
-``benches/leakage.sp`` now drives the switches off through the driver from ``switch_bias``, and
-instantiates the divider with its four select ports (sel_hp sel_hp_b sel_gp sel_gp_b). The divider
-in ``spice/f2v.spice`` still has the two select ports of the earlier switches, so the deck cannot
-run on the committed netlists. With a working copy of the divider given the four ports (run with
-``--schematic``), it read 0.0058, 0.0049 and 0.071 nA at tt, ss and ff against the limit of
-0.2 nA. The switch paths were 0.028 nA (R_hp) and 0.034 nA (R_gp) at ff, 85 C, 1.98 V.
+``benches/leakage.sp`` drives the switches off through the driver from ``switch_bias`` and reads
+the leakage into vf from the divider's switches, the row ``f2v_leakage`` of ``signoff/nosto.toml``:
+0.0030, 0.0024 and 0.0338 nA at tt, ss and ff against at most 0.2 nA (bench log of the clean-clone
+CI of ce75d17, schematic; the spec check does not reach the row, ``nosto:spec:run``).
+
+Under mismatch
+^^^^^^^^^^^^^^
+
+The first cut held each replica at one unit of current across one or two poly segments, 9 to 10 mV,
+and under mismatch its levels spread by 0.4 V over five samples, one of which put vg_hp at the rail
+(``doc/supply_split.rst``, the drive path under mismatch). At four times the signal the five
+samples' levels lie from 1.09 to 1.46 V (vg_hp) and 1.15 to 1.24 V (vdd - vg_gp), none at a rail,
+and each moves by at most 19 mV from 1.62 to 1.98 V (the gate-level measures of ``lock_supply``,
+six-finger R_hp switch, outside CI).
 
 What is not met
 ---------------
 
-* The divider (``spice/f2v.spice``), the top level (``spice/nosto_analog.spice``) and the benches
-  that instantiate the driver or the switches still use the earlier ports. Until they take the
-  ports above and an instance of ``switch_bias``, every bench that runs the divider fails, and
-  the leakage row cannot run. The drawn divider must follow, with its extraction.
 * ``switch_ron`` holds the switches still. The effect of the gate charge under switching on the
-  branch is only estimated above, from the level's move and the gate sensitivity.
-* The pulse width at the switch gates changes across supply by 8.5, 12.8 and 11.0 ps for R_hp and
-  12.1, 9.3 and 9.7 ps for R_gp (tt, ss, ff). The lock across supply with the divider is the
-  figure that judges this, and it has not been run with these cells.
-* The R_gp dummy turns on 73 to 155 ps after its switch turns off. The R_hp dummy stays within
-  50 ps of its switch.
-* No mismatch run has been made. An amplifier offset of 0.1 mV moves Ron by about 1%, which the
-  trim absorbs, but how that offset moves with the supply under mismatch is not known.
-* The levels settle 87 to 212 us after a 10 us supply ramp, which is short against the loop's
-  settling from power-up but not against the start-up row's 5 us to a running SC clock. That row
-  does not depend on the switch resistance.
-* The block draws 2.9 to 4.6 uA, which the supply-current bench must include.
-* The cells are not drawn.
+  branch is only estimated above, from the level's move and the gate sensitivity; the lock across
+  supply with the divider (``lock_supply``) is the figure that judges it.
+* vg_hp reaches 1.46 V at 1.62 V in one mismatch sample, 0.16 V under the supply, where the
+  output pull-up starts to leave saturation; that sample's level moves by 19 mV across supply.
+* The levels settle in about 90 to 210 us after a 10 us supply ramp, which is short against the
+  loop's settling from power-up but not against the start-up row's 5 us to a running SC clock.
+  That row does not depend on the switch resistance.
+* The block draws 5.6 to 8.5 uA at the three corners, inside ``supply_current``.
+* The cells are not drawn, so ``signoff/f2v.toml`` keeps its supply row open on the schematic.
