@@ -218,6 +218,96 @@ switch's gate and channel move at its edges, which no longer follows the supply 
 levels are fixed, R_gp's above all, and at ff the packet and the interaction, which largely cancel
 each other there. Attempts 4 and 5 below were made on this finding.
 
+After attempts 4 and 5
+----------------------
+
+The design of commit 82459a5, with the nine-finger R_hp switch and the gate-level loops at four
+times the signal, with the same bench, ``make held-split`` at commit a8643f8 (extracted divider,
+27 C, 32 MHz bench clock, each corner's own widths):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - widths
+     - R_hp Ron
+     - R_gp Ron
+     - R_hp edges
+     - R_gp edges
+     - packet
+     - interaction
+     - shift
+   * - tt_1v80_27
+     - 9, 5
+     - 8.5
+     - -9.1
+     - -1112.4
+     - 1384.0
+     - -131.3
+     - 384.2
+     - 523.8
+   * - ss_1v62_m40
+     - 11, 8
+     - 17.4
+     - -21.4
+     - -1136.2
+     - 1334.9
+     - -226.3
+     - -60.7
+     - -92.3
+   * - ff_1v98_85
+     - 7, 4
+     - -20.6
+     - -17.2
+     - -1101.3
+     - 1589.7
+     - -3770.1
+     - 2205.4
+     - -1114.0
+   * - ss_1v62_85
+     - 9, 6
+     - 15.6
+     - -17.6
+     - -1136.5
+     - 1335.3
+     - -226.4
+     - -15.9
+     - -45.6
+   * - ff_1v62_85
+     - 7, 5
+     - -29.6
+     - -30.9
+     - -1101.3
+     - 1589.7
+     - -3770.1
+     - 2243.6
+     - -1098.5
+   * - ff_1v98_85_passives_high
+     - 12, 8
+     - 131.3
+     - -24.9
+     - -1041.4
+     - 1514.4
+     - -118.4
+     - -77.7
+     - 383.3
+   * - ss_1v62_m40_passives_low
+     - 6, 3
+     - -51.8
+     - -2.9
+     - -1365.0
+     - 1394.1
+     - -247.9
+     - 332.7
+     - 59.2
+
+
+R_hp's edges now pull the lock down by 1101 to 1136 ppm at the three corners, against 617 to 625
+before, and offset most of R_gp's 1335 to 1590 ppm. At ff the packet and the interaction are again
+large and of opposite sign (-3770 and +2205 ppm). The figures are at a 32 MHz bench clock and
+each corner's own widths; at the lock's own clock the split reads higher (next sections), so the
+open-loop lock of ``lock_supply``, not this table, judges the row.
+
 Attempts against the row
 ------------------------
 
