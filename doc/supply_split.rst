@@ -222,7 +222,7 @@ After attempts 4 and 5
 ----------------------
 
 The design of commit 82459a5, with the nine-finger R_hp switch and the gate-level loops at four
-times the signal, with the same bench, ``make held-split`` at commit a8643f8 (extracted divider,
+times the signal, with the same bench, ``make held-split`` on the tree of commit ce75d17 (extracted divider,
 27 C, 32 MHz bench clock, each corner's own widths):
 
 .. list-table::
