@@ -63,7 +63,7 @@ right in the same well, with its source strapped to its drain over the channel o
      - cs, vf
    * - R_hp
      - nfet_01v8
-     - 3 x 0.5 / 0.15
+     - 9 x 0.5 / 0.15
      - sel_hp
      - hp_low, vss
    * - R_gp
@@ -74,16 +74,15 @@ right in the same well, with its source strapped to its drain over the channel o
 
 The switched capacitor's switches sit at the left end of the row, above the switched capacitor, with
 the charge switch, its dummy and the dump PMOS in one n-well. R_gp's switch stands left of the field
-and R_hp's under the reference, right of hp_low, at the places that the earlier, larger switches
-with their dummies took, so the row has room to spare. The two switched ends lie about 28 um apart
-under the grounded plate. The
+and R_hp's nine fingers under the reference, between the plate's vss drop and the reference's vss
+drop, which bound it. The two switched ends lie about 28 um apart under the grounded plate. The
 switch sizes, the left edges of the switch groups and the left edge of the resistor field are
 variables at the top of ``layout/f2v.tcl``.
 
 The coupling of gp_high to hp_low is read from Magic's extraction (``build/extracted/f2v.spice``) by
 ``layout/coupling.tcl``, which ``make layout`` runs and which fails above 1 fF. On the present layout
-it prints 0.000 fF from 0 capacitors (``make layout`` at commit 349dd54). The extraction
-holds no capacitor between the two nets, and the smallest capacitor that it writes is 0.0022 fF, so
+it prints 0.000 fF from 0 capacitors (``make layout`` at commit 82459a5). The extraction
+holds no capacitor between the two nets, and the smallest capacitor that it writes is 0.0014 fF, so
 the coupling lies below that.
 
 Integrator
