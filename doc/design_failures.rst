@@ -787,5 +787,39 @@ Fix
    mirrors drive sixteen and eight units into the replicas, and the Miller capacitors are four times
    larger to keep the loops' crossing where it was. The five samples' levels then lie from 1.09 to
    1.46 V and move by at most 19 mV across supply, and the samples' lock moves by 764 to 1055 ppm
-   with the six-finger switch and 575 to 816 ppm with nine fingers. The loops settle in 88 to
-   212 us with no ringing at the three corners and draw 5.6 to 8.5 uA in all.
+   with the six-finger switch (``signoff sim signoff/nosto.toml lock_supply --corner tt_1v80_27
+   --samples 5``, outside CI, extracted divider and integrator) and 575 to 816 ppm with nine fingers
+   (the clean-clone CI of ce75d17, extracted). The loops settle in 88 to 212 us with no ringing at
+   the three corners and draw 5.6 to 8.5 uA in all (``make switch-bias`` at commit 82459a5,
+   schematic).
+
+Held-vf split that read under the open-loop lock
+------------------------------------------------
+
+Seen
+   With the three-finger R_hp switch, the held-vf split read 885 ppm at tt and ``lock_supply`` 1265 ppm
+   on the same extracted divider, about 400 ppm apart, in each of the recorded attempts.
+Cause
+   The split clocked the divider at 32 MHz with the corner's own widths (9 and 5 sixteenths), while
+   the row's selection (8 and 5) locks near 29.1 MHz, and part of the charge that the split takes as
+   charge per pulse goes with the clock period. At 8 and 5 sixteenths it read 910 ppm at 32 MHz and
+   1411.6 ppm at 29.1 MHz (``SPLIT_WIDTHS="8 5"``, ``SPLIT_CLOCK_HZ=29.1e6``, outside CI, extracted).
+Fix
+   The bench takes both as settings, and ``doc/supply_split.rst`` reads its tables as a split at
+   32 MHz, not as the lock; the open-loop lock judges the row. About 150 ppm between the split at
+   the lock's clock and the open-loop lock is not isolated.
+
+Wider R_hp switch group that broke the metal spacing
+----------------------------------------------------
+
+Seen
+   With six fingers at its old left edge, the R_hp switch group failed m2.2 (metal 2 spacing) at
+   x = 127.1 um on the vss line; moved 4.35 um left, it failed m1.2 (metal 1 spacing) at 116 to
+   118 um (``signoff run signoff/f2v.toml --only drawn``).
+Cause
+   The group's metal 1 ties cross the same lines as the drops of its neighbours: the plate's vss drop
+   at field_x + 46.9 on the right, and the reference's vdd and vref drops at 115.8 and 118.0 um on
+   the left. Three fingers had fitted between them.
+Fix
+   The group starts right of the plate's vss drop (field_x + 48.0), and nine fingers end short of the
+   reference's vss drop at field_x + 66.6. DRC and LVS pass in the same check.

@@ -344,7 +344,7 @@ The row is ``lock_point_supply``: the open-loop lock across supply at 27 C, at m
    segments instead of one, that of R_gp eight instead of two, the mirror ratios and the Miller
    capacitors four times), because under mismatch one of five samples put vg_hp at the rail (next
    section). With nine fingers the five mismatch samples of ``signoff sim signoff/nosto.toml
-   lock_supply --corner tt_1v80_27 --samples 5`` gave 575.4, 698.9, 816.0, 699.8 and 711.0 ppm.
+   lock_supply --corner tt_1v80_27 --samples 5`` (extracted divider and integrator, outside CI) gave 575.4, 698.9, 816.0, 699.8 and 711.0 ppm.
 
 Attempts 4 and 5 meet the row in these runs, outside CI, and in the clean-clone CI of commit
 b1c87ec: 864.9, 864.6 and 937.1 ppm at tt, ss and ff in ``signoff/f2v.toml``, where signoff keeps
@@ -364,7 +364,8 @@ outputs unloaded, so that every other device draws the same deviation:
 * ``LOCK_SUPPLY_IDEAL_DRIVE=1``: the switches' gates take the logic's pulses scaled between each
   rail and its gate level, with no delay, in place of the driver's outputs;
 * ``LOCK_SUPPLY_IDEAL_PHASES=1``: the SC and chopper phases come from bench sources, in place of
-  the phase cells;
+  the phase cells, timed by ``openloop::bench_sources`` and not checked against the logic's own
+  edges in these runs;
 * ``LOCK_SUPPLY_IDEAL_INTEGRATOR=1``: R_in runs into a node held at vdd/2;
 * ``LOCK_SUPPLY_IDEAL_LEVELS="VG_HP VSG_GP"``: sources hold the gate levels, in place of
   ``switch_bias``'s outputs (built, not run for this table).

@@ -59,11 +59,11 @@ by signoff.
 | open-loop lock shift with the real drive path, five samples | at most 1000 ppm | 575.4 to 816.0 | | | `lock_supply` | met, extracted divider and integrator |
 | integrator offset after chopping, five samples | at most 50 uV | 5.2 to 59.3 | | | `integrator_chop` | unmet in one sample (bench log), extracted |
 | leakage into vf, switches off | at most 0.2 nA | 0.0030 | 0.0024 | 0.0338 | `leakage` | met (bench log), schematic |
-| start-up to a running SC clock | at most 5 us | 2.66 | 2.88 | 2.67 | `startup` | met |
+| start-up to a running SC clock | at most 5 us | 2.66 | 2.88 | 2.67 | `startup` | met, schematic with the divider and integrator extracted |
 | ring tuning below / above 32 MHz | at least 25 % | 57.9 / 69.6 | 51.8 / 61.0 | 60.2 / 74.2 | `ring_tuning` | met, schematic |
-| closed-loop lock with the production trim | at most 1000 ppm | 41371.3 (extrapolated) | | | `loop` | unmet, trim of an earlier divider |
-| closed-loop time constant | 0.4 to 1.6 ms | 0.66 | 0.75 | 0.49 | `loop`, codes at ss and ff from `make corner-codes` | met |
-| supply current | at most 100 uA | 45.04 | | | `supply_current` | met |
+| closed-loop lock with the production trim | at most 1000 ppm | 41371.3 (extrapolated) | | | `loop` | unmet, trim of an earlier divider; schematic with the divider and integrator extracted |
+| closed-loop time constant | 0.4 to 1.6 ms | 0.66 | 0.75 | 0.49 | `loop`, codes at ss and ff from `make corner-codes` | met, schematic with the divider and integrator extracted |
+| supply current | at most 100 uA | 45.04 | | | `supply_current` | met, schematic with the divider and integrator extracted |
 | deviation, -40 to 85 C, after each corner's own trim | at most 4000 ppm (stretch 2000) | 8203.0 | 8160.4 | 8142.3 | `model_loop`, model | out of reach with this pair of resistors (floor about 8200 ppm) |
 | settling from 1% either side, 32 us windows after 5 ms | at most 500 ppm | 25.9 | 60.4 | 30.1 | `model_loop`, model | met (bench log) |
 | model against transistors, open-loop lock at 8/16 and 5/16, -40 / 85 C | at most 500 ppm | 4850.0 / 4037.6 | 7579.4 / 8532.2 | 943.9 / 302.9 | `model_agreement` | unmet at five points |
