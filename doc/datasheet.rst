@@ -39,9 +39,10 @@ clk_out                        output     32 MHz, drives up to 50 fF
 =============================  =========  =========================================================
 
 Hold rst_n low while the supply ramps, then release it. A reset during operation holds both
-resistor branches off and the capacitor off vf, so vctl holds; in the model a reset of 100 us moves
-the frequency by at most 243.1 to 541.8 ppm while it lasts, and the loop is back within
-500 ppm at most 329 us after its release.
+resistor branches off and the capacitor off vf, but the precharge cell pulls vf and vref, and vctl
+with them, to its own divider's tap, which is not the F2V's vref. The frequency is therefore
+not held while reset lasts, and the loop must lock again after release. No row bounds this, and no
+bench runs a reset during operation on transistors.
 
 Operating conditions
 --------------------
@@ -75,10 +76,11 @@ runs on those same netlists in the same run.
      - source
    * - closed-loop frequency with the production trim, tt
      - 
-     - 32.2684
+     - far above 32
      - 
      - MHz
-     - ``loop``, 8387.1 ppm from 32 MHz, over the 1000 ppm row
+     - ``loop``, CI of b1c87ec: fails the 1000 ppm row with a trim solved on an earlier divider;
+       its presets do not bracket the lock, so no figure is given
    * - frequency deviation, -40 to 85 C, after each corner's own trim
      - 8142.5 (ss)
      - 8151.2 (tt)
@@ -97,12 +99,6 @@ runs on those same netlists in the same run.
      - 1594.8 (ss, 85 C)
      - ppm
      - ``model_agreement`` at -40 and 85 C
-   * - back within 500 ppm after a 100 us reset in operation
-     - 0.0 (ss)
-     - 
-     - 328.6 (ff)
-     - us
-     - ``model_loop``, model
    * - within 500 ppm after power-up with C_int empty
      - 0.544 (ff)
      - 
@@ -214,9 +210,11 @@ Production trim
 
 The trim sets code_hp, code_gp and the bank of each die. ``make trim`` runs it on the real-number
 model at tt (``doc/model.rst``) and writes ``trim/production.txt``: code_hp 35925, code_gp 22388,
-bank 15 and the model's bow, -2.082e-6 per K2 of ln f. The same procedure runs on the model at
-every corner in ``model_loop``. On a tester it reads as follows; it has been run only on the model,
-not on silicon or on transistors in one piece.
+bank 15 and the model's bow, -2.082e-6 per K2 of ln f. That file was solved on an earlier divider,
+and ``make trim`` has not been run since the switches, their gate levels and the SC timing changed;
+with it the loop at tt locks far above 32 MHz and fails the 1000 ppm row. The same procedure runs
+on the model at every corner in ``model_loop``. On a tester it reads as follows; it has been run
+only on the model, not on silicon or on transistors in one piece.
 
 1. At 25 C, release reset with code_hp 32768, code_gp 16384 and bank 6, 15 and 24 in turn, count
    clk_out over 1 ms after 5 ms, and take the bank whose frequency at the line through those three
@@ -243,10 +241,8 @@ Out of reach or open
 
 The bow of this pair of poly resistors is about 8200 ppm peak to peak from -40 to 85 C in the
 kit's models, so a two-point trim leaves 8142.5 to 8907.0 ppm in the model against the 4000 ppm
-row (``doc/branches.rst`` has the three attempts on transistors). The closed loop on transistors
-with the model's trim locks about 0.8% above 32 MHz at tt (32.2684 MHz), where the model puts it
-48 ppm above (32.0015 MHz);
-the cause is not isolated. The model's open-loop lock misses the transistors' by more than 500 ppm
-at 85 C at ss and ff and at -40 C at ff. The lock across supply misses its row at ff and in one
-mismatch sample, and the ring's control path is noisier than the settling row allows. Every open
-item and its cause is listed in ``signoff/pending``.
+row (``doc/branches.rst`` has the three attempts on transistors). The production trim was solved
+on an earlier divider, and with it the closed loop at tt locks far above 32 MHz and fails the
+1000 ppm row. The model's open-loop lock misses the transistors' by more than 500 ppm
+at 85 C at ss and ff and at -40 C at ff. The ring's control path is noisier than the settling row
+allows. Every open item and its cause is listed in ``signoff/pending``.

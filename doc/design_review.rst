@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, by reading and hand calculation, against the
 specification alone. A second reading of the plan added the cases marked S1 to S3, a review of the
 first cut the cases C1 to C8, a review of the temperature and layout changes T1 to T6, and a review
-of the built specification E1 to E17, of which E1 to E5 and E14 to E16 are repaired here. Each finding is
+of the built specification E1 to E18, of which E1 to E5, E14 to E16 and E18 are repaired here. Each finding is
 listed with the case that shows it, its severity, the fix that went into the design, and the test or
 run that covers it. A cover marked *not built yet* stands in ``signoff/pending``.
 
@@ -283,3 +283,8 @@ run that covers it. A cover marked *not built yet* stands in ``signoff/pending``
      - serious
      - ``spice::check_log`` fails on each.
      - ``tests/test_spice.tcl``, one garbled deck and its log for each pattern in ``tests/cases``.
+   * - E18
+     - Documents said a reset in operation holds vctl; the model omits the precharge.
+     - minor
+     - Documents now say reset pulls vref and vctl to the precharge's tap.
+     - No transistor bench; ``doc/startup.rst``.

@@ -102,7 +102,10 @@ set for 32 MHz from the 25 C plane; the pair 30000 and 16610 of the review's R3;
 code_hp exactly twice code_gp, set for 32 MHz.
 
 The same bench runs a reset of 100 us at 500 us and a power-up with C_int empty, and prints how
-long the loop takes to come back within 500 ppm (reset_recovery_us, power_up_settled_ms).
+long the loop takes to come back within 500 ppm (reset_recovery_us, power_up_settled_ms). The model
+leaves the precharge cell out, so its reset holds vref and vctl; on the circuit a reset pulls both
+to the precharge's tap (``doc/startup.rst``), and the reset figures below describe the model
+alone.
 
 ``model_agreement`` runs at each corner at -40 and 85 C: the block figures at that temperature, the
 model's open-loop lock at 8/16 and 5/16 by the open-loop bench's method (S1: vf repeats over 16 SC

@@ -35,10 +35,12 @@ The divider draws 0.3 to 0.5 mA, but only while reset is asserted. When rst_n ri
 divider opens and vref returns to the F2V's own divider. In operation vf and vref differ by
 millivolts, so the open gate leaks almost nothing between them.
 
-Because vf equals vref during reset, no current flows in R_in, and the integrator holds vctl.
-At power-up C_int is empty, so vctl follows the virtual ground, which follows vref. A reset during
-operation therefore neither winds vctl to a rail nor leaves it where the loop would need to slew
-back.
+At power-up C_int is empty, so vctl follows the virtual ground, which follows vref. During reset
+vf equals vref, so no current flows in R_in, but both sit at the divider's tap, which differs from
+the F2V's own vref. In a reset during operation the virtual ground follows vref and C_int
+carries vctl by the same amount, so the frequency is not held while reset lasts, and the loop
+must lock again after release. No bench runs a reset during operation on transistors; the model
+leaves the precharge cell out.
 
 Start-up bench
 --------------

@@ -23,7 +23,8 @@ xf2v vdd vss sc_low sc_low_b sc_high sc_high_b sel_hp sel_gp_b vf vref f2v
 xintegrator vdd vss ib_ota vf vref ch1 ch1_b ch2 ch2_b vctl integrator
 
 * vf and vref held at mid-supply while reset is asserted
-* vctl then starts near vref at power-up, and a reset during operation leaves no current in R_in.
+* vctl then starts near vref at power-up; a reset during operation pulls vref, and vctl with it,
+* to the precharge's tap, so the loop locks again after release.
 xprecharge vdd vss rst_n vref vf precharge
 
 .ends nosto_analog

@@ -61,7 +61,7 @@ by signoff.
 | leakage into vf, switches off | at most 0.2 nA | 0.0030 | 0.0024 | 0.0338 | `leakage` | met (bench log), schematic |
 | start-up to a running SC clock | at most 5 us | 2.66 | 2.88 | 2.67 | `startup` | met, schematic with the divider and integrator extracted |
 | ring tuning below / above 32 MHz | at least 25 % | 57.9 / 69.6 | 51.8 / 61.0 | 60.2 / 74.2 | `ring_tuning` | met, schematic |
-| closed-loop lock with the production trim | at most 1000 ppm | 41371.3 (extrapolated) | | | `loop` | unmet, trim of an earlier divider; schematic with the divider and integrator extracted |
+| closed-loop lock with the production trim | at most 1000 ppm | far above 32 MHz; no figure, the presets do not bracket the lock | | | `loop` | unmet, trim solved on an earlier divider; schematic with the divider and integrator extracted |
 | closed-loop time constant | 0.4 to 1.6 ms | 0.66 | 0.75 | 0.49 | `loop`, codes at ss and ff from `make corner-codes` | met, schematic with the divider and integrator extracted |
 | supply current | at most 100 uA | 45.04 | | | `supply_current` | met, schematic with the divider and integrator extracted |
 | deviation, -40 to 85 C, after each corner's own trim | at most 4000 ppm (stretch 2000) | 8203.0 | 8160.4 | 8142.3 | `model_loop`, model | out of reach with this pair of resistors (floor about 8200 ppm) |
@@ -124,17 +124,19 @@ pending list.
 | clk_out | output | 32 MHz, drives up to 50 fF |
 
 Hold rst_n low while the supply ramps, then release it, because the logic's registers start unknown.
-Reset holds both resistor branches off and keeps the switched capacitor off the filter node. In the
-real-number model a reset of 100 us during operation moves the frequency by at most 243.1 to 541.8 ppm
-while it lasts, and the loop is back within 500 ppm at most 329 us after its release; from a
-power-up with C_int empty the loop is within 500 ppm after 0.544 to 5.731 ms (`model_loop`
-at the three corners, in the CI run named above).
+Reset holds both resistor branches off and keeps the switched capacitor off the filter node, but
+the precharge cell pulls vf and vref, and vctl with them, to its own divider's tap, not the
+F2V's vref. A reset during operation therefore does not hold the frequency, and the loop must lock
+again after release. In the real-number model, from a power-up with C_int empty, the loop is within
+500 ppm after 0.544 to 5.731 ms (`model_loop` at the three corners, in the CI run named above).
 
 The production trim is in `trim/production.txt`, written by `make trim` from the real-number model
 at tt: it measures the loop's frequency at 25 and 85 C, as a tester would, and writes code_hp,
 code_gp and the bank that put f(27 C) at 32 MHz and f(85 C) below it by the model's bow, so that
 f(-40 C) equals f(85 C) (`doc/model.rst`). It refuses codes outside 8192 to 57344. The earlier
-trim on transistors is kept as `make trim-transistors`.
+trim on transistors is kept as `make trim-transistors`. The present file was solved on an earlier
+divider, and `make trim` has not been run since the switches, their gate levels and the SC timing
+changed; with it the loop at tt locks far above 32 MHz and fails the 1000 ppm row.
 
 ## Building and testing
 
