@@ -12,6 +12,21 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit 51a9b37
+-------------------------
+
+``.ci/run`` on a clean clone of commit 51a9b37, which changed only documents and one netlist
+comment after ce75d17, with a copy of the shared lock beside it and an empty HOME, exited 1 after
+6147 s of wall time (102.5 minutes) with 27157 s of user and 387 s of system time, on 2026-12-24.
+integrator.toml gave SIGNOFF PASS; f2v.toml and nosto.toml gave SIGNOFF FAIL, because signoff
+stopped commands at their time-outs: ``lock_supply`` in both (60 minutes), ``loop`` (90 minutes)
+and ``supply_current`` (60 minutes) in nosto.toml. The analysis times were two to three times those
+of the run of b1c87ec (``ring_tuning`` 738.5 s against 315.4 s at tt, ``model_loop`` 5085.1 s
+against 2366.7 s). The same day, alone on the machine after that run, the five ``lock_supply``
+samples (``signoff sim signoff/nosto.toml lock_supply --corner tt_1v80_27 --samples 5 -j 5``) took
+16.2 minutes against about six at b1c87ec, with the same figures (575.35 to 815.98 ppm), so the
+machine ran the same work about 2.7 times slower that day.
+
 The run of commit ce75d17
 -------------------------
 

@@ -38,8 +38,8 @@ extracted netlists. The other blocks are schematics with estimated wire loads. T
 of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives high, ff at 1.98 V
 and 85 C with passives low.
 
-The last whole `.ci/run` on a clean clone, with a copy of the shared lock beside it and an empty
-HOME, ran at commit ce75d17 on this 8-core machine and exited 0 after 2603 s (43.4 minutes,
+The last whole `.ci/run` on a clean clone that ran every bench to its end, with a copy of the
+shared lock beside it and an empty HOME, ran at commit ce75d17 on this 8-core machine and exited 0 after 2603 s (43.4 minutes,
 18553 s of user time), over the specification's 30 minutes. `signoff run signoff/integrator.toml`
 ended **SIGNOFF PASS integrator**. `signoff run signoff/f2v.toml` ended SIGNOFF OPEN: its one open
 item is the supply row, met on the schematic and kept open by signoff while the switch drivers and
@@ -49,7 +49,10 @@ records (`nosto:spec:run`, a tool fault), so it judges no row after it and both 
 error. No configuration but the integrator's is signed off. The figures below come from that run,
 which gave the same figures as the run of b1c87ec before it (47.6 minutes, exit 1, because its open
 list lacked the f2v item); rows after the deviation row were read from the bench logs, not judged
-by signoff.
+by signoff. A clean-clone `.ci/run` of 51a9b37, which changed only documents and a netlist comment
+after ce75d17, exited 1 after 102.5 minutes on 2026-12-24: on that day the machine ran the same
+work about 2.7 times slower, and signoff stopped `lock_supply`, `loop` and `supply_current` at
+their time-outs (`doc/cpu_time.rst`).
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
 |---|---|---|---|---|---|---|
