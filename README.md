@@ -39,9 +39,9 @@ of the limits files: tt at 1.80 V and 27 C, ss at 1.62 V and -40 C with passives
 and 85 C with passives low.
 
 The last whole `.ci/run` on a clean clone that ran every bench to its end, with a copy of the
-shared lock beside it and an empty HOME, ran at commit ce75d17 on this 8-core machine and exited 0 after 2603 s (43.4 minutes,
-18553 s of user time), over the specification's 30 minutes. `signoff run signoff/integrator.toml`
-ended **SIGNOFF PASS integrator**. `signoff run signoff/f2v.toml` ended SIGNOFF OPEN: its one open
+shared lock beside it and an empty HOME, ran at commit ce75d17 on this 8-core machine and exited 0
+after 2603 s (43.4 minutes, 18553 s of user time), over the specification's 30 minutes.
+`signoff run signoff/integrator.toml` ended **SIGNOFF PASS integrator**. `signoff run signoff/f2v.toml` ended SIGNOFF OPEN: its one open
 item is the supply row, met on the schematic and kept open by signoff while the switch drivers and
 their gate levels have no layout (`f2v:spec:lock_point_supply`). `signoff run signoff/nosto.toml`
 ended SIGNOFF OPEN: signoff stops its spec check at the deviation row's locked out-of-reach
@@ -131,7 +131,8 @@ Reset holds both resistor branches off and keeps the switched capacitor off the 
 the precharge cell pulls vf and vref, and vctl with them, to its own divider's tap, not the
 F2V's vref. A reset during operation therefore does not hold the frequency, and the loop must lock
 again after release. In the real-number model, from a power-up with C_int empty, the loop is within
-500 ppm after 0.544 to 5.731 ms (`model_loop` at the three corners, in the CI run named above).
+500 ppm after 0.640 to 5.379 ms (`model_loop` at the three corners, in the clean-clone run of
+51a9b37, whose deviation and settling figures equal those of the table above).
 
 The production trim is in `trim/production.txt`, written by `make trim` from the real-number model
 at tt: it measures the loop's frequency at 25 and 85 C, as a tester would, and writes code_hp,
