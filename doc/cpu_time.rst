@@ -25,7 +25,9 @@ of the run of b1c87ec (``ring_tuning`` 738.5 s against 315.4 s at tt, ``model_lo
 against 2366.7 s). The same day, alone on the machine after that run, the five ``lock_supply``
 samples (``signoff sim signoff/nosto.toml lock_supply --corner tt_1v80_27 --samples 5 -j 5``) took
 16.2 minutes against about six at b1c87ec, with the same figures (575.35 to 815.98 ppm), so the
-machine ran the same work about 2.7 times slower that day.
+machine ran the same work about 2.7 times slower that day. A second clean clone, of 5710ad9 (README
+text only after 51a9b37), with no copy of the lock and an empty HOME, exited 1 the same day after
+6061 s of wall time with 29876 s of user time, with the same time-outs and the same verdicts.
 
 The run of commit ce75d17
 -------------------------
