@@ -12,6 +12,23 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+Time-outs on the slower machine
+-------------------------------
+
+Later on 2026-12-24 the machine was still as slow. The five ``lock_supply`` samples, alone on it
+(``signoff sim signoff/nosto.toml lock_supply --corner tt_1v80_27 --samples 5 -j 5``), took 16.3
+minutes of wall time and 123.6 minutes of user time, against 16.2 minutes earlier that day and
+about six at b1c87ec. One open-loop run of the loop bench at tt, copied from the CI folder of
+5710ad9 and run alone with signoff's start-up file, took 111 s of analysis and 109 s of user time,
+where that CI's log reads 878 s beside the other runs. The closed-loop run ``loop_low`` at tt and
+the ``supply_current`` run, copied and run alone the same way, had not ended after 21 minutes.
+
+The time-outs of the configurations were set when the runs took about a third of this, so every
+configuration now sets ``patience = 3``, which triples each of signoff's time-outs. ``loop`` may run
+for 270 minutes, the benches set to 60 minutes (``lock_supply``, ``supply_current`` and the model
+benches) for 180, and those left at signoff's default of 30 for 90. The runs do the same work as
+before, so the CI time stays open (``review_ci_time``).
+
 The run of commit 51a9b37
 -------------------------
 

@@ -52,7 +52,8 @@ list lacked the f2v item); rows after the deviation row were read from the bench
 by signoff. A clean-clone `.ci/run` of 51a9b37, which changed only documents and a netlist comment
 after ce75d17, exited 1 after 102.5 minutes on 2026-12-24: on that day the machine ran the same
 work about 2.7 times slower, and signoff stopped `lock_supply`, `loop` and `supply_current` at
-their time-outs (`doc/cpu_time.rst`).
+their time-outs (`doc/cpu_time.rst`). The machine stayed that slow, so each configuration now
+sets `patience = 3`, which triples every time-out of signoff.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
 |---|---|---|---|---|---|---|
