@@ -12,6 +12,27 @@ around ``.ci/run``. They leave out netlist loading and the time of the Tcl scrip
 ``logic_reset`` runs Icarus alone, and ``leakage`` is a deck whose log carries no time line, so
 neither has a record.
 
+The run of commit 3dbdeb5
+-------------------------
+
+``.ci/run`` on a clean clone of commit 3dbdeb5, the first with ``patience = 3``, with no copy of the
+lock and an empty HOME, exited 0 after 7271 s of wall time (121.2 minutes) with 51493 s of user
+and 575 s of system time, on 2026-12-24. integrator.toml gave SIGNOFF PASS, and f2v.toml and
+nosto.toml ended open on the items of ``signoff/pending`` alone. nosto's spec check took 6508 s and
+its faults 709 s. Every figure equals that of the run of ce75d17. Each command ran, from its
+start to its end, for the times below, so ``loop``, ``supply_current`` and ``lock_supply`` all
+ran past the time-outs that stopped them before.
+
+::
+
+   bench            run                    minutes          time-out before
+   loop             tt, ss, ff             107, 103, 108    90
+   supply_current   tt                     69               60
+   lock_supply      5 samples at tt        62 to 72         60
+   lock_supply      f2v.toml, tt, ss, ff   74, 77, 76       60
+   model_loop       tt, ss, ff             41, 38, 41       60
+   model_agreement  6 points               22 to 39         60
+
 Time-outs on the slower machine
 -------------------------------
 
