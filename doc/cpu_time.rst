@@ -19,9 +19,11 @@ The run of commit 3dbdeb5
 lock and an empty HOME, exited 0 after 7271 s of wall time (121.2 minutes) with 51493 s of user
 and 575 s of system time, on 2026-12-24. integrator.toml gave SIGNOFF PASS, and f2v.toml and
 nosto.toml ended open on the items of ``signoff/pending`` alone. nosto's spec check took 6508 s and
-its faults 709 s. Every figure equals that of the run of ce75d17. Each command ran, from its
-start to its end, for the times below, so ``loop``, ``supply_current`` and ``lock_supply`` all
-ran past the time-outs that stopped them before.
+its faults 709 s. The figures of nosto's and f2v's spec tables and of the ``model_loop``,
+``loop`` and ``startup`` logs equal those that the README gives from the run of ce75d17. Each
+command ran for the times below, read as the file times of its command line and of its log, so
+``loop``, ``supply_current`` and ``lock_supply`` all ran past the time-outs that stopped them
+before.
 
 ::
 

@@ -54,8 +54,8 @@ after ce75d17, exited 1 after 102.5 minutes on 2026-12-24: on that day the machi
 work about 2.7 times slower, and signoff stopped `lock_supply`, `loop` and `supply_current` at
 their time-outs (`doc/cpu_time.rst`). The machine stayed that slow, so each configuration now
 sets `patience = 3`, which triples every time-out of signoff. A clean-clone `.ci/run` of 3dbdeb5,
-the first with it, exited 0 after 121.2 minutes (51493 s of user time) with the same verdicts and
-figures as the run of ce75d17.
+the first with it, exited 0 after 121.2 minutes (51493 s of user time) with the same verdicts as
+the run of ce75d17 and the same figures in its spec tables and bench logs that were compared.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
 |---|---|---|---|---|---|---|
